@@ -1,0 +1,41 @@
+* mystram hold SNM: two open-loop st_half in hold (WL = 0, BL = BR = 0), butterfly
+* Half 1 (xh1, the cell's xl) and half 2 (xh2, the cell's xr) are separate instances, each with its
+* own mismatch draw, both inputs on one source.
+*
+* Sweep direction. A Schmitt-trigger half has two branches: input rising (output high, NF on and
+* raising n: high threshold) and input falling (output low, NF off: lower threshold). In a stored
+* state each half sits on the branch of its input's level, and a noise that flips the state raises
+* the low node and lowers the high one. So the cell's margin takes, for q = 1 (lobe 1), half 1
+* swept up from 0 and half 2 swept down from vdd, and for q = 0 (lobe 2) the reverse: the input
+* rises 0 -> vdd and falls back, and the extractor pairs the branches. Checked at tt, 27 C against
+* the closed cell with Seevinck's two series noise sources: it flips at 186.2 mV (read, 0.665 V)
+* and 187.2 mV (hold, 0.4 V); the paired branches give 186.2 and 187.1 mV, both halves rising
+* 186.2 and 164.8 mV, both falling 156.4 and 183.0 mV.
+*
+* The sweep is a slow transient triangle, not a DC sweep: in its hysteresis window a half has an
+* unstable middle solution, which a DC sweep can land on and follow (seen in one seed in 80); node
+* capacitance keeps a transient on the stable branch (gear: trapezoidal rang at the snap; the
+* extractor bears gear's small undershoot there). 10 s a ramp is static at the weakest point
+* (hold, 0.3 V, ss, -20 C, where the output settles in tens of ms); a step moves the input vdd/1000.
+
+xh1 q1 in bl wl vdda 0 st_half
+xh2 q2 in br wl vdda 0 st_half
+vsup vdda 0 {vdd}
+vwl  wl   0 0
+vbl  bl   0 0
+vbr  br   0 0
+vin  in   0 pwl(0 0 10 {vdd} 20 0)
+.tran 1m 20 0 10m
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(in) v(q1) v(q2)
+run
+let vin = v(in)
+setscale vin
+wrdata hold_sweep.txt v(q1) v(q2)
+.endc
+.end

@@ -1,0 +1,221 @@
+"""Static noise margin (Seevinck, List, Lohstroh, JSSC 1987) and write trip voltage of the bitcell.
+
+Butterfly: curve 1 is half 1's transfer V_out1(V_in1), plotted as y = V_out1 over x = V_in1;
+curve 2 is half 2's V_out2(V_in2), plotted mirrored: x = V_out2, y = V_in2.
+Lobe 1 is the upper-left lobe (half 1's output high), lobe 2 the lower-right one.
+
+Both curves fall monotonically, so in the coordinates rotated by 45 degrees
+
+    u = (x - y) / sqrt(2),    v = (x + y) / sqrt(2)
+
+each is a single-valued v(u). A square with sides parallel to the axes has its diagonal along v,
+of length sqrt(2) * side; its lower-left corner on the lower curve and its upper-right corner on
+the upper curve leave the other two corners inside the lobe (both curves fall). Hence
+
+    lobe 1 = max over u < u_m of (v_1(u) - v_2(u)) / sqrt(2)
+    lobe 2 = max over u > u_m of (v_2(u) - v_1(u)) / sqrt(2)
+    SNM    = min(lobe 1, lobe 2)
+
+with u_m the metastable crossing (v_1 - v_2 going from + to -). A collapsed lobe comes out
+negative: the least distance by which the curves miss. Both curves piecewise linear between
+samples, v_1 - v_2 is piecewise linear in u, so its maximum lies on a sample of either curve
+and the result is exact for the samples given.
+
+A Schmitt-trigger half has two branches (input rising: feedback NMOS on, high threshold; input
+falling: feedback off, lower threshold). In a stored state each half sits on the branch of its
+input's level, and a noise that flips the state moves the low input up and the high input down.
+So lobe 1 (half 1 input low) takes half 1 swept up and half 2 swept down, lobe 2 the reverse:
+`hysteretic_lobes`.
+
+Write trip (Grossar et al., JSSC 2006): the bitline on the side storing 1 is lowered with the
+wordline on, and the trip voltage is the bitline voltage at which V(q) falls below V(qb).
+
+CLI (bench post; relative files are read from $SIGNOFF_DIR when it is set):
+    python3 -m mystram.snm butterfly FILE    prints snm_mv, lobe1_mv, lobe2_mv
+    python3 -m mystram.snm trip FILE         prints wtv_mv
+A butterfly FILE holds three columns in sweep order, V_in, V_out1, V_out2 (both halves driven by
+one input): the input rising and then falling (split at its peak into the two branches), or a
+single monotonic sweep (both lobes from it). A trip FILE holds V_bl, V_q, V_qb in sweep order,
+the bitline falling from the supply. A first line of names is skipped.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SQRT2 = np.sqrt(2.0)
+# How far an inverter's output may rise with its input, as shares of the input span: by more than
+# RISE_TOL over an input step of more than RISE_SPAN is refused. A slow transient sweep leaves
+# wiggles at a Schmitt half's snap (large implicit steps near the fold: up to 9 % of the supply
+# within 0.1 mV of input, and an undershoot of the settling output of up to 3 % of the span),
+# which the falling envelope taken below removes: taking the rising one instead moved no lobe by
+# 0.01 mV (tt 0.4 and 0.665 V, ff, sf, ss 0.3 V). A DC sweep that lands on a half's unstable
+# middle branch climbs 13 % of the span (86 mV over 18 mV of input at 0.665 V): refused.
+RISE_TOL, RISE_SPAN = 0.05, 0.01
+CLEAN_FLIP = 0.1  # least |V(q) - V(qb)| on each side of a write flip, as a share of the supply
+
+
+class CurveError(ValueError):
+    """Input that is not a butterfly or a write sweep: the figure cannot be measured."""
+
+
+def _inverting(vin, vout, name):
+    """Sort a transfer curve by input and check that it falls; return (vin, vout) as floats."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vin.shape != vout.shape or len(vin) < 3:
+        raise CurveError(f"{name}: needs two equal 1-D arrays of at least 3 points, got {vin.shape} and {vout.shape}")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise CurveError(f"{name}: holds a non-finite value")
+    step = np.diff(vin)
+    if not (np.all(step >= 0) or np.all(step <= 0)) or vin[0] == vin[-1]:
+        raise CurveError(f"{name}: the input is not swept monotonically (a swapped column or two sweeps in one?)")
+    order = np.lexsort((-vout, vin))   # by input; a vertical step runs from high to low output
+    vin, vout = vin[order], vout[order]
+    span = vin[-1] - vin[0]
+    before = np.searchsorted(vin, vin - RISE_SPAN * span, side="right") - 1
+    ok = before >= 0
+    rise = np.max(vout[ok] - np.minimum.accumulate(vout)[before[ok]], initial=0.0)
+    if rise > RISE_TOL * span:
+        raise CurveError(f"{name}: the output rises by {rise * 1e3:.1f} mV with the input; not an inverter's transfer")
+    if vout[0] - vout[-1] < 0.5 * (vin[-1] - vin[0]):
+        raise CurveError(f"{name}: the output swings {(vout[0] - vout[-1]) * 1e3:.1f} mV over an input span of "
+                         f"{(vin[-1] - vin[0]) * 1e3:.1f} mV; not an inverter's transfer")
+    return vin, np.minimum.accumulate(vout)
+
+
+def _rotated(x, y):
+    """u, v of a falling polyline, u strictly increasing (repeated points dropped)."""
+    u, v = (x - y) / SQRT2, (x + y) / SQRT2
+    keep = np.concatenate(([True], np.diff(u) > 1e-12))
+    return u[keep], v[keep]
+
+
+def lobes(vin1, vout1, vin2, vout2):
+    """(lobe 1, lobe 2) in volts: the sides of the largest squares in the upper-left and lower-right lobes."""
+    x1, y1 = _inverting(vin1, vout1, "curve 1")
+    y2, x2 = _inverting(vin2, vout2, "curve 2")  # mirrored: x = V_out2, y = V_in2
+    u1, v1 = _rotated(x1, y1)
+    u2, v2 = _rotated(x2[::-1], y2[::-1])       # walk curve 2 with x rising, so u rises
+    lo, hi = max(u1[0], u2[0]), min(u1[-1], u2[-1])
+    if hi <= lo:
+        raise CurveError("the two curves share no span along the diagonal; not a butterfly")
+    u = np.union1d(u1, u2)
+    u = u[(u >= lo) & (u <= hi)]
+    d = np.interp(u, u1, v1) - np.interp(u, u2, v2)   # > 0 where curve 1 lies above curve 2
+    # Metastable point: a sign change of d from + to -, near the diagonal (|x - y| under half the
+    # swing); the crossings at the two stable points lie near the corners and are not taken.
+    nz = np.nonzero(np.abs(d) > 1e-9)[0]
+    falls = [(i, j) for i, j in zip(nz[:-1], nz[1:]) if d[i] > 0 > d[j]]
+    ums = [u[i] + (u[j] - u[i]) * d[i] / (d[i] - d[j]) for i, j in falls]
+    ums = [um for um in ums if abs(um) <= (x1[-1] - x1[0]) / (2 * SQRT2)]
+    pos, neg = np.max(d), np.max(-d)
+    if ums:
+        um = min(ums, key=abs)
+        lobe1, lobe2 = np.max(d[u <= um]), np.max(-d[u >= um])
+        wrong = max(np.max(d[u >= um]), np.max(-d[u <= um]))
+        if wrong > max(lobe1, lobe2):
+            raise CurveError("the curves part on the wrong side of their crossing: curves swapped or inverted")
+    else:
+        # One lobe closed: the open one keeps its size, the closed one is minus the closest approach
+        # of the curves near the diagonal. Large separations of both signs mean no butterfly at all.
+        if min(pos, neg) > 0.5 * max(pos, neg):
+            raise CurveError(f"no metastable crossing, yet the curves part both ways ({pos / SQRT2 * 1e3:.1f} and "
+                             f"{neg / SQRT2 * 1e3:.1f} mV): curves swapped, one given already mirrored, or not a butterfly")
+        mid = np.abs(u) <= (x1[-1] - x1[0]) / (2 * SQRT2)
+        if pos >= neg:
+            lobe1, lobe2 = pos, -np.min(d[mid]) if mid.any() else -np.inf
+        else:
+            lobe1, lobe2 = np.max(d[mid]) if mid.any() else -np.inf, neg
+    lobe1, lobe2 = lobe1 / SQRT2, lobe2 / SQRT2
+    if lobe1 <= 0 and lobe2 <= 0:
+        raise CurveError(f"no lobe is open (lobes {lobe1 * 1e3:.1f} and {lobe2 * 1e3:.1f} mV): "
+                         "curves swapped, one given already mirrored, or not a butterfly")
+    return float(lobe1), float(lobe2)
+
+
+def hysteretic_lobes(up, down):
+    """Lobes of two Schmitt-trigger halves. up, down: (vin, vout1, vout2) arrays swept up and down."""
+    lobe1 = lobes(up[0], up[1], down[0], down[2])[0]
+    lobe2 = lobes(down[0], down[1], up[0], up[2])[1]
+    return lobe1, lobe2
+
+
+def branches(vin, vout1, vout2):
+    """Split a sweep that rises and then falls at its peak: (up, down), each (vin, vout1, vout2)."""
+    vin = np.asarray(vin, dtype=float)
+    k = int(np.argmax(vin))
+    if k in (0, len(vin) - 1):  # one monotonic sweep serves both branches
+        return (vin, vout1, vout2), (vin, vout1, vout2)
+    if k < 2 or k > len(vin) - 3:
+        raise CurveError("the sweep turns back within two points of an end: not a rise and a fall")
+    return (vin[:k + 1], vout1[:k + 1], vout2[:k + 1]), (vin[k:], vout1[k:], vout2[k:])
+
+
+def trip(vbl, vq, vqb):
+    """Bitline voltage (V) at which V(q) first falls below V(qb), vbl falling in sweep order."""
+    vbl, vq, vqb = (np.asarray(a, dtype=float) for a in (vbl, vq, vqb))
+    if len(vbl) < 3 or not (len(vbl) == len(vq) == len(vqb)) or not np.all(np.isfinite(vbl + vq + vqb)):
+        raise CurveError("write sweep: needs three equal finite columns of at least 3 points")
+    if not np.all(np.diff(vbl) < 0):
+        raise CurveError("write sweep: the bitline must fall monotonically in sweep order")
+    d = vq - vqb
+    if d[0] <= 0:
+        raise CurveError(f"write sweep: the cell does not start with q = 1 (V(q) - V(qb) = {d[0] * 1e3:.1f} mV)")
+    flip = np.nonzero(d <= 0)[0]
+    if not len(flip):
+        raise CurveError(f"write sweep: the cell never flipped down to V(bl) = {vbl[-1] * 1e3:.1f} mV")
+    k = flip[0]
+    # A fold: the state jumps from clearly q = 1 to clearly q = 0 in one step (about 0.45 and -0.6
+    # of the supply at 0.665 V). A small |V(q) - V(qb)| on either side means the sweep followed the
+    # cell's metastable branch, where the crossing is not the trip point.
+    if min(d[k - 1], -d[k]) < CLEAN_FLIP * vbl[0]:
+        raise CurveError(f"write sweep: no clean flip at V(bl) = {vbl[k] * 1e3:.1f} mV (V(q) - V(qb) goes "
+                         f"{d[k - 1] * 1e3:.1f} -> {d[k] * 1e3:.1f} mV); metastable branch?")
+    return float(vbl[k - 1] + (vbl[k] - vbl[k - 1]) * d[k - 1] / (d[k - 1] - d[k]))
+
+
+def read_columns(path, ncol):
+    """The numeric columns of a text file; a first line of names is skipped. Anything else garbled fails."""
+    path = Path(path)
+    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    if not path.is_file():
+        raise CurveError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            if number == 1:
+                continue
+            raise CurveError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(words) != ncol:
+            raise CurveError(f"{path}:{number}: {len(words)} columns, expected {ncol}")
+    if len(rows) < 3:
+        raise CurveError(f"{path}: {len(rows)} rows of data; a sweep needs at least 3")
+    return np.array(rows).T
+
+
+def main(argv):
+    usage = "usage: python3 -m mystram.snm butterfly FILE | trip FILE"
+    if len(argv) != 2 or argv[0] not in ("butterfly", "trip"):
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        if argv[0] == "trip":
+            print(f"wtv_mv = {trip(*read_columns(argv[1], 3)) * 1e3:.2f}")
+            return 0
+        lobe1, lobe2 = hysteretic_lobes(*branches(*read_columns(argv[1], 3)))
+    except CurveError as error:
+        print(f"mystram.snm: error: {error}", file=sys.stderr)
+        return 1
+    print(f"lobe1_mv = {lobe1 * 1e3:.2f}\nlobe2_mv = {lobe2 * 1e3:.2f}\nsnm_mv = {min(lobe1, lobe2) * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

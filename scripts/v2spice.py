@@ -1,0 +1,485 @@
+#!/usr/bin/env python3
+"""Write a gate-level Verilog netlist from Yosys as a SPICE subcircuit of kit cells.
+
+Reads one flat module (cell instances with named pin connections, wire/port declarations,
+assign statements) and the kit's SPICE library, and writes
+
+    .subckt TOP <ports, bus bit i as nameI, lower case> vdd vss
+    xINST <nets in the order of the kit cell's own .subckt line> CELL
+    .ends TOP
+
+Each cell's pin order comes from its `.subckt` line in the kit file; the kit cell's supply pins
+VDD and VSS go to the subcircuit's vdd and vss, and so do constant bits (1'b1, 1'b0) at cell
+inputs. A port driven by a constant, or two ports joined by an assign, can't be a plain net
+of a subcircuit and is an error (map constants to tie cells in synthesis). Anything not
+understood is an error: nothing is skipped.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SUPPLY = {"vdd": "vdd", "vss": "vss"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ---- the kit ---------------------------------------------------------------------------------
+
+def read_kit(path):
+    """Map cell name -> (pin list in .subckt order, device count) from a SPICE library."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"kit SPICE library not found: {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    cells, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{path}: .subckt line without a name: {line!r}")
+            name = words[1]
+            pins = [w for w in words[2:] if "=" not in w]
+            cells[name] = [pins, 0]
+        elif key == ".ends":
+            name = None
+        elif name and key[0] in "xm":
+            cells[name][1] += 1
+    if not cells:
+        raise NetlistError(f"{path}: no .subckt found")
+    return {k: (v[0], v[1]) for k, v in cells.items()}
+
+
+# ---- the Verilog netlist -----------------------------------------------------------------------
+
+TOKEN = re.compile(r"""
+    (?P<ws>\s+) |
+    (?P<comment>//[^\n]*|/\*.*?\*/) |
+    (?P<esc>\\\S+) |
+    (?P<const>\d*'[sS]?[bBhHdDoO][0-9a-fA-FxXzZ_]+) |
+    (?P<num>\d+) |
+    (?P<id>[A-Za-z_][A-Za-z0-9_$]*) |
+    (?P<punct>[()\[\]:,;.{}=])
+""", re.VERBOSE | re.DOTALL)
+
+
+def tokenize(text):
+    pos, out = 0, []
+    while pos < len(text):
+        m = TOKEN.match(text, pos)
+        if not m:
+            line = text.count("\n", 0, pos) + 1
+            raise NetlistError(f"line {line}: cannot read {text[pos:pos + 30]!r}")
+        pos = m.end()
+        kind = m.lastgroup
+        if kind in ("ws", "comment"):
+            continue
+        value = m.group()
+        if kind == "esc":
+            value = value[1:]
+            kind = "id"
+        out.append((kind, value, text.count("\n", 0, m.start()) + 1))
+    return out
+
+
+def const_bits(literal):
+    """Bits of a sized constant, LSB first, as '0'/'1'."""
+    m = re.fullmatch(r"(\d*)'[sS]?([bBhHdDoO])([0-9a-fA-FxXzZ_]+)", literal)
+    width = int(m.group(1)) if m.group(1) else 32
+    base = {"b": 2, "h": 16, "d": 10, "o": 8}[m.group(2).lower()]
+    digits = m.group(3).replace("_", "")
+    if re.search(r"[xXzZ]", digits):
+        raise NetlistError(f"undefined constant {literal}: run setundef in synthesis")
+    value = int(digits, base)
+    return ["1" if (value >> i) & 1 else "0" for i in range(width)]
+
+
+class Parser:
+    def __init__(self, tokens):
+        self.t, self.i = tokens, 0
+
+    def peek(self, k=0):
+        return self.t[self.i + k] if self.i + k < len(self.t) else (None, None, None)
+
+    def take(self, value=None, kind=None):
+        tok = self.peek()
+        if tok[0] is None:
+            raise NetlistError("unexpected end of netlist")
+        if (value is not None and tok[1] != value) or (kind is not None and tok[0] != kind):
+            want = value or kind
+            raise NetlistError(f"line {tok[2]}: expected {want!r}, found {tok[1]!r}")
+        self.i += 1
+        return tok
+
+    def at(self, value):
+        return self.peek()[1] == value
+
+
+def parse_module(text, top):
+    """Return dict: ports (names in header order), decl {name: (msb, lsb)}, dirs, cells, assigns."""
+    p = Parser(tokenize(text))
+    mod = None
+    while p.peek()[0] is not None:
+        kind, value, line = p.take()
+        if value != "module":
+            raise NetlistError(f"line {line}: expected 'module', found {value!r}")
+        name = p.take(kind="id")[1]
+        body = read_module(p, name)
+        if name == top:
+            mod = body
+    if mod is None:
+        raise NetlistError(f"module {top} not found")
+    return mod
+
+
+def read_range(p):
+    if not p.at("["):
+        return None
+    p.take("[")
+    msb = int(p.take(kind="num")[1])
+    p.take(":")
+    lsb = int(p.take(kind="num")[1])
+    p.take("]")
+    return (msb, lsb)
+
+
+def read_expr(p):
+    """A connection: list of bit references, MSB first. A bit is ('net', name, index|None,
+    whole) or ('const', '0'|'1')."""
+    kind, value, line = p.peek()
+    if value == "{":
+        p.take("{")
+        bits = []
+        while True:
+            bits += read_expr(p)
+            if p.at(","):
+                p.take(",")
+                continue
+            p.take("}")
+            return bits
+    if kind == "const":
+        p.take()
+        return [("const", b) for b in reversed(const_bits(value))]
+    if kind == "id":
+        p.take()
+        if p.at("["):
+            p.take("[")
+            hi = int(p.take(kind="num")[1])
+            if p.at(":"):
+                p.take(":")
+                lo = int(p.take(kind="num")[1])
+                p.take("]")
+                step = -1 if hi >= lo else 1
+                return [("net", value, k) for k in range(hi, lo + step, step)]
+            p.take("]")
+            return [("net", value, hi)]
+        return [("net", value, None)]
+    raise NetlistError(f"line {line}: cannot read connection {value!r}")
+
+
+def read_module(p, name):
+    ports = []
+    p.take("(")
+    while not p.at(")"):
+        ports.append(p.take(kind="id")[1])
+        if p.at(","):
+            p.take(",")
+    p.take(")")
+    p.take(";")
+    decl, dirs, cells, assigns = {}, {}, [], []
+    while True:
+        kind, value, line = p.peek()
+        if kind is None:
+            raise NetlistError(f"module {name}: no endmodule")
+        if value == "endmodule":
+            p.take()
+            break
+        if value in ("input", "output", "inout", "wire"):
+            p.take()
+            rng = read_range(p)
+            while True:
+                net = p.take(kind="id")[1]
+                if net in decl and decl[net] != rng:
+                    raise NetlistError(f"line {line}: {net} declared with two widths")
+                decl[net] = rng
+                if value != "wire":
+                    dirs[net] = value
+                if p.at(","):
+                    p.take(",")
+                    continue
+                p.take(";")
+                break
+        elif value == "assign":
+            p.take()
+            lhs = read_expr(p)
+            p.take("=")
+            rhs = read_expr(p)
+            p.take(";")
+            assigns.append((lhs, rhs, line))
+        elif kind == "id":
+            cell = p.take()[1]
+            inst = p.take(kind="id")[1]
+            p.take("(")
+            pins = {}
+            while not p.at(")"):
+                p.take(".")
+                pin = p.take(kind="id")[1]
+                p.take("(")
+                conn = [] if p.at(")") else read_expr(p)
+                p.take(")")
+                if pin in pins:
+                    raise NetlistError(f"line {line}: {inst}.{pin} connected twice")
+                pins[pin] = conn
+                if p.at(","):
+                    p.take(",")
+            p.take(")")
+            p.take(";")
+            cells.append((cell, inst, pins, line))
+        else:
+            raise NetlistError(f"line {line}: cannot read {value!r}")
+    missing = [x for x in ports if x not in dirs]
+    if missing:
+        raise NetlistError(f"module {name}: ports without direction: {missing}")
+    return {"name": name, "ports": ports, "decl": decl, "dirs": dirs,
+            "cells": cells, "assigns": assigns}
+
+
+# ---- nets --------------------------------------------------------------------------------------
+
+def spice_name(name, index):
+    base = re.sub(r"[^a-z0-9_]", "_", name.lower())
+    if index is not None:
+        base = f"{base}{index}"
+    if not base[0].isalpha():
+        base = "n" + base
+    return base
+
+
+def bits_of(decl, name):
+    rng = decl[name]
+    if rng is None:
+        return [None]
+    msb, lsb = rng
+    return list(range(min(msb, lsb), max(msb, lsb) + 1))
+
+
+class Nets:
+    """Union of net bits joined by assigns; constants join vdd or vss."""
+
+    def __init__(self, mod):
+        self.mod, self.parent = mod, {}
+
+    def key(self, ref, line):
+        if ref[0] == "const":
+            return ("supply", "vdd" if ref[1] == "1" else "vss")
+        _, name, index = ref
+        if name not in self.mod["decl"]:
+            raise NetlistError(f"line {line}: net {name} not declared")
+        rng = self.mod["decl"][name]
+        if index is None and rng is not None:
+            raise NetlistError(f"line {line}: whole bus {name} used as one bit")
+        if index is not None:
+            if rng is None or index not in bits_of(self.mod["decl"], name):
+                raise NetlistError(f"line {line}: {name}[{index}] out of range")
+        return ("net", name, index)
+
+    def find(self, k):
+        self.parent.setdefault(k, k)
+        while self.parent[k] != k:
+            self.parent[k] = self.parent[self.parent[k]]
+            k = self.parent[k]
+        return k
+
+    def join(self, a, b):
+        ra, rb = self.find(a), self.find(b)
+        if ra != rb:
+            self.parent[rb] = ra
+
+
+def expand_whole(mod, bits):
+    """A bare bus name inside an assign or pin means all its bits, MSB first."""
+    out = []
+    for b in bits:
+        if b[0] == "net" and b[2] is None and mod["decl"].get(b[1]) is not None:
+            out += [("net", b[1], k) for k in reversed(bits_of(mod["decl"], b[1]))]
+        else:
+            out.append(b)
+    return out
+
+
+def convert(netlist_text, kit, top, expect_ports=None, source="", kit_name=""):
+    mod = parse_module(netlist_text, top)
+    nets = Nets(mod)
+
+    port_bits = []          # (key, spice name)
+    for name in mod["ports"]:
+        for index in bits_of(mod["decl"], name):
+            port_bits.append((("net", name, index), spice_name(name, index)))
+    port_names = [n for _, n in port_bits]
+    if len(set(port_names)) != len(port_names):
+        raise NetlistError("two port bits map to one SPICE name")
+    if set(port_names) & set(SUPPLY):
+        raise NetlistError("a port is named vdd or vss")
+    if expect_ports is not None and port_names != list(expect_ports):
+        raise NetlistError("ports differ from the expected order:\n  got      "
+                           + " ".join(port_names) + "\n  expected " + " ".join(expect_ports))
+
+    for lhs, rhs, line in mod["assigns"]:
+        lhs, rhs = expand_whole(mod, lhs), expand_whole(mod, rhs)
+        if len(lhs) != len(rhs):
+            raise NetlistError(f"line {line}: assign of {len(rhs)} bits to {len(lhs)}")
+        for a, b in zip(lhs, rhs):
+            nets.join(nets.key(a, line), nets.key(b, line))
+
+    # Name each class: a port bit, else vdd/vss, else the plainest internal name.
+    classes = {}
+    for k in list(nets.parent):
+        classes.setdefault(nets.find(k), []).append(k)
+    port_keys = {k: n for k, n in port_bits}
+    name_of = {}
+    for root, members in classes.items():
+        ports_here = [k for k in members if k in port_keys]
+        supply = [k for k in members if k[0] == "supply"]
+        if len(ports_here) > 1:
+            raise NetlistError("ports joined by an assign: "
+                               + ", ".join(port_keys[k] for k in ports_here)
+                               + " (put a buffer between them)")
+        if ports_here and supply:
+            raise NetlistError(f"port {port_keys[ports_here[0]]} tied to {supply[0][1]}"
+                               " (map constants to tie cells)")
+        if len({s[1] for s in supply}) > 1:
+            raise NetlistError("vdd and vss joined by an assign")
+        for k in members:
+            name_of[k] = (port_keys[ports_here[0]] if ports_here
+                          else SUPPLY[supply[0][1]] if supply else None)
+
+    used = set(port_names) | set(SUPPLY)
+
+    def net_name(k):
+        k = nets.find(k)
+        if name_of.get(k):
+            return name_of[k]
+        if k in port_keys:
+            return port_keys[k]
+        if k[0] == "supply":
+            return SUPPLY[k[1]]
+        cand = spice_name(k[1], k[2])
+        base, n = cand, 1
+        while cand in used:
+            cand = f"{base}_{n}"
+            n += 1
+        used.add(cand)
+        name_of[k] = cand
+        return cand
+
+    lines, inst_names, n_dev, dangling = [], set(), 0, 0
+    counts = {}
+    for cell, inst, pins, line in mod["cells"]:
+        if cell not in kit:
+            raise NetlistError(f"line {line}: {cell} ({inst}) is not a cell of the kit library")
+        order, devices = kit[cell]
+        by_lower = {}
+        for pin, conn in pins.items():
+            if pin.lower() in by_lower:
+                raise NetlistError(f"line {line}: {inst}: pin {pin} given twice")
+            by_lower[pin.lower()] = (pin, conn)
+        known = {q.lower() for q in order}
+        for pin, _ in by_lower.values():
+            if pin.lower() not in known or pin.lower() in SUPPLY:
+                raise NetlistError(f"line {line}: {inst}: {cell} has no signal pin {pin}")
+        nodes = []
+        for q in order:
+            ql = q.lower()
+            if ql in SUPPLY:
+                nodes.append(SUPPLY[ql])
+                continue
+            if ql not in by_lower:
+                raise NetlistError(f"line {line}: {inst}: pin {q} of {cell} not connected")
+            pin, conn = by_lower[ql]
+            if not conn:
+                dangling += 1
+                nodes.append(f"nc_{spice_name(inst, None)}_{ql}")
+                continue
+            conn = expand_whole(mod, conn)
+            if len(conn) != 1:
+                raise NetlistError(f"line {line}: {inst}.{pin} has {len(conn)} bits")
+            nodes.append(net_name(nets.key(conn[0], line)))
+        iname = "x" + re.sub(r"[^a-z0-9_]", "_", inst.lower())
+        base, n = iname, 1
+        while iname in inst_names:
+            iname = f"{base}_{n}"
+            n += 1
+        inst_names.add(iname)
+        lines.append(f"{iname} {' '.join(nodes)} {cell}")
+        n_dev += devices
+        counts[cell] = counts.get(cell, 0) + 1
+
+    # Every port bit must reach a cell (an unconnected output would float in the macro).
+    reached = set()
+    for l in lines:
+        reached.update(l.split()[1:-1])
+    unused = [n for n in port_names if n not in reached]
+    if unused:
+        raise NetlistError("ports not connected to any cell: " + " ".join(unused))
+
+    head = [f"* {top}: generated by scripts/v2spice.py from the Yosys netlist {source}".rstrip(),
+            f"* cells of {kit_name or 'the kit'}, pins in the kit's order; do not edit, rebuild.",
+            f"* {len(lines)} cells, {n_dev} transistors"
+            + (f", {dangling} unconnected cell outputs" if dangling else "")]
+    for cell in sorted(counts):
+        head.append(f"*   {counts[cell]:3d} {cell}")
+    sub = wrap(f".subckt {top} " + " ".join(port_names + ["vdd", "vss"]))
+    return "\n".join(head + sub + lines + [f".ends {top}", ""])
+
+
+def wrap(text, width=100):
+    out, cur = [], ""
+    for w in text.split():
+        if cur and len(cur) + 1 + len(w) > width:
+            out.append(cur)
+            cur = "+ " + w
+        else:
+            cur = f"{cur} {w}" if cur else w
+    out.append(cur)
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("netlist", help="Yosys write_verilog output")
+    ap.add_argument("--kit", required=True, help="the kit's standard-cell SPICE library")
+    ap.add_argument("--top", required=True, help="module to convert")
+    ap.add_argument("-o", "--output", required=True, help="SPICE file to write")
+    ap.add_argument("--ports", help="expected subcircuit ports before vdd vss, space-separated")
+    args = ap.parse_args(argv)
+    try:
+        src = Path(args.netlist)
+        if not src.is_file():
+            raise NetlistError(f"netlist not found: {src}")
+        kit = read_kit(args.kit)
+        text = convert(src.read_text(), kit, args.top,
+                       expect_ports=args.ports.split() if args.ports else None,
+                       source=str(args.netlist), kit_name=Path(args.kit).name)
+    except NetlistError as e:
+        print(f"v2spice: error: {e}", file=sys.stderr)
+        return 1
+    out = Path(args.output)
+    tmp = out.with_suffix(out.suffix + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+# Design failures
+
+Each failure met while designing the first cut, with its cause and its fix. All figures are
+schematic, from `signoff sim` runs of the bench named (one bench, one corner at a time).
+
+## Bitcell (`spice/st_cell.spice`, benches `read_snm`, `hold_snm`, `write_trip`)
+
+1. **Write trip short at sf_cold, -20 C.** The first cut (AX 0.30/0.13, PL 0.15/0.26) gave a mean
+   write trip of 110.6 mV and about 55 mV at mean - 3 sigma, against 60 mV. Cause: near threshold a
+   0.30 um NMOS in this kit is no stronger than a 0.15 um one (narrow-width effect: 9.2 against
+   9.4 uA at 0.665 V), so widening AX bought nothing, and PL was too strong. Fix: PL 0.15/0.50 (a
+   weaker keeper, +15 mV) and AX 0.40/0.13 (+17 mV; read SNM fell 9 mV): 143 mV mean, 90.8 mV at
+   mean - 3 sigma.
+2. **A DC sweep of a Schmitt half landed on its unstable middle branch** (1 seed in 80, tt, 85 C).
+   Cause: inside the hysteresis window the open-loop half has three solutions, and the DC solver's
+   continuation jumped to the middle one. Fix: each half is swept by a slow transient triangle (up
+   from 0, back down from vdd); the extractor refuses a curve that climbs against its direction.
+3. **Ramps of 4 us to 1 ms were not static at 0.3 V, ss, -20 C.** Cause: pA currents on fF nodes
+   give time constants of tens of ms, so the output lagged and floated above the rail. Fix: 10 s
+   ramps.
+4. **Trapezoidal integration rang at the snap; gear order 2 still left sub-millivolt wiggles.** Fix:
+   gear order 2, and the extractor accepts a rise of at most 5 % of the span over more than 1 % of
+   the input before it takes the falling envelope (the rising envelope moved no lobe by 0.01 mV).
+5. **First-order gear stopped one run with 'timestep too small'** (hold, 0.3 V, fs_hot, -20 C).
+   Fix: back to order 2, with the tolerance of item 4.
+6. **`$&vmax` was gone after the first `dc`** in a deck's control block (the vector lives in the
+   operating-point plot). Fix: the supply is kept with `set` before the sweeps.
+
+## Periphery (`spice/mystram_sa.spice`, `mystram_pre`, `mystram_wd`, `mystram_dec`, bench `column_lv`)
+
+7. **Sense amplifier hysteresis of about 55 mV towards the old Q.** Cause: the StrongARM outputs
+   fed the NAND SR latch directly, so their load depended on the stored bit. Fix: one minimum
+   inverter on each output (and a second, to keep the NAND's active-low inputs); the offset with no
+   mismatch is now 2 to 3 mV.
+8. **Sense amplifier energy over its share in the first cut:** 14.5 fJ a column with a 0.80/0.18
+   input pair and a 0.90/0.45 buffer. Cause: sized for offset, though the bitline split at sae is
+   near full swing at both supplies. Fix: near-minimum devices, 10.8 fJ a column (Q falling).
+9. **`periph_check` took 6 to 10 minutes.** Cause: an offset ramp clocked through a whole
+   500-device column. Fix: the offset sweep left the design bench; `periph_check` runs in 15 s.
+10. **Bench control scripts:** in `.control`, `let b = q > hi` redirected output into a file named
+    `hi`. Fix: comparisons are written `gt`, `lt`, `ge`, `le`, `eq`, `and` in every deck.
+
+## Control logic (`rtl/mystram_ctrl.sv`, `scripts/v2spice.py`)
+
+11. **Port order:** Yosys's `read_slang` put port `a` first in the netlist's port list, so a
+    subcircuit written in header order had the wrong pins. Fix: `read_verilog -sv`, and
+    `v2spice.py` checks the subcircuit's ports against the fixed interface.
+12. **Latch mapping:** Yosys mapped the resettable latch to `sg13g2_dlhq_1` with its reset folded
+    into a gate built of logic. Fix: `sg13g2_dlhrq_1` placed by name in the RTL.
+13. **Logic read energy over its share:** 1.41 pJ at 1.2 V, tt, in `ctrl_check` (a read that flips
+    all four address bits), against a 0.8 pJ share. Cause: one kit-flop toggle with its clock
+    gate and enable costs about 90 fJ, and eight states need at least eight toggles. Not fixed in
+    this phase; the whole read's figure is in the README.
+14. **`make clean` removed all of `build/`**, signoff's run folders of other benches included,
+    while they ran. Fix: `clean` removes `build/ctrl` only.
+
+## Macro (`spice/mystram.spice`, `benches/gen_benches.py`)
+
+15. **The whole-macro operating point stalled in gmin stepping** for over 8 minutes (pattern_nom,
+    tt). Cause: about 4,300 devices, latches and cells with several stable states. Fix: `uic`;
+    the cells start from `.ic`, the logic from its reset, and Q is undefined until the first,
+    unscored read.
+16. **A pattern run at reltol = 1e-4 ran past 30 minutes** (pattern_lv, tt; 112 ms a timepoint,
+    1,270 timepoints for the first 20 ns at nominal). Fix: default reltol with gear and KLU: 536
+    timepoints for the same 20 ns.
+17. **An energy `meas ... integ` over a window outside the run printed 0**, not an error. Fix:
+    each frame's energy starts at a sentinel, and a frame whose energy is not positive counts as a
+    missing edge, so no `t_access_ns` is printed and the run is not measured.
