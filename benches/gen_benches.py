@@ -23,6 +23,7 @@ N_ROWS = 16
 C_WORD = 0x5555          # checkerboard: bit i of row 0 is 1 for even i
 RESET_TICKS = 4          # RSTN low for the first ticks, first access at this CLK edge
 SEED = 20261223          # fixed seed for the unwritten rows' initial states
+SETUP = 0.4              # inputs change this many ticks before the CLK edge that samples them
 
 # One access: (write?, row, word). Scored reads carry the word they must return.
 SEQUENCE = (
@@ -37,12 +38,11 @@ SEQUENCE = (
 MODES = {
     "lv": dict(title="pattern_lv: checkerboard write and read, low-voltage mode, 5 MHz access",
                tick=25e-9, edge=1.0e-9, supply="vlv", mode=1, sdn=0, sdl=0,
-               # gear stopped every corner's run with 'timestep too small' at the CLK buffer
-               method="trap"),
+               # a largest step of 1.25 ns (the default, tick/20) stopped runs with 'timestep
+               # too small'; 0.5 ns did not
+               tmax=0.5e-9),
     "nom": dict(title="pattern_nom: checkerboard write and read, nominal mode, 50 MHz access",
-                tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0,
-                # gear against SG13G2's 'timestep too small' at nominal edges
-                method="gear"),
+                tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0, tmax=0.125e-9),
 }
 
 INPUT_PINS = (["CLK", "RSTN", "CS", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N_BITS)]
@@ -144,9 +144,10 @@ def pattern_deck(name):
         steps[f"SDL{i}"] = [(0.0, (m["sdl"] >> i) & 1)]
     word_d = 0
     for n, (kind, row, word) in enumerate(SEQUENCE):
-        # a quarter tick before the access's tick 0, while CLK is low: clear of the clock's
-        # own PWL corners (two breakpoints 1e-20 s apart stop ngspice with 'timestep too small')
-        t_set = edge_t(RESET_TICKS + 8 * n) - tick / 4
+        # 0.4 tick of set-up before the access's tick 0, while CLK is low; a quarter tick was too
+        # short for CS at ss_cold and fs_hot at 1.08 V (the first write was lost). Not on a
+        # corner of the CLK waveform, so no two breakpoints fall together.
+        t_set = edge_t(RESET_TICKS + 8 * n) - SETUP * tick
         if n == 0:
             steps["CS"].append((t_set, 1))
         steps["WE"].append((t_set, 1 if kind == "w" else 0))
@@ -156,7 +157,7 @@ def pattern_deck(name):
             word_d = word
         for i in range(N_BITS):
             steps[f"D{i}"].append((t_set, (word_d >> i) & 1))
-    steps["CS"].append((edge_t(RESET_TICKS + 8 * n_acc) - tick / 4, 0))
+    steps["CS"].append((edge_t(RESET_TICKS + 8 * n_acc) - SETUP * tick, 0))
 
     waves = {p: pwl(steps[p], vs, edge) for p in INPUT_PINS if p != "CLK"}
     waves["CLK"] = clock(vs, tick, edge, t0 - edge)
@@ -184,11 +185,11 @@ def pattern_deck(name):
         L.append(f"cq{i} q{i} 0 5f")
     L += cell_ic(states, vs)
     L += [
-        "* KLU for the 4,000-device matrix (no .noise here); the method is the mode's (see the generator)",
-        f".options method={m['method']} klu",
+        "* gear against SG13G2's 'timestep too small'; KLU for the 4,000-device matrix (no .noise here)",
+        ".options method=gear klu",
         "* uic: the operating point of the whole macro stalls in gmin stepping; the cells start from",
         "* .ic, the logic from its reset, and Q is undefined until the first (unscored) read",
-        f".tran {fmt(tick / 20)} {fmt(t_end)} uic",
+        f".tran {fmt(tick / 20)} {fmt(t_end)} 0 {fmt(m['tmax'])} uic",
         ".control",
         "save " + " ".join(["vvdd#branch", "vvdda#branch", "vdd", "vdda"] + [f"q{i}" for i in range(N_BITS)]
                            + [f"xdut.wl{r}" for r in sorted({row for _, row, _ in SEQUENCE})]

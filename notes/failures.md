@@ -66,3 +66,15 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
 17. **An energy `meas ... integ` over a window outside the run printed 0**, not an error. Fix:
     each frame's energy starts at a sentinel, and a frame whose energy is not positive counts as a
     missing edge, so no `t_access_ns` is printed and the run is not measured.
+18. **Every low-voltage pattern run stopped with 'timestep too small'** (1.6e-21 s) at the inner
+    node of the CLK input buffer, at all five corners, between 5 ns and 1.6 us, with gear and
+    with trap, with and without KLU, rshunt or a larger gmin; slower CLK edges (3 ns) made it
+    earlier, and an sg13g2_buf_2 in place of the sg13g2_buf_1 only moved it. Cause: the largest
+    time step, which ngspice takes as the print step (1.25 ns, tick/20) on a long run; the same
+    30 ns at sf_cold stopped at 4.7 ns with a 1.25 ns largest step and ran through with 0.5 or
+    0.25 ns. Fix: the low-voltage deck sets its largest step to 0.5 ns (tick/50).
+19. **The first write was lost at ss_cold and fs_hot in nominal mode** (pattern_nom, 56 and 120 bits
+    of 128). Cause: the bench changed CS, WE, A and D a quarter tick (0.625 ns) before the CLK
+    edge that samples them; at 1.08 V the first access, where CS itself rises, needs more set-up
+    for the latch enables of the logic. Fix: inputs change 0.4 tick before the edge (1 ns at
+    nominal, 10 ns at low voltage), which the datasheet is to state as the set-up time.
