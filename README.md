@@ -47,7 +47,49 @@ closure, layout, the margin model, the logic's own bench and flow, and the datas
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), with estimated wire loads, the logic
+as the kit's standard-cell transistors, and the kit's mismatch where a row has samples. The runs:
+**[A]** `signoff run signoff/mystram.toml`, as `make test` runs it from `.ci/run` on a fresh clone,
+2026-12-23; **[B]**
+`signoff sim signoff/mystram.toml pattern_lv` and **[C]** `... pattern_nom`, all five corners,
+2026-12-23, on the decks now committed; **[D]** `signoff sim signoff/mystram.toml ctrl_check
+--corner tt`; **[E]** `... periph_check --corner tt` (and `ss_cold`). Limits are the specification's.
+
+| row | limit | figure | where | run | status |
+|---|---|---|---|---|---|
+| pattern_lv_tt: low-voltage pattern, 0.7 V, 5 MHz | 128 bits | 128 | tt | A, B | met |
+| pattern_lv: low-voltage pattern at every corner | 128 bits | 128 at tt, ss_cold, ff_hot, fs_hot; sf_cold: ngspice stops ('timestep too small') at 1.39 us | 5 corners | A, B | pending |
+| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at all five corners | 5 corners | A, C | met |
+| access_nom: WL rise to the last Q, worst read | <= 6 ns | 2.84 ns (tt 2.67) | ss_cold | A, C | met |
+| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.18 pJ (VDD 2.176, VDDA 0.0007) | tt | A, C | pending |
+| column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in all 100 samples | 5 corners | A | met |
+| read_snm_0v665, mean - 3 sigma, 40 seeds | >= 45 mV | 130.0 mV | fs_hot, 85 C | A | met |
+| write_trip_0v665, mean - 3 sigma, 40 seeds | >= 60 mV | 90.8 mV | sf_cold, -20 C | A | met |
+| hold_snm_0v4, mean - 3 sigma, 40 seeds | >= 40 mV | 123.0 mV | sf_cold, -20 C | A | met |
+| hold_snm_0v3 (stretch) | >= 20 mV | 73.4 mV | sf_cold, -20 C | A | met |
+| read_snm_mean_0v7 (the model's reference) | none | 187.2 mV | tt | A | measured |
+| standby_0v4: array current, periphery off | <= 1 uA | 0.224 uA; highest WL 4.2 mV | ff_hot, 85 C | A | met |
+| model, logic bench, flow rows | | not built yet | | | pending |
+
+Other figures (schematic):
+- Low-voltage mode [B]: read energy 0.71 pJ a word at tt, 0.7 V; WL rise to Q 25.9 ns (k = 1,
+  25 ns ticks), 31.2 ns at ss_cold. Nominal [C]: the bench drivers put 0.046 pJ a read into the pins.
+- The logic alone [D], 1.2 V, tt: 1.41 pJ a read (the worst case of four address bits flipping),
+  1.88 pJ a write, 0.34 pJ an idle frame of 8 ticks; strobe edges 0.45 to 0.68 ns after CLK; no
+  glitch, strobe or value error at 1.2 V, nor at 0.665 V at ss_cold, sf_cold and fs_hot.
+- The periphery [E], 1.2 V, tt: WL rise 0.22 ns from wlen; precharge recovers a full swing in
+  0.26 ns (0.36 ns at ss_cold, 1.08 V); sae to Q 0.25 to 0.28 ns; sense amplifier 10.8 to 23.7 fJ
+  a column; decoder 65 fJ a read.
+
+Measured cost (DR5), one thread an ngspice run: a whole-macro run of about 4,300 devices takes
+18 min at nominal (pattern_nom, tt, 355 ns, with four other runs on the machine) and about 24 min
+of CPU at low voltage (pattern_lv, tt, 3.55 us; 31 min of wall time with ten runs on 8 cores). A
+margin sample takes about 1.2 s (read or hold SNM) or 0.4 s (write trip), a column sample about
+21 s. The whole `.ci/run` on 8 cores took 42 min 53 s (a fresh clone, `HOME=$(mktemp -d) CI=true
+bash .ci/run`, 2026-12-23), most of it the ten macro runs.
+
+The verdict of that run is `SIGNOFF OPEN`: not signed off. Everything that failed stands in
+`signoff/pending`, which `make test` prints after the run.
 
 ## Set-up and use
 
