@@ -38,8 +38,9 @@ SEQUENCE = (
 MODES = {
     "lv": dict(title="pattern_lv: checkerboard write and read, low-voltage mode, 5 MHz access",
                tick=25e-9, edge=1.0e-9, supply="vlv", mode=1, sdn=0, sdl=0,
-               # a largest step of 1.25 ns (the default, tick/20) stopped runs with 'timestep
-               # too small'; 0.5 ns did not
+               # with a largest step of 1.25 ns (the default, tick/20) every corner's run stopped
+               # with 'timestep too small'; with 0.5 ns four corners run through, and sf_cold
+               # still stops (signoff/pending)
                tmax=0.5e-9),
     "nom": dict(title="pattern_nom: checkerboard write and read, nominal mode, 50 MHz access",
                 tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0, tmax=0.125e-9),

@@ -15,8 +15,8 @@ xsa  sae bl br q vdd vss mystram_sa
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + MODE SDN0 SDN1 SDN2 SDL0 SDL1 SDL2
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-* CLK input buffer: the pin sees one small gate (1.4 um); the buffer drives the logic's clock
-* gates (about 10 kit-cell inputs), 0.1 ns edges at 1.2 V, and spends little of the read energy
+* CLK input buffer: the pin sees one small gate (1.4 um of gate); the buffer drives the logic's
+* clock gates (about 10 kit-cell inputs); the smallest kit buffer, for the read energy
 xclkbuf clki CLK VDD VSS sg13g2_buf_1
 xctrl clki RSTN CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15

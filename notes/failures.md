@@ -72,7 +72,9 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
     earlier, and an sg13g2_buf_2 in place of the sg13g2_buf_1 only moved it. Cause: the largest
     time step, which ngspice takes as the print step (1.25 ns, tick/20) on a long run; the same
     30 ns at sf_cold stopped at 4.7 ns with a 1.25 ns largest step and ran through with 0.5 or
-    0.25 ns. Fix: the low-voltage deck sets its largest step to 0.5 ns (tick/50).
+    0.25 ns. Partly fixed: the low-voltage deck sets its largest step to 0.5 ns (tick/50); tt,
+    ss_cold, ff_hot and fs_hot then run through (128 bits), and sf_cold still stops at 1.39 us,
+    so row pattern_lv stands in signoff/pending.
 19. **The first write was lost at ss_cold and fs_hot in nominal mode** (pattern_nom, 56 and 120 bits
     of 128). Cause: the bench changed CS, WE, A and D a quarter tick (0.625 ns) before the CLK
     edge that samples them; at 1.08 V the first access, where CS itself rises, needs more set-up
