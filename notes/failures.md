@@ -69,14 +69,17 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
 18. **Every low-voltage pattern run stopped with 'timestep too small'** (1.6e-21 s) at the inner
     node of the CLK input buffer, at all five corners, between 5 ns and 1.6 us, with gear and
     with trap, with and without KLU, rshunt or a larger gmin; slower CLK edges (3 ns) made it
-    earlier, and an sg13g2_buf_2 in place of the sg13g2_buf_1 only moved it. Cause: the largest
-    time step, which ngspice takes as the print step (1.25 ns, tick/20) on a long run; the same
+    earlier, and an sg13g2_buf_2 in place of the sg13g2_buf_1 only moved it. Cause not found;
+    what was seen is that it depends on the largest time step, which ngspice takes as the print
+    step (1.25 ns, tick/20) on a long run: the same
     30 ns at sf_cold stopped at 4.7 ns with a 1.25 ns largest step and ran through with 0.5 or
     0.25 ns. Partly fixed: the low-voltage deck sets its largest step to 0.5 ns (tick/50); tt,
     ss_cold, ff_hot and fs_hot then run through (128 bits), and sf_cold still stops at 1.39 us,
     so row pattern_lv stands in signoff/pending.
 19. **The first write was lost at ss_cold and fs_hot in nominal mode** (pattern_nom, 56 and 120 bits
     of 128). Cause: the bench changed CS, WE, A and D a quarter tick (0.625 ns) before the CLK
-    edge that samples them; at 1.08 V the first access, where CS itself rises, needs more set-up
-    for the latch enables of the logic. Fix: inputs change 0.4 tick before the edge (1 ns at
-    nominal, 10 ns at low voltage), which the datasheet is to state as the set-up time.
+    edge that samples them, and at 1.08 V the first access, where CS itself rises, is the one
+    that failed: taken to be too little set-up for the logic's latch enables (not probed inside
+    the logic). Fix: inputs change 0.4 tick before the edge (1 ns at nominal, 10 ns at low
+    voltage); all five nominal corners then read 128 bits. The datasheet is to state it as the
+    set-up time.
