@@ -1,16 +1,21 @@
 #!/usr/bin/env python3
-"""Writes the macro-level benches benches/pattern_lv.sp, benches/pattern_nom.sp and benches/standby.sp.
+"""Writes the macro-level benches pattern_lv.sp, pattern_nom.sp, standby.sp and hold_cycle.sp.
 
 The decks are long (a PWL per pin, a measure per bit, an initial state per cell), so they are
 generated from the access sequence below; the files are committed and say that they are generated.
 
-    python3 benches/gen_benches.py          # rewrite the three decks
+    python3 benches/gen_benches.py          # rewrite the four decks
     python3 benches/gen_benches.py --check  # fail if a committed deck differs from what this writes
 
 The pattern (DR2): reset; write the checkerboard C to rows 0 and 14 and its inverse to rows 1 and 15;
 one unscored read of row 1; read rows 0, 1, 14, 15; write the inverse pattern; read rows 1, 0, 15, 14.
 Every scored read flips all 16 Q bits relative to the read before it, so a dead sense path or a
-missing access scores wrong bits and has no Q edge to time.
+missing access scores wrong bits and has no Q edge to time. pattern_nom then writes a word W whose
+bits do not repeat the checkerboard's period to a middle row and its complement to the row of the
+complementary address, and reads both: a swapped address, data or Q net that the checkerboard on
+rows 0, 1, 14 and 15 cannot see reads W wrong (its own figure, word_bits_ok).
+
+The scoring is one control-language loop over the table of accesses (start time, row, kind, word).
 """
 import argparse
 import pathlib
@@ -34,15 +39,27 @@ SEQUENCE = (
     + [("r", 1, C_WORD), ("r", 0, ~C_WORD & 0xFFFF), ("r", 15, C_WORD), ("r", 14, ~C_WORD & 0xFFFF)]
 )
 
+# A middle row, and a word whose even bits and odd bits are each half ones in no repeating order:
+# with the checkerboard, a swap of any two address lines among A1..A3 or of most pairs of data or
+# Q nets changes what row 10 returns. Row 5 has the complementary address, so every address pin
+# and every Q bit flips between the two reads.
+W_ROW, W_WORD = 10, 0x36C9
+SEQUENCE_WORD = [("w", 15 - W_ROW, ~W_WORD & 0xFFFF), ("w", W_ROW, W_WORD),
+                 ("u", 15 - W_ROW, ~W_WORD & 0xFFFF), ("x", W_ROW, W_WORD)]
+
+# Access kinds in the deck's table: write, unscored read, pattern read, read of the word W.
+KIND_CODE = {"w": 0, "u": 1, "r": 2, "x": 3}
+
 # Mode settings: tick period, edge time of the bench's PWL, supply parameter, pins MODE and codes.
 MODES = {
     "lv": dict(title="pattern_lv: checkerboard write and read, low-voltage mode, 5 MHz access",
-               tick=25e-9, edge=1.0e-9, supply="vlv", mode=1, sdn=0, sdl=0,
+               sequence=SEQUENCE, tick=25e-9, edge=1.0e-9, supply="vlv", mode=1, sdn=0, sdl=0,
                # with a largest step of 1.25 ns (the default, tick/20) every corner's run stopped
                # with 'timestep too small'; with 0.5 ns four corners run through, and sf_cold
                # still stops (signoff/pending)
                tmax=0.5e-9),
     "nom": dict(title="pattern_nom: checkerboard write and read, nominal mode, 50 MHz access",
+                sequence=SEQUENCE + SEQUENCE_WORD,
                 tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0, tmax=0.125e-9),
 }
 
@@ -65,13 +82,115 @@ def header(title):
     ]
 
 
+def macro_pins():
+    return ["vdd", "vdda", "0"] + [p.lower() + "_p" for p in INPUT_PINS] + [f"q{i}" for i in range(N_BITS)]
+
+
 def macro_instance():
-    pins = ["vdd", "vdda", "0"] + [p.lower() + "_p" for p in INPUT_PINS] + [f"q{i}" for i in range(N_BITS)]
-    lines = ["xdut"]
-    for k in range(0, len(pins), 12):
-        lines.append("+ " + " ".join(pins[k:k + 12]))
-    lines[-1] += " mystram"
-    return lines
+    """The macro, its top level and columns opened (flat_top), with an ammeter in each block's
+    supply pin. Returns (lines, ammeters by group)."""
+    top, cells = flat_top(macro_pins())
+    probes, groups = supply_probes(cells, top)
+    lines = ["* the macro: spice/mystram.spice's top and column levels opened here, each block as in",
+             "* the netlist, so that each block's supply current can be read (.probe ammeters)"]
+    for line in top:
+        words = line.split()
+        out, cur = [], ""
+        for w in words:
+            if len(cur) + len(w) > 96:
+                out.append(cur.rstrip())
+                cur = "+ "
+            cur += w + " "
+        out.append(cur.rstrip())
+        lines += out
+    return lines + probes, groups
+
+
+def read_subckts(path):
+    """The subcircuits of a SPICE file: name -> (ports, instance lines), continuations joined."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    subs, cur = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            cur = words[1]
+            subs[cur] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            cur = None
+        elif cur is not None:
+            subs[cur][1].append(words)
+    return subs
+
+
+# The levels of spice/mystram.spice that the macro benches open: the top and its column, so
+# that each block's supply pin can carry an ammeter (.probe) and the read breaks down by block.
+SPICE_DIR = HERE.parent / "spice"
+TOP_FILE = SPICE_DIR / "mystram.spice"
+OPENED = ("mystram", "mystram_col")
+
+
+def flat_top(pin_nets, subs=None, name="mystram", prefix="x"):
+    """Instance lines of `name` with its pins on `pin_nets`, the OPENED levels expanded, inner
+    nets and instances named by their path (xcol3_xsa). Returns (lines, {instance: subckt})."""
+    subs = subs or read_subckts(TOP_FILE)
+    ports, body = subs[name]
+    if len(ports) != len(pin_nets):
+        raise ValueError(f"{name}: {len(ports)} ports, {len(pin_nets)} nets")
+    net = dict(zip(ports, pin_nets))
+    lines, cells = [], {}
+    for words in body:
+        inst, nodes, sub = words[0], words[1:-1], words[-1]
+        if "=" in sub or not inst.lower().startswith("x"):
+            raise ValueError(f"{name}: only subcircuit instances expected, got {' '.join(words)}")
+        mapped = [net.get(n, n if prefix == "x" or n == "0" else f"{prefix}_{n}") for n in nodes]
+        path = inst if prefix == "x" else f"{prefix}_{inst}"
+        if sub in OPENED:
+            sub_lines, sub_cells = flat_top(mapped, subs, sub, path)
+            lines += sub_lines
+            cells.update(sub_cells)
+        else:
+            lines.append(" ".join([path] + mapped + [sub]))
+            cells[path] = sub
+    return lines, cells
+
+
+# Each block's supply pin, by name, and the group of the read energy it counts in. The ports come
+# from the blocks' own files; the logic's netlist is built (vdd vss last, scripts/v2spice.py) and
+# the kit's buffer has ports X A VDD VSS.
+SUPPLY = {"mystram_ctrl": ("logic", "vdd"), "sg13g2_buf_1": ("logic", "VDD"),
+          "mystram_dec": ("dec", "vdd"), "mystram_pre": ("pre", "vdd"), "mystram_wd": ("wd", "vdd"),
+          "mystram_sa": ("sa", "vdd"), "mystram_array": ("array", "vdda")}
+GROUPS = ("logic", "dec", "pre", "wd", "sa", "array")
+
+
+def block_ports():
+    ports = {"sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
+    for f in ("mystram_dec", "mystram_pre", "mystram_wd", "mystram_sa", "mystram_array"):
+        for name, (pins, _) in read_subckts(SPICE_DIR / f"{f}.spice").items():
+            ports[name] = pins
+    return ports
+
+
+def supply_probes(cells, top_lines):
+    """.probe lines, one ammeter in the supply pin of each block, and the ammeters by group."""
+    ports = block_ports()
+    nodes = {line.split()[0]: line.split()[1:-1] for line in top_lines}
+    groups = {g: [] for g in GROUPS}
+    lines = []
+    for inst, sub in sorted(cells.items()):
+        group, pin = SUPPLY[sub]
+        if sub == "mystram_ctrl":
+            idx = len(nodes[inst]) - 1          # vdd vss are its last two ports
+        else:
+            idx = ports[sub].index(pin) + 1
+        lines.append(f".probe i({inst},{idx})")
+        groups[group].append(f"{inst}:{pin.lower()}#branch")  # ngspice names it by the port
+    return lines, groups
 
 
 def drivers(waves, vs):
@@ -106,13 +225,40 @@ def clock(vs, tick, edge, t0):
     return f"pulse({{{vs}}} 0 {fmt(t0)} {fmt(edge)} {fmt(edge)} {fmt(tick / 2 - edge)} {fmt(tick)})"
 
 
+def cell_node(r, c):
+    return f"xarr.xr{r}.xc{c}"
+
+
 def cell_ic(states, vs):
     lines = ["* stored states at t = 0 (a failed operating point would leave cells mid-rail)"]
     for (r, c), bit in sorted(states.items()):
-        node = f"xdut.xarr.xr{r}.xc{c}"
         hi, lo = ("q", "qb") if bit else ("qb", "q")
-        lines.append(f".ic v({node}.{hi})={{{vs}}} v({node}.{lo})=0")
+        lines.append(f".ic v({cell_node(r, c)}.{hi})={{{vs}}} v({cell_node(r, c)}.{lo})=0")
     return lines
+
+
+def cell_saves():
+    return [f"{cell_node(r, c)}.{n}" for r in range(N_ROWS) for c in range(N_BITS) for n in ("q", "qb")]
+
+
+def retention_count(states, name="cells_held"):
+    """Control lines that count the cells whose last stored state (q above qb = 1) is `states`."""
+    L = [
+        "* retention: a cell holds when q - qb at the last point has the sign of its expected bit",
+        "* and at least a fifth of the array supply in size (a mid-rail cell is not held)",
+        "let n_last = length(time) - 1",
+        "let v_min = 0.2 * v(vdda)[n_last]",
+        f"let {name} = 0",
+    ]
+    for (r, c), bit in sorted(states.items()):
+        node = cell_node(r, c)
+        test = "gt v_min" if bit else "lt -v_min"
+        L.append(f"let {name} = {name} + (v({node}.q)[n_last] - v({node}.qb)[n_last] {test})")
+    return L
+
+
+def powers_of_two():
+    return "compose pw values " + " ".join(str(1 << i) for i in range(N_BITS + 1))
 
 
 def initial_states(written_rows, first_words):
@@ -128,28 +274,17 @@ def initial_states(written_rows, first_words):
     return states
 
 
-def pattern_deck(name):
-    m = MODES[name]
-    tick, edge, vs = m["tick"], m["edge"], m["supply"]
-    t0 = tick  # CLK edge m at t0 + m * tick
-    edge_t = lambda k: t0 + k * tick
-    n_acc = len(SEQUENCE)
-    t_end = edge_t(RESET_TICKS + 8 * n_acc + 1)
-
-    # pin levels as step lists (time, level)
-    steps = {p: [(0.0, 0)] for p in INPUT_PINS}
-    steps["RSTN"].append((edge_t(1) + tick / 4, 1))
-    steps["MODE"] = [(0.0, m["mode"])]
-    for i in range(3):
-        steps[f"SDN{i}"] = [(0.0, (m["sdn"] >> i) & 1)]
-        steps[f"SDL{i}"] = [(0.0, (m["sdl"] >> i) & 1)]
+def access_steps(sequence, tick, t_acc, first_level_cs=True):
+    """Step lists of CS, WE, A and D for accesses starting at CLK edges t_acc[n]. Inputs change
+    SETUP ticks before the edge that samples them, while CLK is low."""
+    steps = {p: [(0.0, 0)] for p in ["CS", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N_BITS)]}
     word_d = 0
-    for n, (kind, row, word) in enumerate(SEQUENCE):
+    for n, (kind, row, word) in enumerate(sequence):
         # 0.4 tick of set-up before the access's tick 0, while CLK is low; a quarter tick was too
         # short for CS at ss_cold and fs_hot at 1.08 V (the first write was lost). Not on a
         # corner of the CLK waveform, so no two breakpoints fall together.
-        t_set = edge_t(RESET_TICKS + 8 * n) - SETUP * tick
-        if n == 0:
+        t_set = t_acc[n] - SETUP * tick
+        if n == 0 or t_acc[n] - t_acc[n - 1] > 8 * tick + tick / 2:
             steps["CS"].append((t_set, 1))
         steps["WE"].append((t_set, 1 if kind == "w" else 0))
         for i in range(4):
@@ -158,13 +293,134 @@ def pattern_deck(name):
             word_d = word
         for i in range(N_BITS):
             steps[f"D{i}"].append((t_set, (word_d >> i) & 1))
-    steps["CS"].append((edge_t(RESET_TICKS + 8 * n_acc) - SETUP * tick, 0))
+        if n + 1 == len(sequence) or t_acc[n + 1] - t_acc[n] > 8 * tick + tick / 2:
+            steps["CS"].append((t_acc[n] + 8 * tick - SETUP * tick, 0))
+    return steps
+
+
+def access_table(sequence, t_acc):
+    """The deck's table of accesses as control-language vectors."""
+    return [
+        "* table of accesses: CLK edge of tick 0 (s), row, kind (0 write, 1 unscored read,",
+        "* 2 pattern read, 3 read of the word W) and the word a read must return",
+        "compose acc_t values " + " ".join(f"{t:.6e}" for t in t_acc),
+        "compose acc_row values " + " ".join(str(row) for _, row, _ in sequence),
+        "compose acc_kind values " + " ".join(str(KIND_CODE[k]) for k, _, _ in sequence),
+        "compose acc_word values " + " ".join(str(w) for _, _, w in sequence),
+        powers_of_two(),
+    ]
+
+
+def scoring_loop(tick):
+    """One loop over the accesses: the addressed wordline must rise and no other pass half the
+    supply; a read's 16 Q bits must reach the valid level (80 % rising, 20 % falling) in the
+    expected direction within its 8-tick frame, and hold a valid level a quarter tick before its end."""
+    rows = " ".join(str(r) for r in range(N_ROWS))
+    bits = " ".join(str(i) for i in range(N_BITS))
+    return [
+        "let bits_ok = 0",
+        "let word_bits_ok = 0",
+        "let n_missing = 0",
+        "let wl_wrong = 0",
+        "let t_acc_max = 0",
+        "let n_pattern = 0",
+        "let e_vdd_sum = 0",
+        "let e_vdda_sum = 0",
+        "let q_pins_sum = 0",
+    ] + [f"let e_{g}_sum = 0" for g in GROUPS + ("q",)] + [
+        "let k = 0",
+        "while k lt length(acc_t)",
+        "  let ts = acc_t[k]",
+        f"  let te = ts + {8 * tick:.6e}",
+        f"  let t_sample = te - {tick / 4:.6e}",
+        "  let row = acc_row[k]",
+        "  let kind = acc_kind[k]",
+        "  let w = acc_word[k]",
+        f"  foreach r {rows}",
+        "    let wl_hi = -1",
+        "    meas tran wl_hi max v(wl$r) from=$&ts to=$&te",
+        "    if $r ne row and wl_hi gt vhalf",
+        "      let wl_wrong = wl_wrong + 1",
+        "    end",
+        "  end",
+        "  set row = $&row",
+        "  let t_wl = -1",
+        "  meas tran t_wl when v(wl$row)=$&vhalf rise=1 from=$&ts to=$&te",
+        "  if t_wl lt 0",
+        "    let n_missing = n_missing + 1",
+        "  end",
+        "  if kind ge 2",
+        f"    foreach b {bits}",
+        "      let bit = floor(w / pw[$b]) - 2 * floor(w / (2 * pw[$b]))",
+        "      let t_q = -1",
+        "      if bit eq 1",
+        "        meas tran t_q when v(q$b)=$&vhi rise=1 from=$&ts to=$&te",
+        "      else",
+        "        meas tran t_q when v(q$b)=$&vlo fall=1 from=$&ts to=$&te",
+        "      end",
+        "      if t_q lt 0",
+        "        let n_missing = n_missing + 1",
+        "      else",
+        "        if t_q - t_wl gt t_acc_max",
+        "          let t_acc_max = t_q - t_wl",
+        "        end",
+        "      end",
+        "      let v_q = -1",
+        "      meas tran v_q find v(q$b) at=$&t_sample",
+        "      if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ge 0 and v_q lt vlo)",
+        "        if kind eq 2",
+        "          let bits_ok = bits_ok + 1",
+        "        else",
+        "          let word_bits_ok = word_bits_ok + 1",
+        "        end",
+        "      end",
+        "    end",
+        "  end",
+        "  if kind eq 2",
+        "    let e_vdd = -1",
+        "    meas tran e_vdd integ p_vdd from=$&ts to=$&te",
+        "    meas tran e_vdda integ p_vdda from=$&ts to=$&te",
+        "    meas tran q_pins integ ipins from=$&ts to=$&te",
+        "    if e_vdd le 0",
+        "      let n_missing = n_missing + 1",
+        "    end",
+        "    let e_vdd_sum = e_vdd_sum + e_vdd",
+        "    let e_vdda_sum = e_vdda_sum + e_vdda",
+        "    let q_pins_sum = q_pins_sum + q_pins",
+    ] + [line for g in GROUPS + ("q",) for line in (
+        f"    let e_{g} = -1",
+        f"    meas tran e_{g} integ p_{g} from=$&ts to=$&te",
+        f"    let e_{g}_sum = e_{g}_sum + e_{g}")] + [
+        "    let n_pattern = n_pattern + 1",
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]
+
+
+def pattern_deck(name):
+    m = MODES[name]
+    tick, edge, vs, sequence = m["tick"], m["edge"], m["supply"], m["sequence"]
+    t0 = tick  # CLK edge m at t0 + m * tick
+    edge_t = lambda k: t0 + k * tick
+    n_acc = len(sequence)
+    t_end = edge_t(RESET_TICKS + 8 * n_acc + 1)
+    t_acc = [edge_t(RESET_TICKS + 8 * n) for n in range(n_acc)]
+
+    # pin levels as step lists (time, level)
+    steps = {p: [(0.0, 0)] for p in INPUT_PINS}
+    steps["RSTN"].append((edge_t(1) + tick / 4, 1))
+    steps["MODE"] = [(0.0, m["mode"])]
+    for i in range(3):
+        steps[f"SDN{i}"] = [(0.0, (m["sdn"] >> i) & 1)]
+        steps[f"SDL{i}"] = [(0.0, (m["sdl"] >> i) & 1)]
+    steps.update(access_steps(sequence, tick, t_acc))
 
     waves = {p: pwl(steps[p], vs, edge) for p in INPUT_PINS if p != "CLK"}
     waves["CLK"] = clock(vs, tick, edge, t0 - edge)
 
     first = {}
-    for kind, row, word in SEQUENCE:
+    for kind, row, word in sequence:
         if kind == "w" and row not in first:
             first[row] = word
     states = initial_states(set(first), first)
@@ -178,12 +434,10 @@ def pattern_deck(name):
         f"* bench supply of the drivers and the Q loads, same volts, not counted in the macro's energy",
         f"vbench vbench 0 {{{vs}}}",
     ]
-    L += macro_instance()
+    dut, groups = macro_instance()
+    L += dut
     L += drivers(waves, vs)
-    L.append("* Q pin loads: one sg13g2_inv_1 and 5 fF each")
-    for i in range(N_BITS):
-        L.append(f"xlq{i} ql{i} q{i} vbench 0 sg13g2_inv_1")
-        L.append(f"cq{i} q{i} 0 5f")
+    L += q_loads(ammeters=True)
     L += cell_ic(states, vs)
     L += [
         "* gear against SG13G2's 'timestep too small'; KLU for the 4,000-device matrix (no .noise here)",
@@ -193,8 +447,10 @@ def pattern_deck(name):
         f".tran {fmt(tick / 20)} {fmt(t_end)} 0 {fmt(m['tmax'])} uic",
         ".control",
         "save " + " ".join(["vvdd#branch", "vvdda#branch", "vdd", "vdda"] + [f"q{i}" for i in range(N_BITS)]
-                           + [f"xdut.wl{r}" for r in sorted({row for _, row, _ in SEQUENCE})]
-                           + [f"vm_{p.lower()}#branch" for p in INPUT_PINS]),
+                           + [f"wl{r}" for r in range(N_ROWS)]
+                           + [f"vm_{p.lower()}#branch" for p in INPUT_PINS]
+                           + [f"vmq{i}#branch" for i in range(N_BITS)]
+                           + [a for g in GROUPS for a in groups[g]]),
         "run",
         "let vs = v(vdd)[0]",
         "let vhalf = vs / 2",
@@ -206,82 +462,68 @@ def pattern_deck(name):
     ]
     for p in INPUT_PINS:
         L.append(f"let ipins = ipins + (vm_{p.lower()}#branch + abs(vm_{p.lower()}#branch)) / 2")
+    L.append("* each block's power from its supply ammeter; Q: what the buffers put into the pin loads")
+    for g in GROUPS:
+        supply = "v(vdda)" if g == "array" else "v(vdd)"
+        L.append(f"let p_{g} = 0 * vvdd#branch")
+        for amm in groups[g]:
+            L.append(f"let p_{g} = p_{g} + {supply} * {amm}")
+    L.append("let p_q = 0 * vvdd#branch")
+    for i in range(N_BITS):
+        L.append(f"let p_q = p_q + v(vdd) * (vmq{i}#branch + abs(vmq{i}#branch)) / 2")
+    L.append("* comparisons as gt/lt: in .control, < and > redirect output")
+    L += access_table(sequence, t_acc)
+    L += scoring_loop(tick)
     L += [
-        "* comparisons as gt/lt: in .control, < and > redirect output",
-        "let bits_ok = 0",
-        "let n_missing = 0",
-        "let t_acc_max = 0",
-        "let e_vdd_sum = 0",
-        "let e_vdda_sum = 0",
-        "let q_pins_sum = 0",
-    ]
-    n_scored = 0
-    prev_word = None
-    for n, (kind, row, word) in enumerate(SEQUENCE):
-        if kind == "w":
-            continue
-        if kind == "u":
-            prev_word = word
-            continue
-        n_scored += 1
-        ts, te = edge_t(RESET_TICKS + 8 * n), edge_t(RESET_TICKS + 8 * n + 8)
-        t_sample = te - tick / 4
-        L.append(f"* read {n_scored}: access {n}, row {row}, expect {word:04x}; frame {fmt(ts)} to {fmt(te)}")
-        L.append("let t_wl = -1")
-        L.append(f"meas tran t_wl when v(xdut.wl{row})=$&vhalf rise=1 from={fmt(ts)} to={fmt(te)}")
-        L.append("if t_wl lt 0")
-        L.append("  let n_missing = n_missing + 1")
-        L.append("end")
-        for i in range(N_BITS):
-            bit = (word >> i) & 1
-            assert prev_word is not None and bit != (prev_word >> i) & 1, "each scored read flips every bit"
-            edge_kw = "rise" if bit else "fall"
-            L.append("let t_q = -1")
-            L.append(f"meas tran t_q when v(q{i})=$&vhalf {edge_kw}=1 from={fmt(ts)} to={fmt(te)}")
-            L.append("if t_q lt 0")
-            L.append("  let n_missing = n_missing + 1")
-            L.append("else")
-            L.append("  if t_q - t_wl gt t_acc_max")
-            L.append("    let t_acc_max = t_q - t_wl")
-            L.append("  end")
-            L.append("end")
-            L.append("let v_q = -1")
-            L.append(f"meas tran v_q find v(q{i}) at={fmt(t_sample)}")
-            cond = "v_q gt vhi" if bit else "v_q ge 0 and v_q lt vlo"
-            L.append(f"if {cond}")
-            L.append("  let bits_ok = bits_ok + 1")
-            L.append("end")
-        L.append("let e_vdd = -1")
-        L.append(f"meas tran e_vdd integ p_vdd from={fmt(ts)} to={fmt(te)}")
-        L.append(f"meas tran e_vdda integ p_vdda from={fmt(ts)} to={fmt(te)}")
-        L.append(f"meas tran q_pins integ ipins from={fmt(ts)} to={fmt(te)}")
-        L.append("if e_vdd le 0")
-        L.append("  let n_missing = n_missing + 1")
-        L.append("end")
-        L.append("let e_vdd_sum = e_vdd_sum + e_vdd")
-        L.append("let e_vdda_sum = e_vdda_sum + e_vdda")
-        L.append("let q_pins_sum = q_pins_sum + q_pins")
-        prev_word = word
-    L += [
-        f"let e_read_vdd_pj = e_vdd_sum / {n_scored} * 1e12",
-        f"let e_read_vdda_pj = e_vdda_sum / {n_scored} * 1e12",
+        "let e_read_vdd_pj = e_vdd_sum / n_pattern * 1e12",
+        "let e_read_vdda_pj = e_vdda_sum / n_pattern * 1e12",
         "let e_read_pj = e_read_vdd_pj + e_read_vdda_pj",
-        f"let e_pins_pj = vs * q_pins_sum / {n_scored} * 1e12",
+        "let e_pins_pj = vs * q_pins_sum / n_pattern * 1e12",
         "let t_access_ns = t_acc_max * 1e9",
-        f"echo \"bits_ok = $&bits_ok\"",
+        "echo \"bits_ok = $&bits_ok\"",
+    ]
+    if any(k == "x" for k, _, _ in sequence):
+        L.append("echo \"word_bits_ok = $&word_bits_ok\"")
+    L += [
         "echo \"missing_edges = $&n_missing\"",
-        "* a missing WL or Q edge is an error: no access time is printed, so the row is not measured",
-        "if n_missing eq 0",
+        "echo \"wl_wrong = $&wl_wrong\"",
+        "* a missing WL or Q edge, or a wordline other than the addressed one, is an error: no",
+        "* access time is printed, so the row is not measured",
+        "if n_missing eq 0 and wl_wrong eq 0",
         "  echo \"t_access_ns = $&t_access_ns\"",
         "end",
         "echo \"e_read_pj = $&e_read_pj\"",
         "echo \"e_read_vdd_pj = $&e_read_vdd_pj\"",
         "echo \"e_read_vdda_pj = $&e_read_vdda_pj\"",
         "echo \"e_pins_pj = $&e_pins_pj\"",
+        "* the read by block (each from its own supply pin; Q is part of the sense amplifiers' share)",
+    ]
+    for g in GROUPS + ("q",):
+        L.append(f"let e_{g}_pj = e_{g}_sum / n_pattern * 1e12")
+        L.append(f"echo \"e_{g}_pj = $&e_{g}_pj\"")
+    L += [
         ".endc",
         ".end",
     ]
     return "\n".join(L) + "\n"
+
+
+def q_loads(ammeters=False):
+    L = ["* Q pin loads: one sg13g2_inv_1 and 5 fF each" + (", behind a 0 V ammeter" if ammeters else "")]
+    for i in range(N_BITS):
+        node = f"qo{i}" if ammeters else f"q{i}"
+        if ammeters:
+            L.append(f"vmq{i} q{i} {node} 0")
+        L.append(f"xlq{i} ql{i} {node} vbench 0 sg13g2_inv_1")
+        L.append(f"cq{i} {node} 0 5f")
+    return L
+
+
+# Standby: the least VDDA current that 256 cells holding their states at 0.4 V can draw. An array
+# that is not powered (VDDA open inside the macro, or the cells on the 0 V VDD) leaves VDDA only
+# the junction leakage of its wiring, pA; the cells at 0.4 V draw 0.224 uA at ff_hot, 85 C
+# (standby, first phase). The row is judged at ff_hot only; the floor is a thousandth of that.
+STANDBY_FLOOR_UA = 2e-4
 
 
 def standby_deck():
@@ -295,36 +537,147 @@ def standby_deck():
         "* every input held at 0 V by a driver whose input sits at the bench supply",
         "vbench vbench 0 {vdd}",
     ]
-    L += macro_instance()
+    L += macro_instance()[0]
     waves = {p: "{vdd}" for p in INPUT_PINS}
     L += drivers(waves, "vdd")
-    for i in range(N_BITS):
-        L.append(f"xlq{i} ql{i} q{i} vbench 0 sg13g2_inv_1")
-        L.append(f"cq{i} q{i} 0 5f")
+    L += q_loads()
     states = {(r, c): (r + c) % 2 for r in range(N_ROWS) for c in range(N_BITS)}
     L += cell_ic(states, "vdd")
     L += [
         ".options method=gear reltol=1e-4",
         f".tran 1n {fmt(t_end)} uic",
         ".control",
-        "save vvdda#branch " + " ".join(f"xdut.wl{r}" for r in range(N_ROWS))
-        + " xdut.xarr.xr0.xc0.q xdut.xarr.xr0.xc0.qb",
+        "save vvdda#branch vdda " + " ".join(f"wl{r}" for r in range(N_ROWS)) + " " + " ".join(cell_saves()),
         "run",
         f"meas tran i_vdda avg vvdda#branch from={fmt(t_end - 200e-9)} to={fmt(t_end)}",
-        "let i_vdda_ua = -i_vdda * 1e6",
-        "let wl_max = v(xdut.wl0)",
+        "let i_cells_ua = -i_vdda * 1e6",
+        "let wl_max = v(wl0)",
     ]
     for r in range(1, N_ROWS):
-        L.append(f"let wl_max = (wl_max + v(xdut.wl{r}) + abs(wl_max - v(xdut.wl{r}))) / 2")
+        L.append(f"let wl_max = (wl_max + v(wl{r}) + abs(wl_max - v(wl{r}))) / 2")
+    L.append("let wl_max_mv = vecmax(wl_max) * 1e3")
+    L += retention_count(states)
     L += [
-        "let wl_max_mv = vecmax(wl_max) * 1e3",
-        "* the stored state must survive: cell (0,0) holds 0 (q low)",
-        "let q00_mv = v(xdut.xarr.xr0.xc0.q)[length(wl_max) - 1] * 1e3",
-        "let qb00_mv = v(xdut.xarr.xr0.xc0.qb)[length(wl_max) - 1] * 1e3",
-        "echo \"i_vdda_ua = $&i_vdda_ua\"",
+        f"let floor_ua = {STANDBY_FLOOR_UA:g}",
+        "echo \"cells_held = $&cells_held\"",
+        "echo \"i_cells_ua = $&i_cells_ua\"",
+        "echo \"floor_ua = $&floor_ua\"",
         "echo \"wl_max_mv = $&wl_max_mv\"",
-        "echo \"q00_mv = $&q00_mv\"",
-        "echo \"qb00_mv = $&qb00_mv\"",
+        "* the row's figure only when every cell kept its state and the current is one that a",
+        "* powered array draws: otherwise the row has no figure and fails",
+        f"if cells_held eq {N_ROWS * N_BITS} and i_cells_ua gt floor_ua",
+        "  echo \"i_vdda_ua = $&i_cells_ua\"",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(L) + "\n"
+
+
+# Hold cycle, nominal mode at {vdd}: write C to row 0 and its inverse to row 15; finish the access,
+# RSTN low, then VDD (and the inputs with it) ramps to 0 V while VDDA ramps to 0.4 V; hold; both
+# ramp back; RSTN low for two more ticks; then read rows 0 and 15. The ramps are far faster than a
+# regulator's (a harder case for the wordlines, which float while VDD is low) and short enough
+# for CI.
+HOLD = dict(tick=2.5e-9, edge=0.1e-9, vhold=0.4, ramp=50e-9, hold=200e-9)
+HOLD_SEQUENCE = [("w", 0, C_WORD), ("w", 15, ~C_WORD & 0xFFFF)]
+HOLD_READS = [("r", 0, C_WORD), ("r", 15, ~C_WORD & 0xFFFF)]
+
+
+def hold_cycle_deck():
+    h = HOLD
+    tick, edge = h["tick"], h["edge"]
+    t0 = tick
+    edge_t = lambda k: t0 + k * tick
+    t_acc = [edge_t(RESET_TICKS + 8 * n) for n in range(len(HOLD_SEQUENCE))]
+    t_rstn_lo = edge_t(RESET_TICKS + 8 * len(HOLD_SEQUENCE)) + tick / 4
+    t_down = t_rstn_lo + tick
+    t_low = t_down + h["ramp"]
+    t_up = t_low + h["hold"]
+    t_top = t_up + h["ramp"]
+    # the CLK stops before VDD goes down and restarts once it is up; RSTN rises two ticks later
+    k_restart = int((t_top - t0) / tick) + 1
+    t_rstn_hi = edge_t(k_restart + 2) + tick / 4
+    k_read = k_restart + 4
+    t_reads = [edge_t(k_read + 8 * n) for n in range(len(HOLD_READS))]
+    t_end = t_reads[-1] + 9 * tick
+    sequence = HOLD_SEQUENCE + HOLD_READS
+
+    steps = {p: [(0.0, 0)] for p in INPUT_PINS}
+    steps["RSTN"] += [(edge_t(1) + tick / 4, 1), (t_rstn_lo, 0), (t_rstn_hi, 1)]
+    steps.update(access_steps(sequence, tick, t_acc + t_reads))
+    clk = [(0.0, 0)]
+    for k in range(0, int((t_end - t0) / tick) + 1):
+        t = edge_t(k)
+        if t_acc[-1] + 8 * tick < t < t_top + tick / 2:
+            continue
+        clk += [(t - edge, 1), (t + tick / 2 - edge, 0)]
+    waves = {p: pwl(steps[p], "vdd", edge) for p in INPUT_PINS if p != "CLK"}
+    waves["CLK"] = pwl(clk, "vdd", edge)
+
+    first = {row: word for _, row, word in HOLD_SEQUENCE}
+    states = initial_states(set(first), first)
+    final = dict(states)
+    for _, row, word in HOLD_SEQUENCE:
+        for c in range(N_BITS):
+            final[(row, c)] = (word >> c) & 1
+
+    ramp = lambda hi, lo: (f"pwl(0 {hi} {fmt(t_down)} {hi} {fmt(t_low)} {lo} {fmt(t_up)} {lo} "
+                           f"{fmt(t_top)} {hi})")
+    L = header("hold_cycle: write, hold at 0.4 V with the periphery off, wake, read (nominal mode)")
+    L += [
+        f"* tick {tick * 1e9:g} ns; writes at ticks {RESET_TICKS} and {RESET_TICKS + 8}; RSTN low at "
+        f"{t_rstn_lo * 1e9:g} ns;",
+        f"* VDD {{vdd}} -> 0 and VDDA {{vdd}} -> {h['vhold']} V from {t_down * 1e9:g} to {t_low * 1e9:g} ns, "
+        f"held to {t_up * 1e9:g} ns, back by {t_top * 1e9:g} ns;",
+        f"* RSTN high at {t_rstn_hi * 1e9:g} ns; reads of rows 0 and 15 from {t_reads[0] * 1e9:g} ns. Q is undefined",
+        "* after hold, so the reads are scored by level only.",
+        f"vvdd vdd 0 {ramp('{vdd}', 0)}",
+        f"vvdda vdda 0 {ramp('{vdd}', h['vhold'])}",
+        "* the bench drivers follow VDD, so every input is at 0 V in hold",
+        f"vbench vbench 0 {ramp('{vdd}', 0)}",
+    ]
+    L += macro_instance()[0]
+    L += drivers(waves, "vdd")
+    L += q_loads()
+    L += cell_ic(states, "vdd")
+    L += [
+        ".options method=gear klu",
+        f".tran {fmt(tick / 20)} {fmt(t_end)} 0 {fmt(tick / 2)} uic",
+        ".control",
+        "save vdd vdda " + " ".join(f"q{i}" for i in range(N_BITS)) + " "
+        + " ".join(f"wl{r}" for r in range(N_ROWS)) + " " + " ".join(cell_saves()),
+        "run",
+        "let vs = v(vdd)[0]",
+        "let vhi = 0.8 * vs",
+        "let vlo = 0.2 * vs",
+        powers_of_two(),
+        "* the highest wordline while VDD is below its full value",
+        "let wl_max = v(wl0)",
+    ]
+    for r in range(1, N_ROWS):
+        L.append(f"let wl_max = (wl_max + v(wl{r}) + abs(wl_max - v(wl{r}))) / 2")
+    L += [
+        f"meas tran wl_hold max wl_max from={fmt(t_down)} to={fmt(t_top)}",
+        "let wl_hold_mv = wl_hold * 1e3",
+        "let hold_bits_ok = 0",
+    ]
+    for (kind, row, word), ts in zip(HOLD_READS, t_reads):
+        t_sample = ts + 8 * tick - tick / 4
+        L.append(f"let w = {word}")
+        L.append(f"foreach b {' '.join(str(i) for i in range(N_BITS))}")
+        L.append("  let bit = floor(w / pw[$b]) - 2 * floor(w / (2 * pw[$b]))")
+        L.append("  let v_q = -1")
+        L.append(f"  meas tran v_q find v(q$b) at={fmt(t_sample)}")
+        L.append("  if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ge 0 and v_q lt vlo)")
+        L.append("    let hold_bits_ok = hold_bits_ok + 1")
+        L.append("  end")
+        L.append("end")
+    L += retention_count(final)
+    L += [
+        "echo \"hold_bits_ok = $&hold_bits_ok\"",
+        "echo \"cells_held = $&cells_held\"",
+        "echo \"wl_hold_mv = $&wl_hold_mv\"",
         ".endc",
         ".end",
     ]
@@ -336,6 +689,7 @@ def decks():
         "pattern_lv.sp": pattern_deck("lv"),
         "pattern_nom.sp": pattern_deck("nom"),
         "standby.sp": standby_deck(),
+        "hold_cycle.sp": hold_cycle_deck(),
     }
 
 

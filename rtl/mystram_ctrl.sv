@@ -85,12 +85,16 @@ module mystram_ctrl (
   wire        gclk;         // rises at tick 0, falls when clk falls in tick 7
   wire        ld_en;        // load latches open: clk low before tick 0, cs high
   wire        ldw_en;       // and we high: d latches
-  wire        cs_we = cs & we;
+  wire        cs_we_n;      // not (cs and we)
 
   sg13g2_or2_1   u_ckidle (.X(clk_idle), .A(clk), .B(busy));
   sg13g2_lgcp_1  u_cg     (.GCLK(gclk), .CLK(clk_idle), .GATE(cs));
   sg13g2_nor2b_1 u_ld     (.Y(ld_en),  .A(clk_idle), .B_N(cs));
-  sg13g2_nor2b_1 u_ldw    (.Y(ldw_en), .A(clk_idle), .B_N(cs_we));
+  // ldw_en is two inverting stages from cs and we, as ld_en is: with an and2 into the nor2b's
+  // inverted input (four stages) it opened only 0.1 ns before the tick-0 edge when CS came 0.25
+  // tick early at ss_cold, 1.08 V, and the runt pulse (0.69 V) left the d latches unloaded.
+  sg13g2_nand2_1 u_csw    (.Y(cs_we_n), .A(cs), .B(we));
+  sg13g2_nor2_2  u_ldw    (.Y(ldw_en), .A(clk_idle), .B(cs_we_n));
 
   // Johnson bit clocks: held high unless the bit changes at the next tick.
   wire       s3_n = ~(j[0] & j[3]);              // not S3: j[0] falls at tick 4

@@ -44,40 +44,108 @@ def test_every_scored_read_flips_all_sixteen_bits():
         assert before ^ after == 0xFFFF
 
 
+def table(deck, name):
+    line = next(l for l in deck.splitlines() if l.startswith(f"compose {name} values "))
+    return [float(x) for x in line.split()[3:]]
+
+
 @pytest.mark.parametrize("mode", ["lv", "nom"])
-def test_deck_times_each_bit_in_its_expected_direction(mode):
+def test_access_table_is_the_sequence(mode):
     deck = gen.pattern_deck(mode)
-    edges = re.findall(r"meas tran t_q when v\(q(\d+)\)=\$&vhalf (rise|fall)=1", deck)
-    assert len(edges) == 8 * 16
-    for n, (row, word) in enumerate(scored()):
-        for i in range(16):
-            bit, edge = edges[16 * n + i]
-            assert int(bit) == i
-            assert edge == ("rise" if (word >> i) & 1 else "fall")
+    seq = gen.MODES[mode]["sequence"]
+    assert table(deck, "acc_row") == [row for _, row, _ in seq]
+    assert table(deck, "acc_word") == [word for _, _, word in seq]
+    assert table(deck, "acc_kind") == [{"w": 0, "u": 1, "r": 2, "x": 3}[k] for k, _, _ in seq]
+    assert table(deck, "pw") == [2 ** i for i in range(17)]
 
 
 @pytest.mark.parametrize("mode,tick", [("lv", 25e-9), ("nom", 2.5e-9)])
-def test_read_frames_are_eight_ticks_at_the_mode_rate(mode, tick):
+def test_accesses_are_eight_ticks_apart_after_the_reset(mode, tick):
+    t = table(gen.pattern_deck(mode), "acc_t")
+    assert t[0] == pytest.approx((1 + gen.RESET_TICKS) * tick)
+    for a, b in zip(t, t[1:]):
+        assert b - a == pytest.approx(8 * tick)
     deck = gen.pattern_deck(mode)
-    frames = re.findall(r"frame ([\d.]+)n to ([\d.]+)n", deck)
-    assert len(frames) == 8
-    for start, end in frames:
-        assert float(end) - float(start) == pytest.approx(8 * tick * 1e9)
-    first = gen.RESET_TICKS + 8 * 5  # the first scored read is the sixth access
-    assert float(frames[0][0]) == pytest.approx((1 + first) * tick * 1e9)
+    assert f"let te = ts + {8 * tick:.6e}" in deck
+
+
+def test_valid_levels_and_directions_of_the_q_timing():
+    deck = gen.pattern_deck("nom")
+    # 80 % rising, 20 % falling: valid data, not the 50 % crossing
+    assert "meas tran t_q when v(q$b)=$&vhi rise=1 from=$&ts to=$&te" in deck
+    assert "meas tran t_q when v(q$b)=$&vlo fall=1 from=$&ts to=$&te" in deck
+    assert "vhalf rise=1 from=$&ts to=$&te" in deck  # the wordline is timed at half VDD
+    i_one = deck.index("if bit eq 1")
+    assert deck.index("v(q$b)=$&vhi rise=1") > i_one
+    assert deck.index("v(q$b)=$&vlo fall=1") > deck.index("      else", i_one)
+
+
+def test_bit_extraction_matches_python():
+    # the deck's bit formula, evaluated here on the words it is given
+    for w in (0x5555, 0xAAAA, gen.W_WORD, ~gen.W_WORD & 0xFFFF):
+        for b in range(16):
+            assert (w // 2 ** b) - 2 * (w // 2 ** (b + 1)) == (w >> b) & 1
+
+
+def test_word_w_tells_address_and_data_nets_apart():
+    assert gen.W_ROW not in (0, 1, 14, 15)
+    assert [k for k, _, _ in gen.SEQUENCE_WORD] == ["w", "w", "u", "x"]
+    rows = [row for _, row, _ in gen.SEQUENCE_WORD]
+    assert rows[0] == rows[2] == 15 - gen.W_ROW and rows[1] == rows[3] == gen.W_ROW
+    w = gen.W_WORD
+    assert w not in (0x5555, 0xAAAA)
+    assert bin(w & 0x5555).count("1") == 4 and bin(w & 0xAAAA).count("1") == 4
+    words = [word for k, _, word in gen.SEQUENCE_WORD if k in "ux"]
+    assert words[0] ^ words[1] == 0xFFFF  # every Q bit flips into the read of W
+    assert "echo \"word_bits_ok = $&word_bits_ok\"" in gen.pattern_deck("nom")
+    assert "word_bits_ok = $&" not in gen.pattern_deck("lv")
+
+
+@pytest.mark.parametrize("mode", ["lv", "nom"])
+def test_every_wordline_is_saved_and_checked(mode):
+    deck = gen.pattern_deck(mode)
+    save = next(l for l in deck.splitlines() if l.startswith("save "))
+    for r in range(16):
+        assert f" wl{r} " in save + " "
+    assert "foreach r " + " ".join(str(r) for r in range(16)) in deck
+    assert "if $r ne row and wl_hi gt vhalf" in deck
 
 
 def test_low_level_must_be_a_valid_zero_not_mid_rail():
     deck = gen.pattern_deck("nom")
-    assert "if v_q ge 0 and v_q lt vlo" in deck
-    assert "if v_q gt vhi" in deck
+    assert "(bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ge 0 and v_q lt vlo)" in deck
     assert "let vhi = 0.8 * vs" in deck and "let vlo = 0.2 * vs" in deck
 
 
-def test_access_time_is_withheld_when_an_edge_is_missing():
+def test_access_time_is_withheld_on_a_missing_edge_or_a_wrong_wordline():
     deck = gen.pattern_deck("nom")
-    block = deck[deck.index("if n_missing eq 0"):]
+    block = deck[deck.index("if n_missing eq 0 and wl_wrong eq 0"):]
     assert block.splitlines()[1].strip().startswith('echo "t_access_ns')
+
+
+def test_retention_count_expects_each_cells_state():
+    states = {(r, c): (r * 16 + c) % 3 == 0 for r in range(16) for c in range(16)}
+    lines = [l for l in gen.retention_count(states) if "cells_held + " in l]
+    assert len(lines) == 256
+    for (r, c), bit in states.items():
+        line = next(l for l in lines if f"xr{r}.xc{c}.q)" in l)
+        assert line.endswith("gt v_min)" if bit else "lt -v_min)")
+
+
+def test_standby_prints_current_only_when_all_cells_held_above_the_floor():
+    deck = gen.standby_deck()
+    block = deck[deck.index("if cells_held eq 256 and i_cells_ua gt floor_ua"):]
+    assert block.splitlines()[1].strip() == 'echo "i_vdda_ua = $&i_cells_ua"'
+    assert deck.count("i_vdda_ua =") == 1
+    assert 0 < gen.STANDBY_FLOOR_UA < 0.224 / 100
+
+
+def test_hold_cycle_takes_vdd_down_and_back_with_reset_low():
+    deck = gen.hold_cycle_deck()
+    vdd = next(l for l in deck.splitlines() if l.startswith("vvdd "))
+    vdda = next(l for l in deck.splitlines() if l.startswith("vvdda "))
+    assert " 0 " in vdd.split("pwl(")[1] and f" {gen.HOLD['vhold']} " in vdda.split("pwl(")[1]
+    assert "hold_bits_ok" in deck and "cells_held" in deck
 
 
 def test_pwl_is_the_complement_of_the_pin_through_the_inverting_driver():
@@ -94,3 +162,29 @@ def test_check_mode_flags_a_stale_deck(tmp_path, monkeypatch):
     assert gen.main(["--check"]) == 0
     (tmp_path / "pattern_nom.sp").write_text("garbled\n")
     assert gen.main(["--check"]) == 1
+
+
+def test_flat_top_opens_the_top_and_its_columns(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(
+        "* a top level and a column, as spice/mystram.spice writes them\n"
+        ".subckt mystram_col a b vdd\nxpre a b vdd mystram_pre\nxsa b a q vdd 0 mystram_sa\n.ends\n"
+        ".subckt mystram p1 p2\n+ VDD\nxcol0 p1 inner VDD mystram_col\nxctrl inner p2 VDD 0 mystram_ctrl\n.ends\n")
+    lines, cells = gen.flat_top(["n1", "n2", "vdd"], gen.read_subckts(top))
+    assert lines == ["xcol0_xpre n1 inner vdd mystram_pre", "xcol0_xsa inner n1 xcol0_q vdd 0 mystram_sa",
+                     "xctrl inner n2 vdd 0 mystram_ctrl"]
+    assert cells == {"xcol0_xpre": "mystram_pre", "xcol0_xsa": "mystram_sa", "xctrl": "mystram_ctrl"}
+    with pytest.raises(ValueError):
+        gen.flat_top(["n1", "n2"], gen.read_subckts(top))
+
+
+def test_the_macro_has_one_ammeter_per_block_supply():
+    lines, groups = gen.macro_instance()
+    probes = [l for l in lines if l.startswith(".probe")]
+    assert len(probes) == 1 + 1 + 1 + 1 + 3 * 16  # clock buffer, logic, decoder, array, 16 columns
+    assert ".probe i(xarr,49)" in probes            # vdda: 16 bl, 16 br, 16 wl, then vdda
+    assert ".probe i(xcol7_xsa,5)" in probes        # sae bl br q vdd vss
+    assert ".probe i(xcol7_xpre,4)" in probes       # pre_n bl br vdd
+    assert ".probe i(xcol7_xwd,6)" in probes        # wen d bl br vss vdd
+    assert groups["array"] == ["xarr:vdda#branch"] and len(groups["sa"]) == 16
+    assert sorted(groups["logic"]) == ["xclkbuf:vdd#branch", "xctrl:vdd#branch"]
