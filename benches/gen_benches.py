@@ -10,10 +10,12 @@ generated from the access sequence below; the files are committed and say that t
 The pattern (DR2): reset; write the checkerboard C to rows 0 and 14 and its inverse to rows 1 and 15;
 one unscored read of row 1; read rows 0, 1, 14, 15; write the inverse pattern; read rows 1, 0, 15, 14.
 Every scored read flips all 16 Q bits relative to the read before it, so a dead sense path or a
-missing access scores wrong bits and has no Q edge to time. pattern_nom then writes a word W whose
+missing access scores wrong bits and has no Q edge to time. pattern_nom first writes a word W whose
 bits do not repeat the checkerboard's period to a middle row and its complement to the row of the
 complementary address, and reads both: a swapped address, data or Q net that the checkerboard on
-rows 0, 1, 14 and 15 cannot see reads W wrong (its own figure, word_bits_ok).
+rows 0, 1, 14 and 15 cannot see reads W wrong (its own figure, word_bits_ok). These come first, so
+that the last scored read, as in pattern_lv, is followed by no access: a read frame's energy then
+holds the next access's load only where the pattern itself has one.
 
 The scoring is one control-language loop over the table of accesses (start time, row, kind, word).
 """
@@ -59,7 +61,7 @@ MODES = {
                # still stops (signoff/pending)
                tmax=0.5e-9),
     "nom": dict(title="pattern_nom: checkerboard write and read, nominal mode, 50 MHz access",
-                sequence=SEQUENCE + SEQUENCE_WORD,
+                sequence=SEQUENCE_WORD + SEQUENCE,
                 tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0, tmax=0.125e-9),
 }
 

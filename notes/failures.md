@@ -30,8 +30,9 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
 
 7. **Sense amplifier hysteresis of about 55 mV towards the old Q.** Cause: the StrongARM outputs
    fed the NAND SR latch directly, so their load depended on the stored bit. Fix: one minimum
-   inverter on each output (and a second, to keep the NAND's active-low inputs); the offset with no
-   mismatch is now 2 to 3 mV.
+   inverter on each output (and a second, to keep the NAND's active-low inputs). The offset was
+   measured then by a bench that the project no longer has, so no figure is quoted; column_lv
+   reads 4 of 4 in every mismatch sample.
 8. **Sense amplifier energy over its share in the first cut:** 14.5 fJ a column with a 0.80/0.18
    input pair and a 0.90/0.45 buffer. Cause: sized for offset, though the bitline split at sae is
    near full swing at both supplies. Fix: near-minimum devices, 10.8 fJ a column (Q falling).
@@ -79,7 +80,15 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
 19. **The first write was lost at ss_cold and fs_hot in nominal mode** (pattern_nom, 56 and 120 bits
     of 128). Cause: the bench changed CS, WE, A and D a quarter tick (0.625 ns) before the CLK
     edge that samples them, and at 1.08 V the first access, where CS itself rises, is the one
-    that failed: taken to be too little set-up for the logic's latch enables (not probed inside
-    the logic). Fix: inputs change 0.4 tick before the edge (1 ns at nominal, 10 ns at low
-    voltage); all five nominal corners then read 128 bits. The datasheet is to state it as the
-    set-up time.
+    that failed. Bench fix: inputs change 0.4 tick before the edge (1 ns at nominal, 10 ns at low
+    voltage); all five nominal corners then read 128 bits. The cause inside the logic is item 20.
+20. **The d latches missed the first write with CS a quarter tick early** (cause of item 19).
+    Probed in the logic alone at ss_cold, 1.08 V (a scratch deck of one write after reset, the
+    kit's cells as in the macro, CLK through the sg13g2_buf_1): with CS and WE 0.25 tick
+    (0.625 ns) before the CLK edge, `ldw_en` rose only to 0.69 V (of 1.08) before the tick-0 edge
+    closed it again, and `wd0` stayed 0; `ld_en` (a, we, code) reached the rail. Cause: `ldw_en`
+    was four inverting stages from CS (an and2 of CS and WE into the inverted input of an
+    sg13g2_nor2b_1), and the minimum nor2b drove the GATE pins of 16 latches, so its edge took
+    about 0.5 ns. Fix: `ldw_en` = nor2(clk_idle, nand2(cs, we)) with an sg13g2_nor2_2, two stages
+    from CS. Same probe after the fix: loaded at 0.25 and 0.2 tick (peaks 1.04 and 0.91 V), missed
+    at 0.15 tick (0.78 V); before the fix 0.4 tick gave a peak of 0.88 V. The benches keep 0.4 tick.
