@@ -138,7 +138,7 @@ def half(cell, mirror):
     r(GATPOLY, XA - ENDCAP - 0.02, Y_T1, XA + NL2_W + ENDCAP, Y_T1 + NL2_L)
     r(GATPOLY, XA - ENDCAP - 0.02, Y_T1, XA - POLY_ACT, Y_T2 + NL1_L)
     r(GATPOLY, XA - ENDCAP - 0.02, Y_T2, XC - POLY_ACT, Y_T2 + NL1_L)
-    r(GATPOLY, XC - POLY_ACT, Y_T2, X_G + e, Y_T2 + PL_L)
+    r(GATPOLY, XC - ENDCAP, Y_T2, X_G + e, Y_T2 + PL_L)
     s(GATPOLY, X_G, Y_G, PAD)
     r(GATPOLY, XB - ENDCAP, Y_T1, X_NFC, Y_T1 + NF_L)
     s(GATPOLY, X_NFC, Y_NFC, PAD)
@@ -206,14 +206,14 @@ def tap_cell():
         r(PSD, XC - PSD_GATE, -0.35, XM, 0)
     # substrate ties under the vss lines (each shared with the next column)
     for x in (0, W):
-        sq(c, ACTIV, x, Y_PT, PAD)
+        rect(c, ACTIV, x - 0.225, Y_PT - PAD / 2, x + 0.225, Y_PT + PAD / 2)   # Act.d: 0.135 um2
         sq(c, PSD, x, Y_PT, 0.51)                 # pSD.k: at least 0.25 um2
         sq(c, CONT, x, Y_PT, CNT)
         sq(c, VIA1, x, Y_PT, VIA)
         rect(c, METAL2, x - 0.10, Y_PT - 0.145, x + 0.10, 0)
     rect(c, METAL1, -0.145, Y_PT - 0.105, W + 0.145, Y_PT + 0.105)       # vss strap
     # NWell tie, vdda strap and the via stack up to the vdda line
-    sq(c, ACTIV, XM, Y_NT, PAD)
+    rect(c, ACTIV, XM - 0.225, Y_NT - PAD / 2, XM + 0.225, Y_NT + PAD / 2)
     sq(c, CONT, XM, Y_NT, CNT)
     sq(c, VIA1, XM, Y_NT, VIA)
     sq(c, VIA2, XM, Y_NT, VIA)
