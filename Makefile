@@ -2,17 +2,21 @@
 #   make setup     install what the project imports (pytest, numpy) into python3
 #   make ctrl      control logic: rtl/mystram_ctrl.sv -> Yosys -> build/ctrl/mystram_ctrl.spice
 #   make benches   check that the generated macro benches are what benches/gen_benches.py writes
+#   make layout    the bitcell array's GDS: layout/mystram_array.py -> build/gds/mystram_array.gds
+#   make layout-png  doc/layout_cell.png and doc/layout_array_corner.png from that GDS (KLayout)
 #   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (about 15 min)
 #   make pytest    pytest cases of the project's scripts
 #   make test      all of it: setup, build, pytest, `signoff run` whole, then signoff/pending;
 #                  fails on SIGNOFF FAIL or ERROR (what .ci/run calls)
-#   make clean     remove what make built (build/ctrl); signoff's own build/signoff is left alone
+#   make clean     remove what make built (build/ctrl, build/gds); signoff's own build/signoff is left alone
 # Needs: yosys (with read_verilog -sv and Tcl), ngspice 45, signoff, python3, $PDK_ROOT holding
 # ihp-sg13g2.
 
 PDK_ROOT ?= /opt/pdk
 YOSYS    ?= yosys
 PYTHON   ?= python3
+# the Python that has KLayout's module (for the layout pictures)
+PYTHON_EXE ?= python3
 
 BUILD     := build
 CTRL      := $(BUILD)/ctrl
@@ -26,7 +30,7 @@ CTRL_PORTS := clk rstn cs we a0 a1 a2 a3 \
 	mode sdn0 sdn1 sdn2 sdl0 sdl1 sdl2 ra0 ra1 ra2 ra3 wlen pre_n wen \
 	wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 sae
 
-.PHONY: all setup ctrl benches pattern pytest test clean
+.PHONY: all setup ctrl layout layout-png benches pattern pytest test clean
 .DELETE_ON_ERROR:
 
 all: ctrl
@@ -42,7 +46,15 @@ $(CTRL)/mystram_ctrl.spice: $(CTRL)/mystram_ctrl.v scripts/v2spice.py $(KIT_SPIC
 		--ports "$(CTRL_PORTS)" -o $@
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+
+layout: $(BUILD)/gds/mystram_array.gds
+
+$(BUILD)/gds/mystram_array.gds: layout/mystram_array.py
+	$(PYTHON) layout/mystram_array.py -o $@
+
+layout-png: $(BUILD)/gds/mystram_array.gds layout/plot_layout.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py --gds $< --out doc
 
 benches:
 	$(PYTHON) benches/gen_benches.py --check
@@ -55,10 +67,10 @@ pytest:
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0)
 # means that all that failed stands in signoff/pending, which is printed after the run.
-test: setup ctrl benches pytest
+test: setup ctrl layout benches pytest
 	@status=0; signoff run signoff/mystram.toml || status=$$?; \
 	echo "---- signoff/pending: rows not met yet, parts not built yet ----"; \
 	cat signoff/pending; exit $$status
 
 clean:
-	rm -rf $(CTRL)
+	rm -rf $(CTRL) $(BUILD)/gds

@@ -38,6 +38,8 @@ NL2_W, NL2_L = 0.30, 0.13    # xnl2
 NF_W, NF_L = 0.15, 0.13      # xnf
 AX_W, AX_L = 0.40, 0.13      # xax (wordline)
 
+SIZES = {"xpl": (PL_W, PL_L), "xnl1": (NL1_W, NL1_L), "xnl2": (NL2_W, NL2_L),
+         "xnf": (NF_W, NF_L), "xax": (AX_W, AX_L)}
 ROWS, COLS = 16, 16
 
 # ---- layers (kit layer map: sg13g2.lyp) -------------------------------------------------------
@@ -97,6 +99,38 @@ X_G = snap(XC + PL_W + CNT_POLY_ACT + CNT / 2)     # qb poly contact on T2, righ
 XM = snap(X_G + 0.105 + M1_SP + CNT / 2)    # centre: q's M1 (0.16) runs down the centre line,
                                              #  0.18 from the qb landing (0.105 half-width)
 W = snap(2 * XM)
+
+
+def spice_sizes(path):
+    """(w, l) in um of each device of st_half in a SPICE file; ValueError if any is missing."""
+    found, inside = {}, False
+    with open(path) as f:
+        for line in f:
+            t = line.split()
+            if not t or t[0].startswith("*"):
+                continue
+            if t[0].lower() == ".subckt":
+                inside = len(t) > 1 and t[1] == "st_half"
+            elif t[0].lower() == ".ends":
+                inside = False
+            elif inside and t[0].lower() in SIZES:
+                kv = dict(x.split("=", 1) for x in t if "=" in x)
+                try:
+                    found[t[0].lower()] = tuple(float(kv[k].lower().rstrip("u")) for k in ("w", "l"))
+                except (KeyError, ValueError):
+                    raise ValueError(f"{path}: no w= and l= in um on {t[0]}")
+    missing = sorted(set(SIZES) - set(found))
+    if missing:
+        raise ValueError(f"{path}: st_half has no {', '.join(missing)}")
+    return found
+
+
+def check_sizes(path):
+    """The drawn sizes must equal the schematic's (LVS would refuse them at 1 %)."""
+    bad = [f"{k}: drawn {SIZES[k]}, schematic {v}" for k, v in spice_sizes(path).items()
+           if any(abs(a - b) > 1e-6 for a, b in zip(SIZES[k], v))]
+    if bad:
+        raise ValueError(f"{path}: " + "; ".join(bad))
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -228,10 +262,21 @@ def label(cell, layer, text, x, y, w=0.16, h=0.16):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
+def col_x(c):
+    """x of column c's local origin: odd columns are mirrored, so theirs is at their right edge."""
+    return (c + 1) * W if c % 2 else c * W
+
+
+def bitlines_x(c):
+    """x of column c's bl and br lines (Metal2), from where the tiling put the column."""
+    xl, xr = XA + PAD / 2, W - XA - PAD / 2
+    return (col_x(c) - xl, col_x(c) - xr) if c % 2 else (col_x(c) + xl, col_x(c) + xr)
+
+
 def place(top, cell, c, r, height):
     """Column c, row r; odd columns mirrored in x, odd rows in y (neighbours share edges)."""
     mx, my = c % 2 == 1, r % 2 == 1
-    x = (c + 1) * W if mx else c * W
+    x = col_x(c)
     y = (r + 1) * height if my else r * height
     rot = 3.141592653589793 if mx else 0
     refl = mx != my
@@ -247,8 +292,7 @@ def array():
             place(top, cell, c, r, H)
     for c in range(COLS):
         place(top, tap, c, 0, 0)                       # bottom edge row
-        x = (c + 1) * W if c % 2 else c * W            # top edge row: mirrored in y
-        top.add(gdstk.Reference(tap, (snap(x), snap(ROWS * H)),
+        top.add(gdstk.Reference(tap, (snap(col_x(c)), snap(ROWS * H)),   # top edge row, mirrored in y
                                 rotation=3.141592653589793 if c % 2 else 0,
                                 x_reflection=(c % 2 == 0)))
     # wordline ports: poly carried out of the left edge to a contact, staggered (rows in pairs
@@ -265,10 +309,7 @@ def array():
     # bitline ports on M2 at the top of the array
     yt = ROWS * H - 0.5
     for c in range(COLS):
-        xl = c * W + XA + e
-        xr = (c + 1) * W - XA - e
-        if c % 2:
-            xl, xr = xr, xl
+        xl, xr = bitlines_x(c)
         label(top, METAL2, f"bl{c}", xl, yt)
         label(top, METAL2, f"br{c}", xr, yt)
     label(top, METAL1, "vss", W / 2, Y_PT)
@@ -280,7 +321,10 @@ def array():
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-o", default="build/gds/mystram_array.gds")
+    ap.add_argument("--schematic", default="spice/st_cell.spice",
+                    help="the bitcell's sizes are checked against this file")
     a = ap.parse_args()
+    check_sizes(a.schematic)
     os.makedirs(os.path.dirname(a.o) or ".", exist_ok=True)
     array().write_gds(a.o)
     print(f"st_cell {W:.3f} x {H:.3f} um = {W * H:.2f} um2; array {COLS * W:.2f} x "

@@ -1,0 +1,55 @@
+"""Tests of layout/mystram_array.py: the drawn sizes against the schematic, and the array's ports."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "layout"))
+import mystram_array as ma  # noqa: E402
+
+
+def test_project_schematic_matches_drawing():
+    sizes = ma.spice_sizes(ROOT / "spice" / "st_cell.spice")
+    assert sizes["xax"] == (0.40, 0.13)
+    assert sizes["xpl"] == (0.15, 0.50)
+    assert sizes["xnl1"] == (0.60, 0.13)
+    ma.check_sizes(ROOT / "spice" / "st_cell.spice")
+
+
+def test_halved_access_width_is_refused():
+    with pytest.raises(ValueError, match="xax"):
+        ma.check_sizes(CASES / "st_cell_ax_half.spice")
+
+
+@pytest.mark.parametrize("case, says", [("st_cell_no_nf.spice", "xnf"),
+                                        ("st_cell_garbled.spice", "xpl"),
+                                        ("empty.txt", "no"),
+                                        ("garbled.txt", "no")])
+def test_missing_or_garbled_input_fails(case, says):
+    with pytest.raises(ValueError, match=says):
+        ma.spice_sizes(CASES / case)
+
+
+def test_missing_file_fails():
+    with pytest.raises(OSError):
+        ma.spice_sizes(CASES / "no_such_file.spice")
+
+
+def test_cell_pitch_and_ports():
+    lib = ma.array()
+    top = {c.name: c for c in lib.cells}["mystram_array"]
+    assert len([r for r in top.references if r.cell.name == "st_cell"]) == 256
+    names = sorted(str(lb.text) for lb in top.labels)
+    want = sorted([f"bl{i}" for i in range(16)] + [f"br{i}" for i in range(16)]
+                  + [f"wl{i}" for i in range(16)] + ["vdda", "vss"])
+    assert names == want
+    # bl left of br in even columns, mirrored (br left of bl) in odd ones
+    xl0, xr0 = ma.bitlines_x(0)
+    xl1, xr1 = ma.bitlines_x(1)
+    assert xl0 < xr0 and xr1 < xl1 and xr0 < xr1
+    # the cell: 5.27 x 1.935 um with the sizes of spice/st_cell.spice
+    assert ma.W == pytest.approx(5.27) and ma.H == pytest.approx(1.935)
+    assert ma.W * ma.H < 12.0
