@@ -83,3 +83,20 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
     the logic). Fix: inputs change 0.4 tick before the edge (1 ns at nominal, 10 ns at low
     voltage); all five nominal corners then read 128 bits. The datasheet is to state it as the
     set-up time.
+
+## Layout (`layout/mystram_array.py`, `signoff/mystram_array.toml`, bench `array_standby`)
+
+20. **Gat.c at every PL (512 errors, first drc run of the array).** Cause: T2 is NL1's gate (0.13 um)
+    and widens to PL's 0.50 um over strip C; the widened part started 0.07 um before C (the
+    Gat.d distance), so over most of PL's length the poly ended 0.07 um past the diffusion, not
+    0.18 (the end cap). Fix: the widened part starts an end cap (0.18 um) before C; it stays
+    0.18 um (Gat.b) below NF's poly contact pad.
+21. **Act.d at every tie (66 errors, same run).** Cause: the NWell and substrate ties in the edge
+    rows were 0.30 x 0.30 um, 0.09 um2, under the 0.122 um2 minimum of Activ. Fix: 0.45 x 0.30 um.
+22. **The retention count passed an unpowered array** (array_standby, tt, 0.4 V, 85 C, extracted,
+    run by hand with VDDA at 0 V: cells_held = 256). Cause: a cell counted as held when
+    s * (q - qb) exceeded half of the VDDA node's final voltage, which is 0 V when VDDA is off, so
+    any residue of the initial charge counted. Fix: half of a separate reference source at the
+    bench's {vdd}; the same run then gives cells_held = 0 and no current figure, and one cell
+    given the opposite .ic gives 255 and no figure. (The current floor, 5 nA, also refuses that
+    run: it drew -22 nA.)
