@@ -605,8 +605,9 @@ let held = held + ((v(xdut.xr15.xc13.q)[last] - v(xdut.xr15.xc13.qb)[last]) gt v
 let held = held + (-(v(xdut.xr15.xc14.q)[last] - v(xdut.xr15.xc14.qb)[last]) gt vhalf)
 let held = held + ((v(xdut.xr15.xc15.q)[last] - v(xdut.xr15.xc15.qb)[last]) gt vhalf)
 * floor: 5 nA, an eighth of the tt figure of the schematic array (43 nA, array_standby, tt, 0.4 V,
-* 85 C) and under the slow corner's; an unpowered array, or one whose cells hang off another
-* supply, draws only pA from VDDA.
+* 85 C) and half of the slow corner's on the extracted array (10.3 nA, array_standby, ss_cold,
+* 0.4 V, 85 C); an unpowered array, or one whose cells hang off another supply, draws only pA
+* (or a negative current, as its stored charge flows back) from VDDA.
 let i_floor_ua = 0.005
 echo "cells_held = $&held"
 echo "i_floor_ua = $&i_floor_ua"

@@ -83,9 +83,11 @@ Y_T2 = snap(max(Y_NFC + PAD / 2 + POLY_SP,      # NL1 gate (and PL, widened), cl
                 Y_ARM0 + SD_EXT + 0.01))        # and Act.c from the step where A widens to NL1
 Y_ARM1 = snap(Y_T2 - POLY_ACT)
 Y_STEP = snap(Y_T2 + NL1_L + SD_EXT + 0.01)     # A narrows from NL1_W to AX_W (Act.c)
-Y_QPAD = snap(Y_T2 + PL_L + POLY_ACT)           # bottom of C's q contact pad
-Y_Q = snap(Y_QPAD + PAD / 2)                    # q contacts and the q bar
-Y_G = snap(Y_T2 + 0.25)                         # poly contact on T2 for the cross-coupling
+Y_Q = snap(max(Y_T2 + PL_L + POLY_ACT + PAD / 2,  # q contacts and the q bar: C's pad clears PL,
+               Y_T2 + NL1_L + CNT_GATE + CNT / 2))  # A's contact clears NL1 (Cnt.f)
+Y_QPAD = snap(Y_Q - PAD / 2)                    # bottom of C's q contact pad
+Y_G = snap(min(Y_T2 + 0.25,                     # poly contact on T2 for the cross-coupling; its
+               Y_Q - 0.105 - M1_SP - VIA / 2 - 0.05))  # M1 landing 0.18 under the q bars
 Y_T3 = snap(max(Y_QPAD + PAD + POLY_ACT, Y_Q + CNT / 2 + CNT_GATE))  # wordline
 H = snap(Y_T3 + AX_L + CNT_GATE + CNT / 2)      # cell height: bl contact centred on the top edge
 

@@ -50,6 +50,13 @@ def test_cell_pitch_and_ports():
     xl0, xr0 = ma.bitlines_x(0)
     xl1, xr1 = ma.bitlines_x(1)
     assert xl0 < xr0 and xr1 < xl1 and xr0 < xr1
-    # the cell: 5.27 x 1.935 um with the sizes of spice/st_cell.spice
-    assert ma.W == pytest.approx(5.27) and ma.H == pytest.approx(1.935)
     assert ma.W * ma.H < 12.0
+
+
+@pytest.mark.skipif(ma.SIZES["xpl"] != (0.15, 0.50) or ma.SIZES["xax"] != (0.40, 0.13),
+                    reason="pitch known only for PL 0.15/0.50 and AX 0.40/0.13")
+def test_cell_pitch_known_answer():
+    # hand count of the rules along strip A and across one half (layout/mystram_array.py)
+    assert ma.H == pytest.approx(1.935)
+    assert ma.W == pytest.approx(5.27)
+    assert ma.Y_T3 == pytest.approx(1.615) and ma.XC == pytest.approx(1.90)
