@@ -89,12 +89,13 @@ def macro_pins():
 
 
 def macro_instance():
-    """The macro, its top level and columns opened (flat_top), with an ammeter in each block's
-    supply pin. Returns (lines, ammeters by group)."""
+    """The macro, its top level and columns opened (flat_top), each group of blocks fed through
+    its own 0 V ammeter. Returns (lines, ammeter of each group)."""
     top, cells = flat_top(macro_pins())
-    probes, groups = supply_probes(cells, top)
+    top, ammeters, groups = supply_ammeters(cells, top)
     lines = ["* the macro: spice/mystram.spice's top and column levels opened here, each block as in",
-             "* the netlist, so that each block's supply current can be read (.probe ammeters)"]
+             "* the netlist, its supply pin on its group's net behind a 0 V ammeter, so that the read",
+             "* energy breaks down by block"]
     for line in top:
         words = line.split()
         out, cur = [], ""
@@ -105,7 +106,7 @@ def macro_instance():
             cur += w + " "
         out.append(cur.rstrip())
         lines += out
-    return lines + probes, groups
+    return lines + ammeters, groups
 
 
 def read_subckts(path):
@@ -178,21 +179,24 @@ def block_ports():
     return ports
 
 
-def supply_probes(cells, top_lines):
-    """.probe lines, one ammeter in the supply pin of each block, and the ammeters by group."""
+def supply_ammeters(cells, top_lines):
+    """Each block's supply pin moved to its group's own net behind one 0 V ammeter (ngspice's
+    .probe does the same per pin, but made a run several times slower). Returns the instance
+    lines, the ammeter lines and the ammeter of each group."""
     ports = block_ports()
-    nodes = {line.split()[0]: line.split()[1:-1] for line in top_lines}
-    groups = {g: [] for g in GROUPS}
-    lines = []
-    for inst, sub in sorted(cells.items()):
-        group, pin = SUPPLY[sub]
-        if sub == "mystram_ctrl":
-            idx = len(nodes[inst]) - 1          # vdd vss are its last two ports
-        else:
-            idx = ports[sub].index(pin) + 1
-        lines.append(f".probe i({inst},{idx})")
-        groups[group].append(f"{inst}:{pin.lower()}#branch")  # ngspice names it by the port
-    return lines, groups
+    groups = {}
+    out = []
+    for line in top_lines:
+        words = line.split()
+        inst, nodes, sub = words[0], words[1:-1], words[-1]
+        group, pin = SUPPLY[cells[inst]]
+        idx = len(nodes) - 2 if sub == "mystram_ctrl" else ports[sub].index(pin)  # ctrl: vdd vss last
+        supply = nodes[idx]
+        nodes[idx] = f"{supply}_{group}"
+        groups[group] = (supply, nodes[idx])
+        out.append(" ".join([inst] + nodes + [sub]))
+    amm = [f"vam_{g} {groups[g][0]} {groups[g][1]} 0" for g in GROUPS]
+    return out, amm, {g: f"vam_{g}#branch" for g in GROUPS}
 
 
 def drivers(waves, vs):
@@ -452,7 +456,7 @@ def pattern_deck(name):
                            + [f"wl{r}" for r in range(N_ROWS)]
                            + [f"vm_{p.lower()}#branch" for p in INPUT_PINS]
                            + [f"vmq{i}#branch" for i in range(N_BITS)]
-                           + [a for g in GROUPS for a in groups[g]]),
+                           + [groups[g] for g in GROUPS]),
         "run",
         "let vs = v(vdd)[0]",
         "let vhalf = vs / 2",
@@ -467,9 +471,7 @@ def pattern_deck(name):
     L.append("* each block's power from its supply ammeter; Q: what the buffers put into the pin loads")
     for g in GROUPS:
         supply = "v(vdda)" if g == "array" else "v(vdd)"
-        L.append(f"let p_{g} = 0 * vvdd#branch")
-        for amm in groups[g]:
-            L.append(f"let p_{g} = p_{g} + {supply} * {amm}")
+        L.append(f"let p_{g} = {supply} * {groups[g]}")
     L.append("let p_q = 0 * vvdd#branch")
     for i in range(N_BITS):
         L.append(f"let p_q = p_q + v(vdd) * (vmq{i}#branch + abs(vmq{i}#branch)) / 2")

@@ -178,13 +178,18 @@ def test_flat_top_opens_the_top_and_its_columns(tmp_path):
         gen.flat_top(["n1", "n2"], gen.read_subckts(top))
 
 
-def test_the_macro_has_one_ammeter_per_block_supply():
+def test_each_group_of_blocks_has_its_own_ammetered_supply():
     lines, groups = gen.macro_instance()
-    probes = [l for l in lines if l.startswith(".probe")]
-    assert len(probes) == 1 + 1 + 1 + 1 + 3 * 16  # clock buffer, logic, decoder, array, 16 columns
-    assert ".probe i(xarr,49)" in probes            # vdda: 16 bl, 16 br, 16 wl, then vdda
-    assert ".probe i(xcol7_xsa,5)" in probes        # sae bl br q vdd vss
-    assert ".probe i(xcol7_xpre,4)" in probes       # pre_n bl br vdd
-    assert ".probe i(xcol7_xwd,6)" in probes        # wen d bl br vss vdd
-    assert groups["array"] == ["xarr:vdda#branch"] and len(groups["sa"]) == 16
-    assert sorted(groups["logic"]) == ["xclkbuf:vdd#branch", "xctrl:vdd#branch"]
+    amm = [l for l in lines if l.startswith("vam_")]
+    assert amm == ["vam_logic vdd vdd_logic 0", "vam_dec vdd vdd_dec 0", "vam_pre vdd vdd_pre 0",
+                   "vam_wd vdd vdd_wd 0", "vam_sa vdd vdd_sa 0", "vam_array vdda vdda_array 0"]
+    text = "\n".join(lines).replace("\n+ ", " ")
+    assert "xclkbuf clki clk_p vdd_logic 0 sg13g2_buf_1" in text
+    assert "xcol7_xsa sae bl7 br7 q7 vdd_sa 0 mystram_sa" in text      # sae bl br q vdd vss
+    assert "xcol7_xpre pre_n bl7 br7 vdd_pre mystram_pre" in text     # pre_n bl br vdd
+    assert "xcol7_xwd wen wd7 bl7 br7 0 vdd_wd mystram_wd" in text    # wen d bl br vss vdd
+    assert " vdda_array 0 mystram_array" in text and " sae vdd_logic 0 mystram_ctrl" in text
+    assert groups["array"] == "vam_array#branch"
+    deck = gen.pattern_deck("nom")
+    assert "let p_pre = v(vdd) * vam_pre#branch" in deck    # a block's current enters at + : positive
+    assert "let p_array = v(vdda) * vam_array#branch" in deck
