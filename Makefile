@@ -30,7 +30,7 @@ CTRL_PORTS := clk rstn cs we a0 a1 a2 a3 \
 	mode sdn0 sdn1 sdn2 sdl0 sdl1 sdl2 ra0 ra1 ra2 ra3 wlen pre_n wen \
 	wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 sae
 
-.PHONY: all setup ctrl layout layout-png benches pattern pytest test clean
+.PHONY: all setup ctrl layout layout-png benches pattern crossings pytest test clean
 .DELETE_ON_ERROR:
 
 all: ctrl
@@ -59,16 +59,25 @@ layout-png: $(BUILD)/gds/mystram_array.gds layout/plot_layout.py
 benches:
 	$(PYTHON) benches/gen_benches.py --check
 
-pattern: ctrl
+pattern: ctrl layout
 	signoff sim signoff/mystram.toml pattern_lv --corner tt
+
+# each block's shortest bench at the crossings the five corners leave out (outside CI)
+crossings: ctrl layout
+	scripts/crossings.sh | tee build/crossings.txt
 
 pytest:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q tests
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN (exit 0)
-# means that all that failed stands in signoff/pending, which is printed after the run.
+# means that all that failed stands in signoff/pending, which is printed after the runs.
+# `signoff run` whole on each configuration in signoff/ (the array's first: it is short); any
+# SIGNOFF FAIL or ERROR (a non-zero exit) fails the target, after every run has been made.
+CONFIGS := signoff/mystram_array.toml signoff/mystram.toml
+
 test: setup ctrl layout benches pytest
-	@status=0; signoff run signoff/mystram.toml || status=$$?; \
+	@status=0; for c in $(CONFIGS); do \
+	  echo "==== signoff run $$c"; signoff run $$c || status=1; done; \
 	echo "---- signoff/pending: rows not met yet, parts not built yet ----"; \
 	cat signoff/pending; exit $$status
 

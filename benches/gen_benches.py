@@ -131,7 +131,7 @@ def read_subckts(path):
 
 
 # The levels of spice/mystram.spice that the macro benches open: the top and its column, so
-# that each block's supply pin can carry an ammeter (.probe) and the read breaks down by block.
+# that each block's supply pin can sit behind its group's ammeter and the read breaks down by block.
 SPICE_DIR = HERE.parent / "spice"
 TOP_FILE = SPICE_DIR / "mystram.spice"
 OPENED = ("mystram", "mystram_col")

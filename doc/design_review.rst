@@ -1,42 +1,150 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review table
+===================
 
-Two cases on the control logic, found by reading the plan and the specification. Each is answered by
-a run or a part of this project; the review table in ``notes/review.md`` carries them as R2-1 and
-R2-2.
+The project's one table of design-review findings: the review of the plan (DR1 to DR7), the second
+review of the plan (S1, S2) and the review of the first phase (R1 to R9). Each row gives the failing
+case, its severity (high: a wrong read or write or a missed limit; medium: a check that could pass
+a wrong circuit; low: wording, claims, tests), the fix or the reason for none, the test or run that
+covers it, and its status. Figures are schematic unless marked extracted, each from the run named
+(``signoff sim signoff/mystram.toml BENCH --corner C`` or the CI run of ``signoff run`` named in the
+README).
 
-R2-1: the macro benches simulate the synthesised netlist, not the routed one
------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 26 22 16
 
-The macro benches simulate ``build/ctrl/mystram_ctrl.spice``, made from the Yosys netlist: no clock
-tree, no hold buffers, no routed wires. At 0.665 V the kit has no Liberty, so the transistor run is
-the only timing check of the logic there, and a hold race between the gated and the ungated clock
-branches that only the routed netlist has would pass every row. The clock tree's energy is also
-missing from the read energy.
-
-Status: not built yet. The OpenROAD flow of the logic comes in a later phase; when it exists, the
-macro benches take the logic's netlist from the flow's final netlist, with its clock and hold
-buffers and the wire capacitances of its extraction. Until then the item stands in
-``signoff/pending`` (``ctrl_netlist_from_flow``). The logic has no clock tree of its own: its gated
-clocks are single kit cells (``rtl/mystram_ctrl.sv``), and the CLK input buffer of the top is
-simulated and counted in the read energy.
-
-R2-2: the control structure exceeds the read energy limit by the plan's own flop figures
------------------------------------------------------------------------------------------
-
-With a synchronous 3-bit counter clocked on every tick, a flop loading A, WE, MODE and the code,
-and a CS flop on the free clock, the logic alone spends about 1.5 pJ of the 2 pJ read, before clock
-gates and decode.
-
-Status: held for the plan, and answered in the logic's structure: a 4-bit Johnson count whose bits
-are each clocked only at the two ticks where they change (8 flop clockings an access, none while
-idle), a kit clock gate that samples CS while idle only, the once-loaded registers as latches
-shut by the tick-0 edge, and strobes decoded from the Johnson bits with one bit changing per tick.
-The logic's own read energy is printed by ``benches/ctrl_check.sp`` (``e_ctrl_read_pj``) and the
-whole read's by ``pattern_nom`` (``e_read_pj``, row ``read_energy_nom``).
-
-Measured (schematic, 1.2 V, tt): the logic takes 1.41 pJ a read in ``ctrl_check``, of which the
-Johnson sequencer with its clock gates and enables is 0.74 pJ (a kit flop toggle with its gate is
-about 90 fJ); the whole read is 2.18 pJ in ``pattern_nom``. The case holds against this structure
-too: the read stays in ``signoff/pending`` as the first of three attempts, with the next steps
-named there.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - DR1
+     - The control flops alone exceed the 2 pJ read (about 30 flops clocked 8 ticks)
+     - high
+     - Johnson count clocked only at its toggles, once-loaded latches, strobes decoded
+       (``rtl/mystram_ctrl.sv``); read energy broken down by block in the bench
+     - row ``read_energy_nom`` (pattern_nom, tt) with ``e_logic_pj`` ... ``e_array_pj``;
+       ``ctrl_check``
+     - open: READ_ENERGY_STATUS
+   * - DR2
+     - The inverse pass's first read proves nothing; access time has no edge
+     - high
+     - Inverse pass read 1, 0, 15, 14 after one unscored read; each scored read flips all Q; a
+       missing edge withholds ``t_access_ns``
+     - ``pattern_nom``, ``pattern_lv``, ``column_lv``; pytest ``tests/test_gen_benches.py``
+     - closed
+   * - DR3
+     - A model linearising the minimum of two lobes has no spread
+     - high
+     - Extractor returns both lobes; the model (per-lobe sensitivities) comes with the next part
+     - pytest ``tests/test_snm.py``; rows ``model_*``
+     - extractor closed; model not built (``signoff/pending``)
+   * - DR4
+     - The sense code read live can skip the end tick
+     - high
+     - Selected code latched at tick 0; strobes cleared at tick 7 whatever the code
+     - ``ctrl_check`` (codes changing mid-access), rows ``ctrl_duty_*``; the Icarus bench case and
+       fault 4 come with the logic bench
+     - logic closed; bench and fault not built (``signoff/pending``)
+   * - DR5
+     - CI time does not add up (17 macro runs, 200 column runs)
+     - medium
+     - Lean drivers, nominal rows at the corners' own temperatures, column bench of 4 reads,
+       largest steps set by accuracy once the ``chgtol`` trap was found (notes/failures.md)
+     - the whole ``.ci/run``'s CPU time, in the README
+     - CI_STATUS
+   * - DR6
+     - Write trip at 0.665 V short with a strong minimum pull-up
+     - high
+     - AX 0.40/0.13, PL 0.15/0.80 (``spice/st_cell.spice``)
+     - row ``write_trip_0v665`` and ``write_trip_skew_*``, 40 seeds, every corner, both temperatures
+     - WRITE_STATUS
+   * - DR7
+     - With VDD off the wordlines float, held only by junction leakage
+     - low
+     - Plan reworded; the hold benches print the highest wordline
+     - ``standby`` (``wl_max_mv``), ``hold_cycle`` (``wl_hold_mv``)
+     - STANDBY_STATUS
+   * - S1
+     - The macro benches simulate the Yosys netlist, not the routed one (no clock tree, hold
+       buffers or wires; at 0.665 V no Liberty checks it)
+     - medium
+     - Take the flow's final netlist into the macro benches once the flow exists
+     - the flow's netlist in ``pattern_lv`` and ``read_energy_nom``
+     - not built (``signoff/pending``: ``ctrl_netlist_from_flow``)
+   * - S2
+     - The control structure exceeds the read energy by the plan's own flop figures
+     - high
+     - As DR1; the logic's share measured by block in the bench
+     - row ``read_energy_nom``, ``e_logic_pj``
+     - open, as DR1
+   * - R1
+     - VDD 0.665 V against VDDA 0.735 V lowers the write trip (about 58 mV estimated); VDD above
+       VDDA lowers the read SNM
+     - high
+     - Cell supply ``vdda`` apart from ``vdd`` in the margin benches; PL lengthened 0.50 to 0.80 um
+     - project rows ``write_trip_skew_lv``, ``write_trip_skew_nom``, ``read_snm_skew_lv``,
+       ``read_snm_skew_nom`` (40 seeds, every corner, both temperatures)
+     - SKEW_STATUS
+   * - R2
+     - A swapped address, data or Q net, or a decoder that also fires another row, passes
+     - medium
+     - Decoder over 16 codes; every wordline checked in every access; word 36C9h at row 10 and
+       its complement at row 5; every ``a`` and ``d`` pin of ``ctrl_check`` driven apart, every
+       ``ra`` and ``wd`` sampled; scoring as one loop over a table of accesses
+     - rows ``dec_one_hot``, ``dec_one_hot_lv``, ``pattern_nom_word``, ``pattern_nom_wl_wrong``,
+       ``pattern_lv_wl_wrong``, ``ctrl_duty_*_values``
+     - R2_STATUS
+   * - R3
+     - Standby passes with the array unpowered; retention is not counted; no bench cycles VDD
+     - medium
+     - Cells counted against their ``.ic``; the current printed only if all 256 held and it is
+       above a floor; a hold-cycle bench
+     - rows ``standby_0v4``, ``standby_retention``, ``hold_cycle_bits``, ``hold_cycle_cells``,
+       ``array_standby_0v4``
+     - R3_STATUS
+   * - R4
+     - A lobe sign slip and ``wtv_mv`` x10 pass the extractor's tests; a fixed band drops the true
+       crossing; the write trip writes one side only; bare ``pytest`` cannot import the package
+     - medium
+     - Metastable crossing between the stable ones; mirrored, skewed and CLI known-answer cases;
+       both sides written, the worse kept; ``conftest.py`` at the root
+     - pytest ``tests/test_snm.py``; ``write_trip``
+     - closed
+   * - R5
+     - Access time taken at Q's 50 % crossing, not at valid data
+     - medium
+     - Q timed to the deck's valid level (80 % rising, 20 % falling)
+     - row ``access_nom``
+     - R5_STATUS
+   * - R6
+     - The first write was lost with a quarter tick of set-up; cause unknown
+     - high
+     - Cause: the d-latch enable four stages from CS on a minimum gate (notes/failures.md item
+       20); now two stages, an sg13g2_nor2_2. Set-up, hold and duty cycle stated in the README
+     - ``ctrl_setup`` (one write after reset, set-up and duty swept); rows ``ctrl_duty_lo_*`` (35 %)
+       and ``ctrl_duty_hi_*`` (65 %) at ss_cold
+     - R6_STATUS
+   * - R7
+     - Figures that name no run
+     - low
+     - Each figure names its run or is gone (README logic figures, failure 7's offset, the
+       pending row's sigma); ``notes/review.md`` removed
+     - README, notes/failures.md, signoff/pending
+     - closed
+   * - R8
+     - ``v2spice.py`` takes an empty pin; stale ``x`` after a failed measure in ``ctrl_check``;
+       ``periph_check`` loads WL0 with 0.30 um gates; stale sizes in comments; ``gmid.py`` untested
+     - low
+     - Empty pin refused and the cell count compared with Yosys's; every measure starts from a
+       sentinel; 0.40 um loads; comments match the devices; ``tests/test_gmid.py``
+     - pytest; ``periph_check``
+     - closed
+   * - R9
+     - Two review tables
+     - low
+     - This table; ``notes/review.md`` removed; the plan now carries the first phase's four finds,
+       so their ``plan_*`` rows left ``signoff/pending``
+     - this file
+     - closed
