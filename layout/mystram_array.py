@@ -12,7 +12,10 @@ The cell, left half (right half mirrored about the cell's vertical centre line):
   strip B (NMOS, NF): vdda contact | NF | n, joined to A's n by a diffusion arm (n has no contact)
   strip C (PMOS PL, in the centre NWell shared by both halves): vdda contact | PL | q contact
   T1 (NL2 gate) and T2 (NL1 gate, widened to PL's length over C) are joined by poly at the
-  cell's outer side; T3 is the wordline, one poly line across the whole row.
+  cell's outer side; T3 is the wordline, one poly line across the whole row. PL's widened gate
+  reaches down from T2 beside NF's poly contact towards C's vdda contact, so its length (0.80 um)
+  costs height only where it is longer than the NF and NL2 rows it stands beside; strip C sits
+  0.18 um (Gat.b) plus an end cap out from that contact for it.
   Shared at the cell's edges: vss, vdda contacts at the bottom edge (with the row below), the bl
   contact at the top edge (with the row above), the vss line at the left/right edge (with the next
   column). Rows and columns are mirrored.
@@ -32,7 +35,7 @@ import os
 import gdstk
 
 # ---- device sizes: equal to spice/st_cell.spice (LVS compares within 1 %) ----------------------
-PL_W, PL_L = 0.15, 0.50      # xpl: weak keeper
+PL_W, PL_L = 0.15, 0.80      # xpl: weak keeper
 NL1_W, NL1_L = 0.60, 0.13    # xnl1
 NL2_W, NL2_L = 0.30, 0.13    # xnl2
 NF_W, NF_L = 0.15, 0.13      # xnf
@@ -79,11 +82,15 @@ Y_T1 = snap(CNT / 2 + CNT_GATE + 0.03)          # NL2 and NF gates; +0.03 keeps 
                                                 #  above B's widened contact pad
 Y_ARM0 = snap(Y_T1 + NL2_L + POLY_ACT)          # diffusion arm joining n of A and B (no contact)
 Y_NFC = snap(CNT / 2 + M1_SP + CNT / 2 + 0.005)  # NF poly contact: M1 clears the vdda bar at y = 0
-Y_T2 = snap(max(Y_NFC + PAD / 2 + POLY_SP,      # NL1 gate (and PL, widened), clear of NF's contact pad
+Y_T2 = snap(max(Y_NFC + PAD / 2 + POLY_SP,      # NL1 gate, clear of NF's contact pad
                 Y_ARM0 + SD_EXT + 0.01))        # and Act.c from the step where A widens to NL1
 Y_ARM1 = snap(Y_T2 - POLY_ACT)
 Y_STEP = snap(Y_T2 + NL1_L + SD_EXT + 0.01)     # A narrows from NL1_W to AX_W (Act.c)
-Y_Q = snap(max(Y_T2 + PL_L + POLY_ACT + PAD / 2,  # q contacts and the q bar: C's pad clears PL,
+Y_PL0 = snap(max(PAD / 2 + POLY_ACT,            # PL, on T2 widened over strip C: as low as C's
+                 CNT / 2 + CNT_GATE,            #  vdda pad (Gat.d) and contact (Cnt.f) allow, so
+                 Y_T2 + NL1_L - PL_L))          #  its length runs down beside NF, not up the cell;
+Y_PL1 = snap(Y_PL0 + PL_L)                      #  its top at or above T2's, which joins it
+Y_Q = snap(max(Y_PL1 + POLY_ACT + PAD / 2,      # q contacts and the q bar: C's pad clears PL,
                Y_T2 + NL1_L + CNT_GATE + CNT / 2))  # A's contact clears NL1 (Cnt.f)
 Y_QPAD = snap(Y_Q - PAD / 2)                    # bottom of C's q contact pad
 Y_G = snap(min(Y_T2 + 0.25,                     # poly contact on T2 for the cross-coupling; its
@@ -96,7 +103,8 @@ XA = snap(POLY_SP / 2 + 0.13 + POLY_ACT)        # strip A: room for the C-shape 
                                                 #  outside it, 0.18 from the next column's
 XB = snap(XA + NL2_W + ENDCAP + POLY_SP + ENDCAP)  # strip B (NF): its poly clears T1's endcap
 X_NFC = snap(XB + NF_W + CNT_POLY_ACT + CNT / 2)   # NF poly contact, in the gap B to C
-XC = snap(XB + NF_W + 2 * WELL)                    # strip C (PL): NWell edge between B and C
+XC = snap(max(XB + NF_W + 2 * WELL,                # strip C (PL): NWell edge between B and C,
+               X_NFC + PAD / 2 + POLY_SP + ENDCAP))  # PL's poly 0.18 from NF's contact pad (Gat.b)
 X_G = snap(XC + PL_W + CNT_POLY_ACT + CNT / 2)     # qb poly contact on T2, right of C
 XM = snap(X_G + 0.105 + M1_SP + CNT / 2)    # centre: q's M1 (0.16) runs down the centre line,
                                              #  0.18 from the qb landing (0.105 half-width)
@@ -174,7 +182,7 @@ def half(cell, mirror):
     r(GATPOLY, XA - ENDCAP - 0.02, Y_T1, XA + NL2_W + ENDCAP, Y_T1 + NL2_L)
     r(GATPOLY, XA - ENDCAP - 0.02, Y_T1, XA - POLY_ACT, Y_T2 + NL1_L)
     r(GATPOLY, XA - ENDCAP - 0.02, Y_T2, XC - POLY_ACT, Y_T2 + NL1_L)
-    r(GATPOLY, XC - ENDCAP, Y_T2, X_G + e, Y_T2 + PL_L)
+    r(GATPOLY, XC - ENDCAP, Y_PL0, X_G + e, Y_PL1)
     s(GATPOLY, X_G, Y_G, PAD)
     r(GATPOLY, XB - ENDCAP, Y_T1, X_NFC, Y_T1 + NF_L)
     s(GATPOLY, X_NFC, Y_NFC, PAD)

@@ -14,7 +14,7 @@ import mystram_array as ma  # noqa: E402
 def test_project_schematic_matches_drawing():
     sizes = ma.spice_sizes(ROOT / "spice" / "st_cell.spice")
     assert sizes["xax"] == (0.40, 0.13)
-    assert sizes["xpl"] == (0.15, 0.50)
+    assert sizes["xpl"] == (0.15, 0.80)
     assert sizes["xnl1"] == (0.60, 0.13)
     ma.check_sizes(ROOT / "spice" / "st_cell.spice")
 
@@ -53,10 +53,15 @@ def test_cell_pitch_and_ports():
     assert ma.W * ma.H < 12.0
 
 
-@pytest.mark.skipif(ma.SIZES["xpl"] != (0.15, 0.50) or ma.SIZES["xax"] != (0.40, 0.13),
-                    reason="pitch known only for PL 0.15/0.50 and AX 0.40/0.13")
+@pytest.mark.skipif(ma.SIZES["xpl"] != (0.15, 0.80) or ma.SIZES["xax"] != (0.40, 0.13),
+                    reason="pitch known only for PL 0.15/0.80 and AX 0.40/0.13")
 def test_cell_pitch_known_answer():
-    # hand count of the rules along strip A and across one half (layout/mystram_array.py)
-    assert ma.H == pytest.approx(1.935)
-    assert ma.W == pytest.approx(5.27)
-    assert ma.Y_T3 == pytest.approx(1.615) and ma.XC == pytest.approx(1.90)
+    # hand count of the rules up strip C and across one half (layout/mystram_array.py)
+    # height along strip C: PL from 0.22 (C's vdda pad 0.15 + Gat.d 0.07) to 1.02, q pad 0.07 above
+    # (1.09 to 1.39), wordline 0.07 above (1.46), bl contact 0.13 + 0.11 + 0.08 above: 1.78
+    assert ma.Y_PL0 == pytest.approx(0.22) and ma.Y_PL1 == pytest.approx(1.02)
+    assert ma.H == pytest.approx(1.78)
+    # width: NF's poly contact at 1.50, its pad edge 1.65, Gat.b 0.18 and an end cap 0.18 to C
+    # at 2.01; qb contact 2.38, centre 2.745, twice that
+    assert ma.W == pytest.approx(5.49)
+    assert ma.Y_T3 == pytest.approx(1.46) and ma.XC == pytest.approx(2.01)
