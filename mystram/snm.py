@@ -28,15 +28,18 @@ So lobe 1 (half 1 input low) takes half 1 swept up and half 2 swept down, lobe 2
 `hysteretic_lobes`.
 
 Write trip (Grossar et al., JSSC 2006): the bitline on the side storing 1 is lowered with the
-wordline on, and the trip voltage is the bitline voltage at which V(q) falls below V(qb).
+wordline on, and the trip voltage is the bitline voltage at which V(q) falls below V(qb). Both
+sides are written in turn (each half has its own mismatch draw), and the cell's figure is the
+smaller of the two.
 
 CLI (bench post; relative files are read from $SIGNOFF_DIR when it is set):
     python3 -m mystram.snm butterfly FILE    prints snm_mv, lobe1_mv, lobe2_mv
-    python3 -m mystram.snm trip FILE         prints wtv_mv
+    python3 -m mystram.snm trip FILE         prints wtv_bl_mv, wtv_br_mv and wtv_mv (the smaller)
 A butterfly FILE holds three columns in sweep order, V_in, V_out1, V_out2 (both halves driven by
 one input): the input rising and then falling (split at its peak into the two branches), or a
-single monotonic sweep (both lobes from it). A trip FILE holds V_bl, V_q, V_qb in sweep order,
-the bitline falling from the supply. A first line of names is skipped.
+single monotonic sweep (both lobes from it). A trip FILE holds five columns in sweep order, the
+sweep variable, V_bl, V_br, V_q, V_qb: bl falls from the supply (br held there), rises back, then
+br falls (bl held there); see `write_sides`. A first line of names is skipped.
 """
 import os
 import sys
@@ -103,30 +106,38 @@ def lobes(vin1, vout1, vin2, vout2):
     u = np.union1d(u1, u2)
     u = u[(u >= lo) & (u <= hi)]
     d = np.interp(u, u1, v1) - np.interp(u, u2, v2)   # > 0 where curve 1 lies above curve 2
-    # Metastable point: a sign change of d from + to -, near the diagonal (|x - y| under half the
-    # swing); the crossings at the two stable points lie near the corners and are not taken.
+    # Crossings: d falling through zero (+ to -) at the metastable point, rising (- to +) at the
+    # stable ones, which lie near the ends. The metastable crossing is the fall between the two
+    # stable ones, and it parts the lobes: of all falls, the one with the largest opening on both
+    # sides, min(max d left of it, max -d right of it). A spurious fall (a wiggle near a stable
+    # point) has a sliver on one side and is not taken. No band about the diagonal: with very
+    # unequal lobes the true crossing lies far from u = 0.
     nz = np.nonzero(np.abs(d) > 1e-9)[0]
     falls = [(i, j) for i, j in zip(nz[:-1], nz[1:]) if d[i] > 0 > d[j]]
-    ums = [u[i] + (u[j] - u[i]) * d[i] / (d[i] - d[j]) for i, j in falls]
-    ums = [um for um in ums if abs(um) <= (x1[-1] - x1[0]) / (2 * SQRT2)]
-    pos, neg = np.max(d), np.max(-d)
-    if ums:
-        um = min(ums, key=abs)
-        lobe1, lobe2 = np.max(d[u <= um]), np.max(-d[u >= um])
-        wrong = max(np.max(d[u >= um]), np.max(-d[u <= um]))
+    if falls:
+        def opening(fall):
+            i, j = fall
+            return min(np.max(d[:i + 1]), np.max(-d[j:]))
+        i, j = max(falls, key=opening)
+        um = u[i] + (u[j] - u[i]) * d[i] / (d[i] - d[j])
+        lobe1, lobe2 = np.max(d[:i + 1]), np.max(-d[j:])
+        wrong = max(np.max(d[j:]), np.max(-d[:i + 1]))
         if wrong > max(lobe1, lobe2):
-            raise CurveError("the curves part on the wrong side of their crossing: curves swapped or inverted")
+            raise CurveError(f"the curves part on the wrong side of their crossing at u = {um * 1e3:.1f} mV: "
+                             "curves swapped or inverted")
     else:
-        # One lobe closed: the open one keeps its size, the closed one is minus the closest approach
-        # of the curves near the diagonal. Large separations of both signs mean no butterfly at all.
+        # One lobe closed: d keeps one sign across the middle. The open lobe keeps its size; the
+        # closed one is minus the closest approach of the curves beyond the open lobe's widest
+        # point (towards the corner where the lost state would sit). Large separations of both
+        # signs mean no butterfly at all.
+        pos, neg = np.max(d), np.max(-d)
         if min(pos, neg) > 0.5 * max(pos, neg):
             raise CurveError(f"no metastable crossing, yet the curves part both ways ({pos / SQRT2 * 1e3:.1f} and "
                              f"{neg / SQRT2 * 1e3:.1f} mV): curves swapped, one given already mirrored, or not a butterfly")
-        mid = np.abs(u) <= (x1[-1] - x1[0]) / (2 * SQRT2)
         if pos >= neg:
-            lobe1, lobe2 = pos, -np.min(d[mid]) if mid.any() else -np.inf
+            lobe1, lobe2 = pos, -np.min(d[int(np.argmax(d)):])
         else:
-            lobe1, lobe2 = np.max(d[mid]) if mid.any() else -np.inf, neg
+            lobe1, lobe2 = np.max(d[:int(np.argmin(d)) + 1]), neg
     lobe1, lobe2 = lobe1 / SQRT2, lobe2 / SQRT2
     if lobe1 <= 0 and lobe2 <= 0:
         raise CurveError(f"no lobe is open (lobes {lobe1 * 1e3:.1f} and {lobe2 * 1e3:.1f} mV): "
@@ -175,6 +186,35 @@ def trip(vbl, vq, vqb):
     return float(vbl[k - 1] + (vbl[k] - vbl[k - 1]) * d[k - 1] / (d[k - 1] - d[k]))
 
 
+def write_sides(vbl, vbr, vq, vqb):
+    """Write trip voltages (V) of both sides, (bl side, br side), from one sweep of the write_trip bench.
+
+    In sweep order: bl falls from the supply with br held there (q = 1 written to 0), bl rises
+    back, then br falls with bl held at the supply (q = 0 written back to 1). The bl side is the
+    first stretch, up to the first lowest bl; the br side runs from the last point with br at its
+    top to the end. Each must keep the other bitline at the top of the sweep.
+    """
+    vbl, vbr, vq, vqb = (np.asarray(a, dtype=float) for a in (vbl, vbr, vq, vqb))
+    if len(vbl) < 6 or not (len(vbl) == len(vbr) == len(vq) == len(vqb)) \
+            or not np.all(np.isfinite(vbl + vbr + vq + vqb)):
+        raise CurveError("write sweep: needs four equal finite columns of at least 6 points")
+    top = vbl[0]
+    held = 1e-6 + 1e-6 * abs(top)   # a bitline held at the top: equal to it within the print's digits
+    if abs(vbr[0] - top) > held:
+        raise CurveError(f"write sweep: bl and br do not start at one level ({vbl[0]:.4f}, {vbr[0]:.4f} V)")
+    k1 = int(np.argmin(vbl))
+    k2 = int(np.nonzero(np.abs(vbr - top) <= held)[0][-1])
+    if k2 <= k1 or k2 > len(vbr) - 3:
+        raise CurveError("write sweep: br does not fall after bl has fallen; not the two-sided write sweep")
+    if np.any(np.abs(vbr[:k1 + 1] - top) > held):
+        raise CurveError("write sweep: br leaves the supply while bl is written")
+    if np.any(np.abs(vbl[k2:] - top) > held):
+        raise CurveError("write sweep: bl is not back at the supply while br is written")
+    side_bl = trip(vbl[:k1 + 1], vq[:k1 + 1], vqb[:k1 + 1])
+    side_br = trip(vbr[k2:], vqb[k2:], vq[k2:])    # the stored 1 is now on qb
+    return side_bl, side_br
+
+
 def read_columns(path, ncol):
     """The numeric columns of a text file; a first line of names is skipped. Anything else garbled fails."""
     path = Path(path)
@@ -207,7 +247,9 @@ def main(argv):
         return 2
     try:
         if argv[0] == "trip":
-            print(f"wtv_mv = {trip(*read_columns(argv[1], 3)) * 1e3:.2f}")
+            side_bl, side_br = write_sides(*read_columns(argv[1], 5)[1:])
+            print(f"wtv_bl_mv = {side_bl * 1e3:.2f}\nwtv_br_mv = {side_br * 1e3:.2f}\n"
+                  f"wtv_mv = {min(side_bl, side_br) * 1e3:.2f}")
             return 0
         lobe1, lobe2 = hysteretic_lobes(*branches(*read_columns(argv[1], 3)))
     except CurveError as error:

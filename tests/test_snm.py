@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mystram.snm import CurveError, branches, hysteretic_lobes, lobes, main, trip
+from mystram.snm import CurveError, branches, hysteretic_lobes, lobes, main, trip, write_sides
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -97,12 +97,51 @@ def test_triangle_sweep_file(tmp_path, capsys):
     assert got["snm_mv"] == pytest.approx(450, abs=1.5)
 
 
+# Half 1 switches late (0.75..0.95 V) with its low output held at 0.1 V (as in a read), half 2
+# early (0..0.2 V): only the state with half 1's output high survives. Worked by hand:
+# lobe 1's square has its lower-left corner on curve 2's knee (0, 0.2) and its upper-right corner
+# on curve 1's slope y = 1 - 4.5 (x - 0.75) at x - y = -0.2, so x = 4.175 / 5.5 = 0.759091 V.
+# Lobe 2 is closed: the curves come closest (along the diagonal v) at curve 1's knee (0.95, 0.1),
+# where curve 2 (x = 1 - 5 y) lies at (0.875, 0.025): d v = 0.15 / sqrt 2, lobe 2 = -0.075 V.
+LATE = (np.array([0, 0.75, 0.95, 1.0]), np.array([1, 1, 0.1, 0.1]))
+OPEN_SIDE, CLOSED_SIDE = 4.175 / 5.5, -0.075
+
+
 def test_closed_lobe_is_negative():
-    # half 1 switches late (0.75..0.95 V) with its low output held at 0.1 V (as in a read), half 2
-    # early (0..0.2 V): only the state with half 1's output high survives; lobe 2 comes out negative
-    l1, l2 = lobes(np.array([0, 0.75, 0.95, 1.0]), np.array([1, 1, 0.1, 0.1]), *pwl(0.1, 0.1))
-    assert l1 == pytest.approx(0.75, abs=0.01)
-    assert l2 < 0
+    l1, l2 = lobes(*LATE, *pwl(0.1, 0.1))
+    assert l1 == pytest.approx(OPEN_SIDE, abs=1e-9)
+    assert l2 == pytest.approx(CLOSED_SIDE, abs=1e-9)
+
+
+def test_closed_lobe_mirrored():
+    # the same halves given in the other order: the picture mirrors about y = x, lobe 1 is the closed one
+    l1, l2 = lobes(*pwl(0.1, 0.1), *LATE)
+    assert l1 == pytest.approx(CLOSED_SIDE, abs=1e-9)
+    assert l2 == pytest.approx(OPEN_SIDE, abs=1e-9)
+
+
+@pytest.mark.parametrize("a, b, want", [
+    (0.2, 0.8, (0.2, 0.8)),     # metastable crossing at u = -0.42 V, outside a band of half the swing
+    (0.8, 0.2, (0.8, 0.2)),     # the same, mirrored
+    (0.2, 0.7, (0.2, 0.7)),     # lobe 1 = min(0.2, 0.3), lobe 2 = min(0.8, 0.7)
+    (0.7, 0.2, (0.7, 0.2)),     # lobe 1 = min(0.7, 0.8), lobe 2 = min(0.3, 0.2)
+    (0.1, 0.9, (0.1, 0.9)),
+    (0.9, 0.1, (0.9, 0.1)),
+    (0.15, 0.6, (0.15, 0.6)),   # lobe 1 = min(0.15, 0.4), lobe 2 = min(0.85, 0.6)
+])
+def test_skewed_open_lobes(a, b, want):
+    # very unequal lobes, both open: lobe 1 = min(a, 1 - b), lobe 2 = min(1 - a, b)
+    assert lobes(*step(a), *step(b)) == pytest.approx(want, abs=1e-9)
+
+
+def test_skewed_open_lobes_scaled_and_sampled():
+    # a sampled skewed butterfly at 0.665 V (1 mV steps), half 1 at 0.15 of the supply, half 2 at 0.8
+    vin = np.linspace(0, 0.665, 666)
+    out1 = np.where(vin < 0.15 * 0.665, 0.665, 0.0)
+    out2 = np.where(vin < 0.8 * 0.665, 0.665, 0.0)
+    l1, l2 = lobes(vin, out1, vin, out2)
+    assert l1 == pytest.approx(0.15 * 0.665, abs=1.5e-3)
+    assert l2 == pytest.approx(0.8 * 0.665, abs=1.5e-3)
 
 
 def test_swapped_columns_rejected():
@@ -163,8 +202,79 @@ def test_trip_rejects_bad_sweeps():
         trip(vbl[::-1], np.ones(11), np.zeros(11))
 
 
+def write_sweep(trip_bl, trip_br, step=0.01, top=1.0):
+    """The write_trip bench's sweep with ideal flips: columns s, V_bl, V_br, V_q, V_qb.
+
+    bl falls from top with br at top, q flipping 1 -> 0 between the samples about trip_bl
+    (V(q) - V(qb) from +0.45 to -0.6 of top), bl rises back, then br falls with bl at top, the cell
+    flipping back between the samples about trip_br (V(qb) - V(q) from +0.6 to -0.45 of top).
+    """
+    s = np.round(np.arange(0, 3 * top + step / 2, step), 9)
+    bl = np.round(top - np.clip(s, 0, top) + np.clip(s - top, 0, top), 9)
+    br = np.round(top - np.clip(s - 2 * top, 0, top), 9)
+    one = np.array([0.6, 0.15]) * top      # (V(q), V(qb)) with q = 1
+    zero = np.array([0.05, 0.65]) * top    # with q = 0
+    written = (s <= top) & (bl < trip_bl) | (s > top) & ((s < 2 * top) | (br >= trip_br))
+    q, qb = np.where(written[None, :], zero[:, None], one[:, None])
+    return np.column_stack([s, bl, br, q, qb])
+
+
+def flip_at(trip_point, d_before, d_after, step=0.01):
+    """Interpolated crossing between the samples about trip_point (those of write_sweep)."""
+    above = np.ceil(trip_point / step - 1e-9) * step
+    return above - step * d_before / (d_before - d_after)
+
+
+def test_write_sides_known_crossings():
+    rows = write_sweep(0.295, 0.195)
+    got = write_sides(*rows[:, 1:].T)
+    assert got == pytest.approx((flip_at(0.295, 0.45, -0.6), flip_at(0.195, 0.6, -0.45)), abs=1e-9)
+    assert got == pytest.approx((0.30 - 0.01 * 0.45 / 1.05, 0.20 - 0.01 * 0.6 / 1.05), abs=1e-9)
+
+
+def test_write_sides_reject_bad_sweeps():
+    rows = write_sweep(0.295, 0.195)
+    bl, br, q, qb = rows[:, 1:].T
+    with pytest.raises(CurveError, match="br does not fall"):
+        write_sides(bl, np.ones_like(br), q, qb)                 # one side only
+    with pytest.raises(CurveError, match="br leaves"):
+        write_sides(bl, np.where(rows[:, 0] < 0.5, br - 0.01 * (rows[:, 0] > 0.2), br), q, qb)
+    with pytest.raises(CurveError, match="bl is not back"):
+        write_sides(np.where(rows[:, 0] > 2.5, 0.9, bl), br, q, qb)
+    with pytest.raises(CurveError, match="q = 1"):
+        write_sides(bl, br, qb, q)                               # q and qb swapped
+    with pytest.raises(CurveError, match="one level"):
+        write_sides(bl, br - 0.1, q, qb)
+
+
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "mystram.snm", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("trip_bl, trip_br, top", [(0.295, 0.195, 1.0), (0.195, 0.295, 1.0), (0.1, 0.21, 0.7)])
+def test_trip_cli_prints_both_sides_and_the_worse(tmp_path, trip_bl, trip_br, top):
+    # known answers through the bench's command line, the worse side on either bitline
+    path = tmp_path / "write_trip.txt"
+    np.savetxt(path, write_sweep(trip_bl, trip_br, top=top), fmt="%.7e",
+               header="v-sweep v(bl) v(br) v(xc.q) v(xc.qb)", comments="")
+    done = run_cli("trip", str(path))
+    assert done.returncode == 0, done.stderr
+    got = {k: float(v) for k, v in (line.split(" = ") for line in done.stdout.split("\n") if line)}
+    want_bl = flip_at(trip_bl, 0.45 * top, -0.6 * top) * 1e3
+    want_br = flip_at(trip_br, 0.6 * top, -0.45 * top) * 1e3
+    assert set(got) == {"wtv_bl_mv", "wtv_br_mv", "wtv_mv"}
+    assert got["wtv_bl_mv"] == pytest.approx(want_bl, abs=0.01)
+    assert got["wtv_br_mv"] == pytest.approx(want_br, abs=0.01)
+    assert got["wtv_mv"] == pytest.approx(min(want_bl, want_br), abs=0.01)
+
+
+def test_trip_cli_refuses_one_sided_file(tmp_path):
+    # the old one-sided file (V_bl, V_q, V_qb) is not a two-sided sweep
+    vbl = np.round(np.arange(1.0, -0.005, -0.01), 6)
+    rows = np.column_stack([vbl, np.where(vbl > 0.295, 0.6, 0.05), np.where(vbl > 0.295, 0.15, 0.65)])
+    np.savetxt(tmp_path / "one.txt", rows)
+    done = run_cli("trip", str(tmp_path / "one.txt"))
+    assert done.returncode != 0 and "columns" in done.stderr and "=" not in done.stdout
 
 
 @pytest.mark.parametrize("mode", ["butterfly", "trip"])
