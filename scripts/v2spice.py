@@ -11,8 +11,11 @@ assign statements) and the kit's SPICE library, and writes
 Each cell's pin order comes from its `.subckt` line in the kit file; the kit cell's supply pins
 VDD and VSS go to the subcircuit's vdd and vss, and so do constant bits (1'b1, 1'b0) at cell
 inputs. A port driven by a constant, or two ports joined by an assign, can't be a plain net
-of a subcircuit and is an error (map constants to tie cells in synthesis). Anything not
-understood is an error: nothing is skipped.
+of a subcircuit and is an error (map constants to tie cells in synthesis). An empty connection
+is allowed on an output pin (an unused output) and refused on an input pin (a floating gate).
+The cells written must match Yosys's own `stat` count of the netlist, type by type (--stat, by
+default synth_stat.txt beside the netlist). Anything not understood is an error: nothing is
+skipped.
 """
 
 import argparse
@@ -30,7 +33,12 @@ class NetlistError(Exception):
 # ---- the kit ---------------------------------------------------------------------------------
 
 def read_kit(path):
-    """Map cell name -> (pin list in .subckt order, device count) from a SPICE library."""
+    """Map cell name -> (pin list in .subckt order, device count, input pins) from a SPICE library.
+
+    An input pin is one that reaches only transistor gates (the second node of a four-node X or M
+    device line: drain gate source bulk); a pin on a drain, a source or a diode drives, passes or
+    clamps a signal.
+    """
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"kit SPICE library not found: {path}")
@@ -51,14 +59,21 @@ def read_kit(path):
                 raise NetlistError(f"{path}: .subckt line without a name: {line!r}")
             name = words[1]
             pins = [w for w in words[2:] if "=" not in w]
-            cells[name] = [pins, 0]
+            cells[name] = [pins, 0, set(), set()]   # pins, devices, nets on gates, nets elsewhere
         elif key == ".ends":
             name = None
         elif name and key[0] in "xm":
+            nodes = [w for w in words[1:] if "=" not in w][:-1]    # the last word is the model
             cells[name][1] += 1
+            if len(nodes) == 4:       # a MOS: drain gate source bulk
+                cells[name][2].add(nodes[1])
+                cells[name][3].update(nodes[:1] + nodes[2:])
+            else:                     # a diode or another two-terminal device: no gate
+                cells[name][3].update(nodes)
     if not cells:
         raise NetlistError(f"{path}: no .subckt found")
-    return {k: (v[0], v[1]) for k, v in cells.items()}
+    return {k: (v[0], v[1], frozenset(q for q in v[0] if q in v[2] and q not in v[3]))
+            for k, v in cells.items()}
 
 
 # ---- the Verilog netlist -----------------------------------------------------------------------
@@ -318,7 +333,8 @@ def expand_whole(mod, bits):
     return out
 
 
-def convert(netlist_text, kit, top, expect_ports=None, source="", kit_name=""):
+def convert(netlist_text, kit, top, expect_ports=None, source="", kit_name="", stat=None):
+    """The SPICE subcircuit as text. stat: (total, {cell: count}) from Yosys, checked when given."""
     mod = parse_module(netlist_text, top)
     nets = Nets(mod)
 
@@ -388,7 +404,7 @@ def convert(netlist_text, kit, top, expect_ports=None, source="", kit_name=""):
     for cell, inst, pins, line in mod["cells"]:
         if cell not in kit:
             raise NetlistError(f"line {line}: {cell} ({inst}) is not a cell of the kit library")
-        order, devices = kit[cell]
+        order, devices, inputs = kit[cell]
         by_lower = {}
         for pin, conn in pins.items():
             if pin.lower() in by_lower:
@@ -407,6 +423,9 @@ def convert(netlist_text, kit, top, expect_ports=None, source="", kit_name=""):
             if ql not in by_lower:
                 raise NetlistError(f"line {line}: {inst}: pin {q} of {cell} not connected")
             pin, conn = by_lower[ql]
+            if not conn and q in inputs:
+                raise NetlistError(f"line {line}: {inst}: input pin {pin} of {cell} is left empty "
+                                   f"(.{pin}()): a floating gate")
             if not conn:
                 dangling += 1
                 nodes.append(f"nc_{spice_name(inst, None)}_{ql}")
@@ -440,7 +459,55 @@ def convert(netlist_text, kit, top, expect_ports=None, source="", kit_name=""):
     for cell in sorted(counts):
         head.append(f"*   {counts[cell]:3d} {cell}")
     sub = wrap(f".subckt {top} " + " ".join(port_names + ["vdd", "vss"]))
+    if stat is not None:
+        check_counts(counts, stat)
     return "\n".join(head + sub + lines + [f".ends {top}", ""])
+
+
+# ---- Yosys's own count ---------------------------------------------------------------------------
+
+STAT_TOTAL = re.compile(r"^\s*(\d+)\s+\S+\s+cells\s*$|^\s*Number of cells:\s*(\d+)\s*$")
+STAT_CELL = re.compile(r"^\s*(\d+)\s+[-0-9.Ee+]+\s+([A-Za-z_][A-Za-z0-9_$]*)\s*$|^\s+([A-Za-z_][A-Za-z0-9_$]*)\s+(\d+)\s*$")
+
+
+def read_stat(text, top):
+    """(total, {cell: count}) of module top from Yosys's `stat` report (either layout of its table)."""
+    lines = text.splitlines()
+    start = [i for i, l in enumerate(lines) if l.strip() == f"=== {top} ==="]
+    if len(start) != 1:
+        raise NetlistError(f"Yosys stat: {len(start)} sections for module {top}, expected one")
+    total, cells = None, {}
+    for l in lines[start[0] + 1:]:
+        if l.strip().startswith("===") or "Chip area" in l:
+            break
+        m = STAT_TOTAL.match(l)
+        if m:
+            if total is not None:
+                raise NetlistError(f"Yosys stat: two cell totals for module {top}")
+            total = int(m.group(1) or m.group(2))
+            continue
+        m = STAT_CELL.match(l)
+        if m:
+            name, n = (m.group(2), m.group(1)) if m.group(1) else (m.group(3), m.group(4))
+            if name in ("wires", "ports", "memories", "processes"):
+                continue
+            if name in cells:
+                raise NetlistError(f"Yosys stat: cell {name} listed twice")
+            cells[name] = int(n)
+    if total is None:
+        raise NetlistError(f"Yosys stat: no cell total found for module {top}")
+    if sum(cells.values()) != total:
+        raise NetlistError(f"Yosys stat: the cells listed add up to {sum(cells.values())}, its total says {total}")
+    return total, cells
+
+
+def check_counts(counts, stat):
+    """Fail unless the subcircuit holds what Yosys counted, cell for cell."""
+    total, cells = stat
+    if sum(counts.values()) != total or counts != cells:
+        diff = sorted(c for c in set(counts) | set(cells) if counts.get(c, 0) != cells.get(c, 0))
+        raise NetlistError(f"{sum(counts.values())} cells written, Yosys's stat counts {total}; they differ in "
+                           + ", ".join(f"{c} ({counts.get(c, 0)} against {cells.get(c, 0)})" for c in diff))
 
 
 def wrap(text, width=100):
@@ -462,15 +529,21 @@ def main(argv=None):
     ap.add_argument("--top", required=True, help="module to convert")
     ap.add_argument("-o", "--output", required=True, help="SPICE file to write")
     ap.add_argument("--ports", help="expected subcircuit ports before vdd vss, space-separated")
+    ap.add_argument("--stat", help="Yosys's stat report of the same netlist, whose cell count must match "
+                                   "(default: synth_stat.txt beside the netlist; required)")
     args = ap.parse_args(argv)
     try:
         src = Path(args.netlist)
         if not src.is_file():
             raise NetlistError(f"netlist not found: {src}")
         kit = read_kit(args.kit)
+        stat_path = Path(args.stat) if args.stat else src.parent / "synth_stat.txt"
+        if not stat_path.is_file():
+            raise NetlistError(f"Yosys stat report not found: {stat_path} (give --stat)")
         text = convert(src.read_text(), kit, args.top,
                        expect_ports=args.ports.split() if args.ports else None,
-                       source=str(args.netlist), kit_name=Path(args.kit).name)
+                       source=str(args.netlist), kit_name=Path(args.kit).name,
+                       stat=read_stat(stat_path.read_text(), args.top))
     except NetlistError as e:
         print(f"v2spice: error: {e}", file=sys.stderr)
         return 1

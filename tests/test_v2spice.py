@@ -92,10 +92,11 @@ def subckt_ports(text):
 
 
 def test_kit_pin_order_and_device_count(kit):
-    assert kit["t_nand2"] == (["Y", "A", "B", "VDD", "VSS"], 4)
-    assert kit["t_inv_x"] == (["VSS", "A", "VDD", "Y"], 2)
-    # continuation line joined
+    assert kit["t_nand2"] == (["Y", "A", "B", "VDD", "VSS"], 4, {"A", "B"})
+    assert kit["t_inv_x"] == (["VSS", "A", "VDD", "Y"], 2, {"A"})
+    # continuation line joined; D reaches a source, so it is not a gate-only input
     assert kit["t_flop"][0] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert kit["t_flop"][2] == {"CLK"}
 
 
 def test_pins_follow_the_kit_order(kit):
@@ -160,6 +161,95 @@ def test_garbled_netlist_fails(kit, edit, message):
         v2spice.convert(text, kit, "top")
 
 
+def test_empty_input_pin_is_refused(kit):
+    # .A() on an input leaves a transistor gate floating in the macro
+    for edit in ((".A(a[1]),", ".A(),"), (".B(a[2]),", ".B(),"), (".CLK(clk),", ".CLK(),")):
+        text = NETLIST.replace(*edit)
+        assert text != NETLIST
+        with pytest.raises(v2spice.NetlistError, match="input pin .* left empty"):
+            v2spice.convert(text, kit, "top")
+
+
+def test_empty_output_pin_is_kept_as_its_own_node(kit):
+    # an unused output may stay open: it gets a node of its own and is counted in the header
+    text = NETLIST.replace(".Y(y[0])", ".Y()").replace("output [1:0] y;", "output [1:1] y;") \
+        .replace("wire [1:0] y;", "wire [1:1] y;")
+    out = v2spice.convert(text, kit, "top")
+    assert cell_lines(out)["x_2_"][0] == "nc_n_2__y"
+    assert "1 unconnected cell outputs" in out
+
+
+# Yosys's stat of NETLIST, in the layout of the Yosys on this machine and in the older one.
+STAT_NEW = """\
+=== top ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+        |        |
+        9        - wires
+        4   31.75  cells
+        2   14.50  t_nand2
+        1    5.25  t_inv_x
+        1   12.00  t_flop
+
+   Chip area for module '\\top': 31.750000
+"""
+STAT_OLD = """\
+=== top ===
+
+   Number of wires:                  9
+   Number of cells:                  4
+     t_flop                          1
+     t_inv_x                         1
+     t_nand2                         2
+
+   Chip area for module '\\top': 31.750000
+"""
+
+
+@pytest.mark.parametrize("stat", [STAT_NEW, STAT_OLD])
+def test_yosys_stat_is_read(stat):
+    assert v2spice.read_stat(stat, "top") == (4, {"t_nand2": 2, "t_inv_x": 1, "t_flop": 1})
+
+
+def stat_of(cells):
+    """A stat report (the older layout) that counts these cells."""
+    rows = "".join(f"     {c:<30s}{n:3d}\n" for c, n in cells.items())
+    return f"=== top ===\n\n   Number of cells: {sum(cells.values()):16d}\n{rows}\n"
+
+
+def test_cell_count_must_match_yosys(kit):
+    right = {"t_nand2": 2, "t_inv_x": 1, "t_flop": 1}
+    v2spice.convert(NETLIST, kit, "top", stat=v2spice.read_stat(stat_of(right), "top"))
+    # Yosys counted one more inverter than was written
+    with pytest.raises(v2spice.NetlistError, match=r"4 cells written, Yosys's stat counts 5; .*t_inv_x \(1 against 2\)"):
+        v2spice.convert(NETLIST, kit, "top", stat=v2spice.read_stat(stat_of({**right, "t_inv_x": 2}), "top"))
+    # one fewer (the flop): the other way round
+    with pytest.raises(v2spice.NetlistError, match=r"4 cells written, Yosys's stat counts 3; .*t_flop \(1 against 0\)"):
+        v2spice.convert(NETLIST, kit, "top", stat=v2spice.read_stat(stat_of({"t_nand2": 2, "t_inv_x": 1}), "top"))
+    # the same total, other types
+    with pytest.raises(v2spice.NetlistError, match=r"t_inv_x \(1 against 0\), t_nand2 \(2 against 3\)"):
+        v2spice.convert(NETLIST, kit, "top", stat=v2spice.read_stat(stat_of({"t_nand2": 3, "t_flop": 1}), "top"))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("=== top ===", "=== other ==="), "0 sections"),
+    (("cells", "cels"), "no cell total"),
+    (("Number of cells", "Number of cels"), "no cell total"),
+    (("t_flop", "t_inv_x"), "listed twice"),
+])
+def test_garbled_stat_fails(edit, message):
+    stat = STAT_NEW if edit[0] in STAT_NEW else STAT_OLD
+    with pytest.raises(v2spice.NetlistError, match=message):
+        v2spice.read_stat(stat.replace(*edit), "top")
+
+
+def test_stat_total_must_add_up():
+    with pytest.raises(v2spice.NetlistError, match="add up to 4, its total says 5"):
+        v2spice.read_stat(STAT_OLD.replace("Number of cells:                  4",
+                                           "Number of cells:                  5"), "top")
+
+
 def test_missing_module_fails(kit):
     with pytest.raises(v2spice.NetlistError, match="module other not found"):
         v2spice.convert(NETLIST, kit, "other")
@@ -182,9 +272,26 @@ def test_command_line_fails_on_missing_input_and_writes_nothing(tmp_path):
                         "--top", "top", "-o", out], capture_output=True, text=True)
     assert r.returncode != 0 and "kit SPICE library not found" in r.stderr
     net.write_text(NETLIST)
+    # no Yosys stat beside the netlist and none given: the count can't be checked, so it fails
+    r = subprocess.run([sys.executable, script, net, "--kit", kitfile, "--top", "top", "-o", out],
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "stat report not found" in r.stderr and not out.exists()
+    (tmp_path / "synth_stat.txt").write_text(STAT_NEW)
     r = subprocess.run([sys.executable, script, net, "--kit", kitfile, "--top", "top", "-o", out],
                        capture_output=True, text=True)
     assert r.returncode == 0 and out.read_text().rstrip().endswith(".ends top")
+    out.unlink()
+    # a stat that counts otherwise, given by --stat: refused, nothing written
+    other = tmp_path / "other_stat.txt"
+    other.write_text(STAT_NEW.replace("4   31.75  cells", "5   31.75  cells").replace("1    5.25  t_inv_x", "2    5.25  t_inv_x"))
+    r = subprocess.run([sys.executable, script, net, "--kit", kitfile, "--top", "top", "-o", out,
+                        "--stat", other], capture_output=True, text=True)
+    assert r.returncode != 0 and "Yosys's stat counts 5" in r.stderr and not out.exists()
+    # an empty input pin: refused with a message, nothing written
+    net.write_text(NETLIST.replace(".A(a[1]),", ".A(),"))
+    r = subprocess.run([sys.executable, script, net, "--kit", kitfile, "--top", "top", "-o", out],
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "floating gate" in r.stderr and not out.exists()
 
 
 def test_the_real_kit_file_gives_its_own_order():
@@ -193,4 +300,6 @@ def test_the_real_kit_file_gives_its_own_order():
     kit = v2spice.read_kit(kitfile)
     assert kit["sg13g2_nand2_1"][0] == ["Y", "A", "B", "VDD", "VSS"]
     assert kit["sg13g2_lgcp_1"][0] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
-    assert kit["sg13g2_dfrbpq_1"] == (["Q", "CLK", "D", "RESET_B", "VDD", "VSS"], 32)
+    assert kit["sg13g2_dfrbpq_1"] == (["Q", "CLK", "D", "RESET_B", "VDD", "VSS"], 32, {"CLK", "D", "RESET_B"})
+    assert kit["sg13g2_mux2_1"][2] == {"A0", "A1", "S"}
+    assert kit["sg13g2_tiehi"][2] == set()     # its output is on a drain
