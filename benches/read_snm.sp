@@ -16,15 +16,22 @@
 * unstable middle solution, which a DC sweep can land on and follow (seen in one seed in 80); node
 * capacitance keeps a transient on the stable branch (gear: trapezoidal rang at the snap; the
 * extractor bears gear's small undershoot there). 10 s a ramp is static at the weakest point
-* (hold, 0.3 V, ss, -20 C, where the output settles in tens of ms); a step moves the input vdd/1000.
+* (hold, 0.3 V, ss, -20 C, where the output settles in tens of ms); a step moves the input vdda/1000.
+
+*
+* Supplies: vdd is the wordline and the precharged bitline level (pin VDD), vdda the cell's supply
+* (pin VDDA), which also bounds the swept input (the cell's nodes). vdda defaults to vdd, the locked
+* rows' case; a row's at = {vdda = ...} sets it apart (VDD high against VDDA low is the read's worst
+* skew: the access device pulls the low node harder against weaker pull-downs).
+.param vdda = {vdd}
 
 xh1 q1 in bl wl vdda 0 st_half
 xh2 q2 in br wl vdda 0 st_half
-vsup vdda 0 {vdd}
+vsup vdda 0 {vdda}
 vwl  wl   0 {vdd}
 vbl  bl   0 {vdd}
 vbr  br   0 {vdd}
-vin  in   0 pwl(0 0 10 {vdd} 20 0)
+vin  in   0 pwl(0 0 10 {vdda} 20 0)
 .tran 1m 20 0 10m
 .option method=gear reltol=1e-4
 
