@@ -38,8 +38,8 @@ CLI (bench post; relative files are read from $SIGNOFF_DIR when it is set):
 A butterfly FILE holds three columns in sweep order, V_in, V_out1, V_out2 (both halves driven by
 one input): the input rising and then falling (split at its peak into the two branches), or a
 single monotonic sweep (both lobes from it). A trip FILE holds five columns in sweep order, the
-sweep variable, V_bl, V_br, V_q, V_qb: bl falls from the supply (br held there), rises back, then
-br falls (bl held there); see `write_sides`. A first line of names is skipped.
+sweep variable (time), V_bl, V_br, V_q, V_qb: bl falls from the supply (br held there), rises
+back, then br falls (bl held there); see `write_sides`. A first line of names is skipped.
 """
 import os
 import sys
@@ -56,7 +56,10 @@ SQRT2 = np.sqrt(2.0)
 # 0.01 mV (tt 0.4 and 0.665 V, ff, sf, ss 0.3 V). A DC sweep that lands on a half's unstable
 # middle branch climbs 13 % of the span (86 mV over 18 mV of input at 0.665 V): refused.
 RISE_TOL, RISE_SPAN = 0.05, 0.01
-CLEAN_FLIP = 0.1  # least |V(q) - V(qb)| on each side of a write flip, as a share of the supply
+# A write flip: |V(q) - V(qb)| at least CLEAN_FLIP of the supply on each side of the crossing,
+# and those two points no further apart than FLIP_SPAN of the supply in bitline voltage (a DC
+# sweep jumps in one step; a slow transient flips within a few short steps at one bitline level).
+CLEAN_FLIP, FLIP_SPAN = 0.1, 0.02
 
 
 class CurveError(ValueError):
@@ -168,7 +171,8 @@ def trip(vbl, vq, vqb):
     vbl, vq, vqb = (np.asarray(a, dtype=float) for a in (vbl, vq, vqb))
     if len(vbl) < 3 or not (len(vbl) == len(vq) == len(vqb)) or not np.all(np.isfinite(vbl + vq + vqb)):
         raise CurveError("write sweep: needs three equal finite columns of at least 3 points")
-    if not np.all(np.diff(vbl) < 0):
+    # non-increasing: during a flip a slow transient takes short steps at one printed bitline level
+    if not (np.all(np.diff(vbl) <= 0) and vbl[-1] < vbl[0]):
         raise CurveError("write sweep: the bitline must fall monotonically in sweep order")
     d = vq - vqb
     if d[0] <= 0:
@@ -177,10 +181,13 @@ def trip(vbl, vq, vqb):
     if not len(flip):
         raise CurveError(f"write sweep: the cell never flipped down to V(bl) = {vbl[-1] * 1e3:.1f} mV")
     k = flip[0]
-    # A fold: the state jumps from clearly q = 1 to clearly q = 0 in one step (about 0.45 and -0.6
-    # of the supply at 0.665 V). A small |V(q) - V(qb)| on either side means the sweep followed the
-    # cell's metastable branch, where the crossing is not the trip point.
-    if min(d[k - 1], -d[k]) < CLEAN_FLIP * vbl[0]:
+    # A fold: the state goes from clearly q = 1 to clearly q = 0 (about 0.45 and -0.6 of the supply
+    # at 0.665 V) with the bitline all but still. A state that drifts through q = qb over a span
+    # of bitline voltage has followed the cell's metastable branch: no trip point.
+    top = vbl[0]
+    before = np.nonzero(d[:k] >= CLEAN_FLIP * top)[0]
+    after = k + np.nonzero(d[k:] <= -CLEAN_FLIP * top)[0]
+    if not len(before) or not len(after) or vbl[before[-1]] - vbl[after[0]] > FLIP_SPAN * top:
         raise CurveError(f"write sweep: no clean flip at V(bl) = {vbl[k] * 1e3:.1f} mV (V(q) - V(qb) goes "
                          f"{d[k - 1] * 1e3:.1f} -> {d[k] * 1e3:.1f} mV); metastable branch?")
     return float(vbl[k - 1] + (vbl[k] - vbl[k - 1]) * d[k - 1] / (d[k - 1] - d[k]))
@@ -199,10 +206,17 @@ def write_sides(vbl, vbr, vq, vqb):
             or not np.all(np.isfinite(vbl + vbr + vq + vqb)):
         raise CurveError("write sweep: needs four equal finite columns of at least 6 points")
     top = vbl[0]
-    held = 1e-6 + 1e-6 * abs(top)   # a bitline held at the top: equal to it within the print's digits
+    # A bitline held at the top: within two sweep steps of it. The bench's bitlines are clamped
+    # functions of the swept voltage, and ngspice leaves the first point past each clamp corner
+    # one step behind (seen in nominal mode: bl 1.080 V at the sweep's second point, 1.081 V and
+    # br 1.080 V at s = 2 vdd); the trip points lie far from those corners.
+    k1 = int(np.argmin(vbl))
+    step = float(np.median(np.abs(np.diff(vbl[:k1 + 1])))) if k1 > 0 else 0.0
+    if not step > 0:
+        raise CurveError("write sweep: bl does not fall from the start")
+    held = 2.0 * step
     if abs(vbr[0] - top) > held:
         raise CurveError(f"write sweep: bl and br do not start at one level ({vbl[0]:.4f}, {vbr[0]:.4f} V)")
-    k1 = int(np.argmin(vbl))
     k2 = int(np.nonzero(np.abs(vbr - top) <= held)[0][-1])
     if k2 <= k1 or k2 > len(vbr) - 3:
         raise CurveError("write sweep: br does not fall after bl has fallen; not the two-sided write sweep")

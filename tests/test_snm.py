@@ -232,15 +232,30 @@ def test_write_sides_known_crossings():
     assert got == pytest.approx((0.30 - 0.01 * 0.45 / 1.05, 0.20 - 0.01 * 0.6 / 1.05), abs=1e-9)
 
 
+def test_write_sides_bear_a_lagging_point_at_each_corner():
+    # ngspice leaves the first point past each clamp corner of the bench one step behind: the
+    # bitline levels come out a step off there (bl stays at the top, then overshoots it); the
+    # trip points, far from the corners, are unchanged
+    rows = write_sweep(0.295, 0.195)
+    s, bl, br, q, qb = rows.T.copy()
+    bl[1] = bl[0]                               # s = 0.01: bl still at the top
+    at = int(np.argmin(np.abs(s - 2.01)))
+    bl[at], br[at] = 1.01, 1.0                  # s = 2 + a step: bl above the top, br not yet falling
+    got = write_sides(bl, br, q, qb)
+    assert got == pytest.approx((0.30 - 0.01 * 0.45 / 1.05, 0.20 - 0.01 * 0.6 / 1.05), abs=1e-9)
+
+
 def test_write_sides_reject_bad_sweeps():
     rows = write_sweep(0.295, 0.195)
     bl, br, q, qb = rows[:, 1:].T
     with pytest.raises(CurveError, match="br does not fall"):
         write_sides(bl, np.ones_like(br), q, qb)                 # one side only
     with pytest.raises(CurveError, match="br leaves"):
-        write_sides(bl, np.where(rows[:, 0] < 0.5, br - 0.01 * (rows[:, 0] > 0.2), br), q, qb)
+        write_sides(bl, np.where(rows[:, 0] < 0.5, br - 0.05 * (rows[:, 0] > 0.2), br), q, qb)
     with pytest.raises(CurveError, match="bl is not back"):
         write_sides(np.where(rows[:, 0] > 2.5, 0.9, bl), br, q, qb)
+    with pytest.raises(CurveError, match="does not fall from the start"):
+        write_sides(np.ones_like(bl), br, q, qb)
     with pytest.raises(CurveError, match="q = 1"):
         write_sides(bl, br, qb, q)                               # q and qb swapped
     with pytest.raises(CurveError, match="one level"):
