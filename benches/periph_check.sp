@@ -54,56 +54,57 @@ xdra3 ra3 vbench vbench 0 sg13g2_inv_2
 xdec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 vdec 0 mystram_dec
 * row 0: the measured column's cell and 15 more cells' access devices on bitlines at vdd
-* (one AX a cell with its source at a stored 0, one at a stored 1: the gate load of a real
-* cell), and 8 fF of wire as 4 fF at each end
+* (AX 0.40/0.13 um as in st_half; one a cell with its source at a stored 0, one at a stored 1:
+* the gate load of a real cell), and 8 fF of wire as 4 fF at each end
 cw0a wl0 0 4f
 cw0b wl0 0 4f
-xr0a1  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b1  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a2  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b2  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a3  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b3  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a4  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b4  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a5  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b5  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a6  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b6  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a7  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b7  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a8  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b8  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a9  vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b9  vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a10 vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b10 vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a11 vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b11 vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a12 vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b12 vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a13 vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b13 vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a14 vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b14 vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-xr0a15 vdd wl0 0   0 sg13_lv_nmos w=0.30u l=0.13u
-xr0b15 vdd wl0 vdd 0 sg13_lv_nmos w=0.30u l=0.13u
-* rows 1..15: 8 fF of wire and 15 cells' AX gates (about 0.7 fF each): 19 fF
-cw1 wl1 0 19f
-cw2 wl2 0 19f
-cw3 wl3 0 19f
-cw4 wl4 0 19f
-cw5 wl5 0 19f
-cw6 wl6 0 19f
-cw7 wl7 0 19f
-cw8 wl8 0 19f
-cw9 wl9 0 19f
-cw10 wl10 0 19f
-cw11 wl11 0 19f
-cw12 wl12 0 19f
-cw13 wl13 0 19f
-cw14 wl14 0 19f
-cw15 wl15 0 19f
+xr0a1  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b1  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a2  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b2  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a3  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b3  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a4  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b4  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a5  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b5  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a6  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b6  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a7  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b7  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a8  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b8  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a9  vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b9  vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a10 vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b10 vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a11 vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b11 vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a12 vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b12 vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a13 vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b13 vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a14 vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b14 vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+xr0a15 vdd wl0 0   0 sg13_lv_nmos w=0.40u l=0.13u
+xr0b15 vdd wl0 vdd 0 sg13_lv_nmos w=0.40u l=0.13u
+* rows 1..15: 8 fF of wire and 15 cells' AX gates (two 0.40/0.13 um, about 0.93 fF a cell,
+* scaled by width from 0.7 fF for 0.30 um): 22 fF
+cw1 wl1 0 22f
+cw2 wl2 0 22f
+cw3 wl3 0 22f
+cw4 wl4 0 22f
+cw5 wl5 0 22f
+cw6 wl6 0 22f
+cw7 wl7 0 22f
+cw8 wl8 0 22f
+cw9 wl9 0 22f
+cw10 wl10 0 22f
+cw11 wl11 0 22f
+cw12 wl12 0 22f
+cw13 wl13 0 22f
+cw14 wl14 0 22f
+cw15 wl15 0 22f
 
 * ---- the column ----
 cbl1 bl 0 3f

@@ -27,6 +27,12 @@
 
 xh1 q1 in bl wl vdda 0 st_half
 xh2 q2 in br wl vdda 0 st_half
+* each output's load in the cell: the other half's PL, NL1 and NL2 gates, about 1 fF (the kit's
+* cgg of an on 0.30/0.13 NMOS is 0.17 fF at 1.2 V, tt). Static curves do not see it; without it
+* ngspice stopped at the snap with 'timestep too small' in 1 of 40 seeds (read_snm, ss_cold,
+* -20 C, VDD 0.735 V against VDDA 0.665 V, and VDD 1.32 against VDDA 1.08 V).
+cq1 q1 0 1f
+cq2 q2 0 1f
 vsup vdda 0 {vdda}
 vwl  wl   0 {vdd}
 vbl  bl   0 {vdd}

@@ -2,12 +2,13 @@
 * Static NAND2 predecoders (two groups of four active-low lines, ra1:ra0 -> pa_nI,
 * ra3:ra2 -> pb_nJ), one NOR3 (pa_nI, pb_nJ, wlen_n) per row, row = I + 4 J, and a
 * two-stage inverting driver per wordline. Every WL is low while wlen is low.
-* WL load: 16 st_cell x 2 AX gates (0.30/0.13 um) ~ 12 fF plus 8 fF of wire: ~20 fF.
+* WL load: 16 st_cell x 2 AX gates (0.40/0.13 um) ~ 15 fF plus 8 fF of wire: ~23 fF.
 * Works from 0.665 V to 1.32 V; the WL rise path is wlen -> wlen_n (fall) -> NOR3 (rise)
 * -> wlb (fall) -> wl (rise).
 .subckt mystram_dec ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
 + wl11 wl12 wl13 wl14 wl15 vdd vss
-* address complements: each drives two NAND2 inputs (~1.6 um of gate), minimum-ish
+* address complements: each drives two NAND2 inputs (0.30 + 0.40 um each, 1.4 um of gate),
+* minimum-ish
 xa0p ra0n ra0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 xa0n ra0n ra0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xa1p ra1n ra1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
@@ -58,8 +59,10 @@ xpb3n2 pb3m ra3 vss vss sg13_lv_nmos w=0.40u l=0.13u
 * NOR3: three series PMOS 0.60/0.13 (pa_n at vdd, wlen_n next to the output: it arrives
 * last, the stack above it is already charged), NMOS 0.15 (pull-down of an off row is
 * three in parallel). Drives the first inverter only (~1 fF).
-* first driver inverter 0.30/0.30: the falling wlb (NMOS) sets the WL rise, fan-out ~5.
-* WL driver 1.20/0.40: PMOS charges ~20 fF in ~0.1 ns at 1.2 V, ~1 ns at 0.665 V ss cold;
+* first driver inverter 0.30/0.30 (PMOS/NMOS widths): the falling wlb (NMOS) sets the WL rise;
+* it drives the WL driver's 1.6 um of gate from 0.6 um, fan-out ~2.7.
+* WL driver 1.20/0.40 (PMOS/NMOS widths, L 0.13): PMOS charges ~23 fF in ~0.1 ns at 1.2 V,
+* ~1 ns at 0.665 V ss cold;
 * the NMOS holds unselected rows low against bitline coupling and discharges the WL
 * within a few hundred ps at 1.2 V at the end of the access.
 * row 0: pa_n0, pb_n0

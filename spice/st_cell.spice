@@ -2,16 +2,22 @@
 * Sized at 0.665 V, near threshold (sg13_lv_nmos ID/W at VGS = 0.5 V is 5-9 uA/um), from the tables
 * of scripts/gmid.py (tt, 27 C, |VDS| = 0.7 V, |VGS| = 0.665 V, quoted below), then checked over the
 * five corners at -20 and 85 C with 40 mismatch seeds (read_snm, write_trip, hold_snm benches).
-* The write trip at sf_cold, -20 C sets AX and PL; read and hold SNM have room to spare.
+* The write trip sets AX and PL, at its worst with VDD (wordline, bitlines) at 0.665 V against VDDA
+* (this cell's vdda) at 0.735 V, ss_cold and sf_cold, -20 C: the keeper's gate then sees the higher
+* supply. Read and hold SNM have room to spare.
 * sigma(VT) from the kit's A_VT (3.9 mV um NMOS, 2.2 mV um PMOS) is noted per device.
 * Every device is its own instance: copies made with m share one mismatch draw.
 
 * st_half: one Schmitt-trigger inverter (input qb, output q) and its access device.
 .subckt st_half q qb bl wl vdda vss
-* PL: long and narrow, a weak keeper the access device overcomes in a write. 0.15/0.50 gives
-*  9.06 uA/um (1.4 uA), against 15.1 uA/um at L = 0.26 and 32 uA/um at L = 0.13: AX/PL about 9.
-*  L 0.26 -> 0.50 raised the sf_cold -20 C write trip by 15 mV. sigma(VT) 8 mV.
-xpl  q    qb vdda vdda sg13_lv_pmos w=0.15u l=0.50u
+* PL: long and narrow, a weak keeper the access device overcomes in a write. 0.15/0.80 gives
+*  6.14 uA/um (0.92 uA), against 9.06 uA/um at L = 0.50, 15.1 at L = 0.26 and 32 at L = 0.13:
+*  AX/PL about 13. L 0.26 -> 0.50 raised the sf_cold -20 C write trip by 15 mV; 0.50 -> 0.80
+*  raised it by 15 mV more with VDD 0.665 V against VDDA 0.735 V (write_trip, sf_cold, -20 C, 40
+*  seeds, schematic: mean 105.0 -> 120.0 mV, the worse side) and lowered read SNM by 2.3 mV
+*  (read_snm_0v665, fs_hot, 85 C, mean - 3 sigma of 40 seeds, schematic: 130.0 -> 127.7 mV).
+*  sigma(VT) 6.3 mV.
+xpl  q    qb vdda vdda sg13_lv_pmos w=0.15u l=0.80u
 * NL1: upper pull-down, holds the read-disturbed 0 against AX; 0.60/0.13 gives 31.2 uA/um
 *  (18.7 uA), 1.5x AX. Read SNM moved under 2 mV for NL1 from 0.45 to 0.80 um; 0.60 for sigma(VT) 14 mV.
 xnl1 q    qb n    vss  sg13_lv_nmos w=0.60u l=0.13u
