@@ -16,7 +16,8 @@
 * unstable middle solution, which a DC sweep can land on and follow (seen in one seed in 80); node
 * capacitance keeps a transient on the stable branch (gear: trapezoidal rang at the snap; the
 * extractor bears gear's small undershoot there). 10 s a ramp is static at the weakest point
-* (hold, 0.3 V, ss, -20 C, where the output settles in tens of ms); a step moves the input vdda/1000.
+* (hold, 0.3 V, ss, -20 C, where the output settles in tens of ms); a step moves the input at
+* most vdda/2000 (read) or vdd/1000 (hold).
 
 *
 * Supplies: vdd is the wordline and the precharged bitline level (pin VDD), vdda the cell's supply
@@ -28,9 +29,11 @@
 xh1 q1 in bl wl vdda 0 st_half
 xh2 q2 in br wl vdda 0 st_half
 * each output's load in the cell: the other half's PL, NL1 and NL2 gates, about 1 fF (the kit's
-* cgg of an on 0.30/0.13 NMOS is 0.17 fF at 1.2 V, tt). Static curves do not see it; without it
-* ngspice stopped at the snap with 'timestep too small' in 1 of 40 seeds (read_snm, ss_cold,
-* -20 C, VDD 0.735 V against VDDA 0.665 V, and VDD 1.32 against VDDA 1.08 V).
+* cgg of an on 0.30/0.13 NMOS is 0.17 fF at 1.2 V, tt). Static curves do not see it. Without it
+* and with a 10 ms largest step, ngspice stopped at the snap with 'timestep too small' in 1 of 40
+* seeds (ss_cold, -20 C, VDD 0.735 V against VDDA 0.665 V, and VDD 1.32 V against VDDA 1.08 V);
+* with it, in 1 of 40 at sf_cold, -20 C, VDD 1.32 / VDDA 1.08 V; with it and a 5 ms largest step,
+* none of those 120 seeds stopped.
 cq1 q1 0 1f
 cq2 q2 0 1f
 vsup vdda 0 {vdda}
@@ -38,7 +41,7 @@ vwl  wl   0 {vdd}
 vbl  bl   0 {vdd}
 vbr  br   0 {vdd}
 vin  in   0 pwl(0 0 10 {vdda} 20 0)
-.tran 1m 20 0 10m
+.tran 1m 20 0 5m
 .option method=gear reltol=1e-4
 
 .control

@@ -9,8 +9,10 @@
 * drops below the stored 0 (wtv_bl_mv, wtv_br_mv) and prints the smaller as wtv_mv: higher is
 * easier to write. At the fold the old state and the metastable one vanish together, so the step
 * after it can only land on the new state; the extractor refuses a crossing that is not such a clean
-* jump. Checked at tt, 27 C, on the bl side alone: 215.6 mV here against 209.2 mV from a 2 us
-* transient ramp of bl (the ramp lags near the fold).
+* jump. Checked at tt, 27 C, no mismatch, PL 0.15/0.50 (deck run by hand): 215.6 mV on each side,
+* as the earlier one-sided sweep gave, against 209.2 mV from a 2 us transient ramp of bl (the ramp
+* lags near the fold). The first point past each corner of the bitlines' clamped functions comes
+* out one 1 mV step off (seen in nominal mode); the extractor bears two steps there.
 *
 * Supplies: vdd is the wordline and the precharged bitline level (pin VDD), vdda the cell's supply
 * (pin VDDA). vdda defaults to vdd, the locked rows' case; a row's at = {vdda = ...} sets it apart

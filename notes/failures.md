@@ -83,3 +83,46 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
     the logic). Fix: inputs change 0.4 tick before the edge (1 ns at nominal, 10 ns at low
     voltage); all five nominal corners then read 128 bits. The datasheet is to state it as the
     set-up time.
+
+## Bitcell margins under supply skew, the extractor and small repairs (second phase)
+
+All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless said, from
+`signoff sim signoff/mystram.toml BENCH --corner C` runs of the rows named.
+
+20. **Write trip short with VDD below VDDA** (rows write_trip_skew_lv, write_trip, VDD 0.665 V,
+    VDDA 0.735 V): 55.2 mV at sf_cold and 55.8 mV at ss_cold against 60 mV (means 105.0 and
+    106.3 mV, sigma 16.6 and 16.9 mV), with PL 0.15/0.50 and AX 0.40/0.13. Cause: the keeper PL
+    takes its gate drive and the stored 1 from VDDA while the wordline and the bitline come from
+    VDD, so AX pulls against a keeper 70 mV stronger than in the locked rows. Attempt 1 of 3, the
+    fix: PL 0.15/0.80 (AX/PL about 13 instead of 9): 68.7 mV at ss_cold and 71.1 mV at sf_cold
+    (means 118.1 and 120.0 mV); the locked write_trip_0v665 rose from 86.5 to 98.2 mV (sf_cold),
+    hold_snm_0v4 from 123.0 to 130.9 mV (sf_cold), and read_snm_0v665 fell from 130.0 to 127.7 mV
+    (fs_hot, 85 C). Nominal mode (VDD 1.08 V, VDDA 1.32 V) was never short: 298.7 mV before,
+    329.6 mV after (ss_cold). Sensitivities first taken without mismatch (sf, -20 C, VDD 0.665 /
+    VDDA 0.735 V, write_trip deck run by hand): 110.6 mV as drawn; AX 0.50 um 126.6; PL L 0.80
+    125.6; PL L 1.0 133.6; both AX 0.50 and PL 0.80 140.6 mV.
+21. **The write trip was measured on one side only** (`write_trip` lowered bl alone). Both sides
+    written in turn, the worse kept per seed: the locked row at sf_cold, -20 C fell from 90.8 mV (bl
+    side) to 86.5 mV (PL 0.15/0.50), as each half has its own mismatch draw.
+22. **A bitline clamped from a swept voltage came out a step off** past each clamp corner (the
+    two-sided write_trip deck, one DC sweep of s driving both bitlines through clamped behavioural
+    sources; nominal mode, tt: bl stayed at 1.080 V at the sweep's second point, and was 1.081 V with
+    br still at 1.080 V at s = 2 vdd), so the extractor's test that the idle bitline stays at the
+    supply refused all 400 nominal runs. The cause inside ngspice was not probed; what was seen is
+    one point a step off just past each corner. A slow transient (10 ms ramps, gear) instead
+    stopped with 'timestep too small' at the flip in 2 of 80 runs (sf_cold, VDD 0.665 / VDDA 0.735 V).
+    Fix: the DC sweep stays; the extractor takes a bitline within two sweep steps of the supply as
+    held, and the trip points lie far from the corners (tt, 27 C, no mismatch, PL 0.15/0.50: 215.6
+    mV on each side, as the one-sided sweep gave; deck run by hand).
+23. **The read SNM deck stopped with 'timestep too small' at the snap** in 1 of 40 seeds (ss_cold,
+    -20 C, VDD 0.735 / VDDA 0.665 V and VDD 1.32 / VDDA 1.08 V, PL 0.15/0.80). A first fix, 1 fF on
+    each open-loop output (the gate load it has in the cell), let those seeds run (the LV one, by
+    hand: lobes 170.73 and 153.44 mV, against 170.73 and 153.45 mV with a 5 ms largest step and no
+    load) and left read_snm_0v665 unchanged (127.7 mV, fs_hot), but another seed stopped (sf_cold,
+    -20 C, VDD 1.32 / VDDA 1.08 V). Fix: the 1 fF load and a 5 ms largest step (a step moves the
+    input vdda/2000): none of the 40 seeds of the three failing points stopped (decks run by hand).
+24. **The SNM extractor dropped the true metastable crossing** when it lay far from the diagonal:
+    it kept only crossings within half the swing of u = 0, so `lobes(step(0.2), step(0.8))` gave
+    (-0.8, 0.8) instead of (0.2, 0.8). Fix: of all crossings where curve 1 falls below curve 2, the
+    one with the widest opening on both sides; a closed lobe is measured beyond the open lobe's
+    widest point, not in a fixed band.
