@@ -65,6 +65,12 @@ MODES = {
                 tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0, tmax=0.125e-9),
 }
 
+# The read energy by block: pattern_nom with each group of blocks behind its own 0 V ammeter. A
+# design bench, outside CI: the six ammeters made a nominal run more than 1.5 times slower (60 ns at
+# tt: 248 s without them, over 380 s with them), so the signed-off decks carry none.
+MODES["nom_blocks"] = dict(MODES["nom"], blocks=True,
+                           title="pattern_nom_blocks: pattern_nom with the read energy broken down by block")
+
 INPUT_PINS = (["CLK", "RSTN", "CS", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N_BITS)]
               + ["MODE"] + [f"SDN{i}" for i in range(3)] + [f"SDL{i}" for i in range(3)])
 
@@ -88,14 +94,18 @@ def macro_pins():
     return ["vdd", "vdda", "0"] + [p.lower() + "_p" for p in INPUT_PINS] + [f"q{i}" for i in range(N_BITS)]
 
 
-def macro_instance():
-    """The macro, its top level and columns opened (flat_top), each group of blocks fed through
-    its own 0 V ammeter. Returns (lines, ammeter of each group)."""
+def macro_instance(ammeters=False):
+    """The macro, its top level and columns opened (flat_top); with ammeters, each group of blocks
+    fed through its own 0 V ammeter. Returns (lines, ammeter of each group or None)."""
     top, cells = flat_top(macro_pins())
-    top, ammeters, groups = supply_ammeters(cells, top)
     lines = ["* the macro: spice/mystram.spice's top and column levels opened here, each block as in",
-             "* the netlist, its supply pin on its group's net behind a 0 V ammeter, so that the read",
-             "* energy breaks down by block"]
+             "* the netlist"]
+    if ammeters:
+        top, amm, groups = supply_ammeters(cells, top)
+        lines[-1] += ", its supply pin on its group's net behind a 0 V ammeter, so that the read"
+        lines.append("* energy breaks down by block")
+    else:
+        amm, groups = [], None
     for line in top:
         words = line.split()
         out, cur = [], ""
@@ -106,7 +116,7 @@ def macro_instance():
             cur += w + " "
         out.append(cur.rstrip())
         lines += out
-    return lines + ammeters, groups
+    return lines + amm, groups
 
 
 def read_subckts(path):
@@ -317,7 +327,7 @@ def access_table(sequence, t_acc):
     ]
 
 
-def scoring_loop(tick):
+def scoring_loop(tick, blocks=False):
     """One loop over the accesses: the addressed wordline must rise and no other pass half the
     supply; a read's 16 Q bits must reach the valid level (80 % rising, 20 % falling) in the
     expected direction within its 8-tick frame, and hold a valid level a quarter tick before its end."""
@@ -333,7 +343,7 @@ def scoring_loop(tick):
         "let e_vdd_sum = 0",
         "let e_vdda_sum = 0",
         "let q_pins_sum = 0",
-    ] + [f"let e_{g}_sum = 0" for g in GROUPS + ("q",)] + [
+    ] + [f"let e_{g}_sum = 0" for g in (GROUPS + ("q",) if blocks else ())] + [
         "let k = 0",
         "while k lt length(acc_t)",
         "  let ts = acc_t[k]",
@@ -393,7 +403,7 @@ def scoring_loop(tick):
         "    let e_vdd_sum = e_vdd_sum + e_vdd",
         "    let e_vdda_sum = e_vdda_sum + e_vdda",
         "    let q_pins_sum = q_pins_sum + q_pins",
-    ] + [line for g in GROUPS + ("q",) for line in (
+    ] + [line for g in (GROUPS + ("q",) if blocks else ()) for line in (
         f"    let e_{g} = -1",
         f"    meas tran e_{g} integ p_{g} from=$&ts to=$&te",
         f"    let e_{g}_sum = e_{g}_sum + e_{g}")] + [
@@ -440,10 +450,10 @@ def pattern_deck(name):
         f"* bench supply of the drivers and the Q loads, same volts, not counted in the macro's energy",
         f"vbench vbench 0 {{{vs}}}",
     ]
-    dut, groups = macro_instance()
+    dut, groups = macro_instance(ammeters=m.get("blocks", False))
     L += dut
     L += drivers(waves, vs)
-    L += q_loads(ammeters=True)
+    L += q_loads(ammeters=bool(groups))
     L += cell_ic(states, vs)
     L += [
         "* gear against SG13G2's 'timestep too small'; KLU for the 4,000-device matrix (no .noise here)",
@@ -455,8 +465,8 @@ def pattern_deck(name):
         "save " + " ".join(["vvdd#branch", "vvdda#branch", "vdd", "vdda"] + [f"q{i}" for i in range(N_BITS)]
                            + [f"wl{r}" for r in range(N_ROWS)]
                            + [f"vm_{p.lower()}#branch" for p in INPUT_PINS]
-                           + [f"vmq{i}#branch" for i in range(N_BITS)]
-                           + [groups[g] for g in GROUPS]),
+                           + ([f"vmq{i}#branch" for i in range(N_BITS)] + [groups[g] for g in GROUPS]
+                              if groups else [])),
         "run",
         "let vs = v(vdd)[0]",
         "let vhalf = vs / 2",
@@ -468,16 +478,11 @@ def pattern_deck(name):
     ]
     for p in INPUT_PINS:
         L.append(f"let ipins = ipins + (vm_{p.lower()}#branch + abs(vm_{p.lower()}#branch)) / 2")
-    L.append("* each block's power from its supply ammeter; Q: what the buffers put into the pin loads")
-    for g in GROUPS:
-        supply = "v(vdda)" if g == "array" else "v(vdd)"
-        L.append(f"let p_{g} = {supply} * {groups[g]}")
-    L.append("let p_q = 0 * vvdd#branch")
-    for i in range(N_BITS):
-        L.append(f"let p_q = p_q + v(vdd) * (vmq{i}#branch + abs(vmq{i}#branch)) / 2")
+    if groups:
+        L += block_power(groups)
     L.append("* comparisons as gt/lt: in .control, < and > redirect output")
     L += access_table(sequence, t_acc)
-    L += scoring_loop(tick)
+    L += scoring_loop(tick, blocks=bool(groups))
     L += [
         "let e_read_vdd_pj = e_vdd_sum / n_pattern * 1e12",
         "let e_read_vdda_pj = e_vdda_sum / n_pattern * 1e12",
@@ -500,16 +505,28 @@ def pattern_deck(name):
         "echo \"e_read_vdd_pj = $&e_read_vdd_pj\"",
         "echo \"e_read_vdda_pj = $&e_read_vdda_pj\"",
         "echo \"e_pins_pj = $&e_pins_pj\"",
-        "* the read by block (each from its own supply pin; Q is part of the sense amplifiers' share)",
     ]
-    for g in GROUPS + ("q",):
-        L.append(f"let e_{g}_pj = e_{g}_sum / n_pattern * 1e12")
-        L.append(f"echo \"e_{g}_pj = $&e_{g}_pj\"")
+    if groups:
+        L.append("* the read by block (each from its own supply pin; Q is part of the sense amplifiers' share)")
+        for g in GROUPS + ("q",):
+            L.append(f"let e_{g}_pj = e_{g}_sum / n_pattern * 1e12")
+            L.append(f"echo \"e_{g}_pj = $&e_{g}_pj\"")
     L += [
         ".endc",
         ".end",
     ]
     return "\n".join(L) + "\n"
+
+
+def block_power(groups):
+    L = ["* each block's power from its supply ammeter; Q: what the buffers put into the pin loads"]
+    for g in GROUPS:
+        supply = "v(vdda)" if g == "array" else "v(vdd)"
+        L.append(f"let p_{g} = {supply} * {groups[g]}")
+    L.append("let p_q = 0 * vvdd#branch")
+    for i in range(N_BITS):
+        L.append(f"let p_q = p_q + v(vdd) * (vmq{i}#branch + abs(vmq{i}#branch)) / 2")
+    return L
 
 
 def q_loads(ammeters=False):
@@ -692,6 +709,7 @@ def decks():
     return {
         "pattern_lv.sp": pattern_deck("lv"),
         "pattern_nom.sp": pattern_deck("nom"),
+        "pattern_nom_blocks.sp": pattern_deck("nom_blocks"),
         "standby.sp": standby_deck(),
         "hold_cycle.sp": hold_cycle_deck(),
     }

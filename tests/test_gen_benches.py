@@ -179,7 +179,7 @@ def test_flat_top_opens_the_top_and_its_columns(tmp_path):
 
 
 def test_each_group_of_blocks_has_its_own_ammetered_supply():
-    lines, groups = gen.macro_instance()
+    lines, groups = gen.macro_instance(ammeters=True)
     amm = [l for l in lines if l.startswith("vam_")]
     assert amm == ["vam_logic vdd vdd_logic 0", "vam_dec vdd vdd_dec 0", "vam_pre vdd vdd_pre 0",
                    "vam_wd vdd vdd_wd 0", "vam_sa vdd vdd_sa 0", "vam_array vdda vdda_array 0"]
@@ -190,6 +190,9 @@ def test_each_group_of_blocks_has_its_own_ammetered_supply():
     assert "xcol7_xwd wen wd7 bl7 br7 0 vdd_wd mystram_wd" in text    # wen d bl br vss vdd
     assert " vdda_array 0 mystram_array" in text and " sae vdd_logic 0 mystram_ctrl" in text
     assert groups["array"] == "vam_array#branch"
-    deck = gen.pattern_deck("nom")
+    deck = gen.pattern_deck("nom_blocks")
     assert "let p_pre = v(vdd) * vam_pre#branch" in deck    # a block's current enters at + : positive
     assert "let p_array = v(vdda) * vam_array#branch" in deck
+    assert 'echo "e_logic_pj = $&e_logic_pj"' in deck
+    for name in ("nom", "lv"):          # the signed-off decks carry no ammeter (they slow a run)
+        assert "vam_" not in gen.pattern_deck(name) and "e_logic" not in gen.pattern_deck(name)
