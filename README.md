@@ -9,10 +9,12 @@ macro serves two speeds, picked by the MODE pin: nominal mode at 1.08 to 1.32 V 
 low-voltage mode at 0.665 to 0.735 V and 5 MHz. In hold mode only the array supply VDDA stays up,
 down to 0.4 V, with the wordlines low and the periphery off.
 
-This is the first phase: every block as first-cut schematic transistors, the control logic
-synthesised to the kit's standard cells and simulated as their transistors, a bench for every
-transistor row of the specification, and the SNM extractor with its tests. Corners and mismatch
-closure, layout, the margin model, the logic's own bench and flow, and the datasheet come next.
+This is the second phase: every block as schematic transistors, the control logic synthesised to
+the kit's standard cells and simulated as their transistors, the bitcell and its 16 x 16 array
+drawn (gdstk), DRC-clean and LVS-matched, and the macro benches run on the extracted array; the
+corners, mismatch and the design review's cases (R1 to R9, `doc/design_review.rst`) closed or
+listed in `signoff/pending`. The margin model, the logic's own bench and flow, and the datasheet
+come next.
 
 ## Block diagram
 
@@ -37,7 +39,7 @@ closure, layout, the margin model, the logic's own bench and flow, and the datas
 | block | file | what it is |
 |---|---|---|
 | `st_half`, `st_cell` | `spice/st_cell.spice` | one Schmitt-trigger inverter with its access device; the cell is two halves cross-coupled |
-| `mystram_array` | `spice/mystram_array.spice` | 256 cells, estimated wire loads (bitline 6 fF, wordline 8 fF) until drawn |
+| `mystram_array` | `spice/mystram_array.spice`, `layout/mystram_array.py` | 256 cells; drawn, and simulated in the macro as its extracted netlist (wire capacitance from the layout) |
 | `mystram_dec` | `spice/mystram_dec.spice` | static NAND2 predecode, NOR3 per row, two-stage wordline driver |
 | `mystram_pre` | `spice/mystram_pre.spice` | PMOS precharge and equaliser |
 | `mystram_wd` | `spice/mystram_wd.spice` | NMOS write driver |
@@ -101,12 +103,14 @@ sign-off. It also needs ngspice 45, Yosys, python3 and the IHP SG13G2 kit under 
 On a fresh machine two commands do all set-up:
 
     make pattern    # the main job: the macro writes and reads its pattern at 0.7 V, 5 MHz, tt
-    make test       # installs pytest and numpy, builds the logic, runs pytest, `signoff run` whole,
-                    # then prints signoff/pending (what .ci/run calls)
+    make test       # installs pytest, numpy and gdstk, builds the logic and the array's GDS, runs
+                    # pytest, `signoff run` whole on each configuration in signoff/, then prints
+                    # signoff/pending (what .ci/run calls)
 
 While designing, one bench at one corner: `signoff sim signoff/mystram.toml BENCH --corner tt`.
 `python3 benches/gen_benches.py` rewrites the generated macro benches (`pattern_lv`, `pattern_nom`,
-`standby`); `make benches` fails if a committed one differs from what it writes.
+`pattern_nom_blocks`, `standby`, `hold_cycle`); `make benches` fails if a committed one differs
+from what it writes.
 
 ## Files
 
@@ -117,5 +121,10 @@ While designing, one bench at one corner: `signoff sim signoff/mystram.toml BENC
   "Static noise margin analysis of MOS SRAM cells", IEEE JSSC, 1987), tested in `tests/`.
 - `scripts/gmid.py`: gm/ID and current-density tables from ngspice sweeps, for first-cut sizing.
 - `signoff/`: the locked limits (copied unchanged), the project's configuration, and `pending`.
-- `notes/review.md`: the review table; `notes/failures.md`: design failures with cause and fix;
-  `doc/design_review.rst`: the cases of the second review of the plan.
+- `layout/mystram_array.py`: the bitcell and the 16 x 16 array in gdstk (`make layout`);
+  `layout/plot_layout.py` draws the two pictures in `doc/` (`make layout-png`).
+- `doc/design_review.rst`: the one review table (DR1 to DR7, S1, S2, R1 to R9) with the test or run
+  that covers each case; `notes/failures.md`: design failures with cause and fix;
+  `notes/corners.md`: the crossings of corners (`make crossings`, outside CI).
+- `tests/faults/`: the planted faults, each a patch that says in its first lines that it is a
+  deliberate test bug.
