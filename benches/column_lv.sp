@@ -126,10 +126,7 @@ cq q 0 5f
 .ic v(xsa.qi)=vlv v(xsa.qbi)=0
 
 .options method=gear reltol=1e-4
-* print step 0.2 ns; the step is set by the truncation error (reltol 1e-4), and the largest
-* step, tk/10, only bounds the idle stretches (without it ngspice takes the print step as the
-* largest step and makes 8,125 of the run's timepoints at 0.2 ns)
-.tran 0.2n {tend} 0 {tk/10}
+.tran 0.2n {tend}
 .save v(bl) v(br) v(q) v(sae) v(vdd)
 
 .csparam tk={tk} k={k} vlvc={vlv}

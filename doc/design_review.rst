@@ -26,7 +26,7 @@ README).
        (``rtl/mystram_ctrl.sv``); read energy broken down by block in the bench
      - row ``read_energy_nom`` (pattern_nom, tt) with ``e_logic_pj`` ... ``e_array_pj``;
        ``ctrl_check``
-     - open: READ_ENERGY_STATUS
+     - open: missed, pending with its attempts (``signoff/pending``; README; notes/failures.md item 30)
    * - DR2
      - The inverse pass's first read proves nothing; access time has no edge
      - high
@@ -53,19 +53,19 @@ README).
      - Lean drivers, nominal rows at the corners' own temperatures, column bench of 4 reads,
        largest steps set by accuracy once the ``chgtol`` trap was found (notes/failures.md)
      - the whole ``.ci/run``'s CPU time, in the README
-     - CI_STATUS
+     - open: the whole CI takes more CPU than the 160 minutes aimed at (README; ``signoff/pending``: ``ci_cpu_time``)
    * - DR6
      - Write trip at 0.665 V short with a strong minimum pull-up
      - high
      - AX 0.40/0.13, PL 0.15/0.80 (``spice/st_cell.spice``)
      - row ``write_trip_0v665`` and ``write_trip_skew_*``, 40 seeds, every corner, both temperatures
-     - WRITE_STATUS
+     - met: 98.2 mV at sf_cold, -20 C (equal supplies), 68.7 mV at ss_cold, -20 C (VDD 0.665 against VDDA 0.735 V)
    * - DR7
      - With VDD off the wordlines float, held only by junction leakage
      - low
      - Plan reworded; the hold benches print the highest wordline
      - ``standby`` (``wl_max_mv``), ``hold_cycle`` (``wl_hold_mv``)
-     - STANDBY_STATUS
+     - held: highest wordline 75 mV in standby (ff_hot, 0.4 V, extracted, ``signoff sim ... standby``) and 36 mV in the hold cycle (ff_hot, extracted)
    * - S1
      - The macro benches simulate the Yosys netlist, not the routed one (no clock tree, hold
        buffers or wires; at 0.665 V no Liberty checks it)
@@ -86,7 +86,7 @@ README).
      - Cell supply ``vdda`` apart from ``vdd`` in the margin benches; PL lengthened 0.50 to 0.80 um
      - project rows ``write_trip_skew_lv``, ``write_trip_skew_nom``, ``read_snm_skew_lv``,
        ``read_snm_skew_nom`` (40 seeds, every corner, both temperatures)
-     - SKEW_STATUS
+     - met at the first attempt: write 68.7 mV (low voltage) and 329.6 mV (nominal), read 91.7 and 88.2 mV (notes/failures.md item 24)
    * - R2
      - A swapped address, data or Q net, or a decoder that also fires another row, passes
      - medium
@@ -95,7 +95,7 @@ README).
        ``ra`` and ``wd`` sampled; scoring as one loop over a table of accesses
      - rows ``dec_one_hot``, ``dec_one_hot_lv``, ``pattern_nom_word``, ``pattern_nom_wl_wrong``,
        ``pattern_lv_wl_wrong``, ``ctrl_duty_*_values``
-     - R2_STATUS
+     - built; figures in the README (CI run); the decoder bench flags a swap of two address lines (8 codes wrong, run by hand on a copy of the deck)
    * - R3
      - Standby passes with the array unpowered; retention is not counted; no bench cycles VDD
      - medium
@@ -103,7 +103,7 @@ README).
        above a floor; a hold-cycle bench
      - rows ``standby_0v4``, ``standby_retention``, ``hold_cycle_bits``, ``hold_cycle_cells``,
        ``array_standby_0v4``
-     - R3_STATUS
+     - built: 256 of 256 cells held in standby (ff_hot, 0.4 V, extracted) and through the hold cycle (tt in CI; ff_hot run once, notes/corners.md)
    * - R4
      - A lobe sign slip and ``wtv_mv`` x10 pass the extractor's tests; a fixed band drops the true
        crossing; the write trip writes one side only; bare ``pytest`` cannot import the package
@@ -117,7 +117,7 @@ README).
      - medium
      - Q timed to the deck's valid level (80 % rising, 20 % falling)
      - row ``access_nom``
-     - R5_STATUS
+     - closed; figure in the README (CI run)
    * - R6
      - The first write was lost with a quarter tick of set-up; cause unknown
      - high
@@ -125,7 +125,7 @@ README).
        20); now two stages, an sg13g2_nor2_2. Set-up, hold and duty cycle stated in the README
      - ``ctrl_setup`` (one write after reset, set-up and duty swept); rows ``ctrl_duty_lo_*`` (35 %)
        and ``ctrl_duty_hi_*`` (65 %) at ss_cold
-     - R6_STATUS
+     - closed: the duty rows met at ss_cold (``signoff sim``, schematic); set-up, hold and duty cycle in the README
    * - R7
      - Figures that name no run
      - low

@@ -47,51 +47,42 @@ come next.
 | `mystram_ctrl` | `rtl/mystram_ctrl.sv` -> `build/ctrl/mystram_ctrl.spice` | the 8-tick access sequencer, synthesised by Yosys to `sg13g2_*` cells |
 | `mystram` | `spice/mystram.spice` | the top: wiring and the CLK input buffer |
 
-## Results
+@@RESULTS@@
 
-All figures are from the schematic (no layout is drawn yet), with estimated wire loads, the logic
-as the kit's standard-cell transistors, and the kit's mismatch where a row has samples. The runs:
-**[A]** `signoff run signoff/mystram.toml`, as `make test` runs it from `.ci/run` on a fresh clone,
-2026-12-23; **[B]**
-`signoff sim signoff/mystram.toml pattern_lv` and **[C]** `... pattern_nom`, all five corners,
-2026-12-23, on the decks now committed; **[D]** `signoff sim signoff/mystram.toml ctrl_check
---corner tt`; **[E]** `... periph_check --corner tt` (and `ss_cold`). Limits are the specification's.
+## Operating conditions the design needs
 
-| row | limit | figure | where | run | status |
-|---|---|---|---|---|---|
-| pattern_lv_tt: low-voltage pattern, 0.7 V, 5 MHz | 128 bits | 128 | tt | A, B | met |
-| pattern_lv: low-voltage pattern at every corner | 128 bits | 128 at tt, ss_cold, ff_hot, fs_hot; sf_cold: ngspice stops ('timestep too small') at 1.39 us | 5 corners | A, B | pending |
-| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at all five corners | 5 corners | A, C | met |
-| access_nom: WL rise to the last Q, worst read | <= 6 ns | 2.84 ns (tt 2.67) | ss_cold | A, C | met |
-| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.18 pJ (VDD 2.176, VDDA 0.0007) | tt | A, C | pending |
-| column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in all 100 samples | 5 corners | A | met |
-| read_snm_0v665, mean - 3 sigma, 40 seeds | >= 45 mV | 130.0 mV | fs_hot, 85 C | A | met |
-| write_trip_0v665, mean - 3 sigma, 40 seeds | >= 60 mV | 90.8 mV | sf_cold, -20 C | A | met |
-| hold_snm_0v4, mean - 3 sigma, 40 seeds | >= 40 mV | 123.0 mV | sf_cold, -20 C | A | met |
-| hold_snm_0v3 (stretch) | >= 20 mV | 73.4 mV | sf_cold, -20 C | A | met |
-| read_snm_mean_0v7 (the model's reference) | none | 187.2 mV | tt | A | measured |
-| standby_0v4: array current, periphery off | <= 1 uA | 0.224 uA; highest WL 4.2 mV | ff_hot, 85 C | A | met |
-| model, logic bench, flow rows | | not built yet | | | pending |
+- **Supplies.** VDD (periphery, wordlines, bitline precharge) and VDDA (the cells) may each sit
+  anywhere in their mode's range, independently: the write trip and read SNM hold at the worst
+  skew of each mode (rows `write_trip_skew_*`, `read_snm_skew_*`, 40 seeds, every corner at -20 and
+  85 C, schematic). Hold: VDD at 0 V, VDDA at 0.4 V or more, every input at 0 V.
+- **Set-up.** CS, WE, A and D change at least 0.4 tick before the CLK edge that samples them (1 ns
+  in nominal mode, 10 ns in low-voltage mode): what the pattern benches apply at every corner. The
+  logic alone misses the first write after reset below about 0.2 tick at ss_cold, 1.08 V (0.15 tick
+  missed, 0.2 and 0.25 taken), and below 0.4 tick at ss_cold, 0.665 V (0.2 tick missed, 0.4 taken)
+  (`signoff sim signoff/mystram.toml ctrl_setup --corner ss_cold --at su=... --at duty=0.5`, with
+  `--at vdd=0.665` for low voltage; schematic).
+- **Hold.** The inputs stay for 0.6 tick after the sampling edge in every bench (1.5 ns nominal,
+  15 ns low voltage); a shorter hold was not run.
+- **CLK duty cycle.** 35 % to 65 % high: rows `ctrl_duty_lo_*` and `ctrl_duty_hi_*` run the whole
+  `ctrl_check` sequence at both limits at ss_cold, 1.08 V (schematic). The one-write bench takes the
+  write at 20, 30 and 70 % and misses it at 80 % (ss_cold, 1.08 V, 0.4 tick of set-up): with CLK
+  high for most of the tick, the low phase in which the input latches open is too short.
+- **MODE, SDN and SDL** change only between accesses. **Q** is undefined until the first read
+  after power-up or hold.
 
-Other figures (schematic):
-- Low-voltage mode [B]: read energy 0.71 pJ a word at tt, 0.7 V; WL rise to Q 25.9 ns (k = 1,
-  25 ns ticks), 31.2 ns at ss_cold. Nominal [C]: the bench drivers put 0.046 pJ a read into the pins.
-- The logic alone [D], 1.2 V, tt: 1.41 pJ a read (the worst case of four address bits flipping),
-  1.88 pJ a write, 0.34 pJ an idle frame of 8 ticks; strobe edges 0.45 to 0.68 ns after CLK; no
-  glitch, strobe or value error at 1.2 V, nor at 0.665 V at ss_cold, sf_cold and fs_hot.
-- The periphery [E], 1.2 V, tt: WL rise 0.22 ns from wlen; precharge recovers a full swing in
-  0.26 ns (0.36 ns at ss_cold, 1.08 V); sae to Q 0.25 to 0.28 ns; sense amplifier 10.8 to 23.7 fJ
-  a column; decoder 65 fJ a read.
+## Layout
 
-Measured cost (DR5), one thread an ngspice run: a whole-macro run of about 4,300 devices takes
-18 min at nominal (pattern_nom, tt, 355 ns, with four other runs on the machine) and about 24 min
-of CPU at low voltage (pattern_lv, tt, 3.55 us; 31 min of wall time with ten runs on 8 cores). A
-margin sample takes about 1.2 s (read or hold SNM) or 0.4 s (write trip), a column sample about
-21 s. The whole `.ci/run` on 8 cores took 42 min 53 s (a fresh clone, `HOME=$(mktemp -d) CI=true
-bash .ci/run`, 2026-12-23), most of it the ten macro runs.
+`layout/mystram_array.py` draws the bitcell under the kit's ordinary logic rules and tiles it 16 x 16,
+neighbours mirrored, with tie rows at the top and bottom edges (`make layout`; no GDS is committed).
+The cell is 5.49 x 1.78 um = 9.77 um2 (target 12 um2); the array with its edge rows 87.84 x 31.48 um.
+Extracted by `signoff extract signoff/mystram_array.toml mystram_array` (wire capacitance only, the
+devices' junctions and gates stay in their models): one bitline 8.1 fF against the 6 fF estimate
+of the first phase, one wordline 9.4 fF against 8 fF. `signoff run signoff/mystram_array.toml`
+(in CI): drc 0, lvs match, pex, and the array alone in hold at 0.4 V, 85 C, every cell keeping its
+state: 0.040 uA at tt, 0.010 uA at ss_cold, 0.249 uA at ff_hot (limit 1 uA, extracted).
 
-The verdict of that run is `SIGNOFF OPEN`: not signed off. Everything that failed stands in
-`signoff/pending`, which `make test` prints after the run.
+![bitcell](doc/layout_cell.png)
+![array corner](doc/layout_array_corner.png)
 
 ## Set-up and use
 

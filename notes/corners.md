@@ -40,4 +40,8 @@ follow the corner. So a crossing of cap corners moves no figure of this design, 
 The extracted array's wire load against the estimate (bitline 8.1 against 6 fF, wordline 9.4
 against 8 fF, README) is what the macro benches now carry at every corner.
 
-Hold cycle (project rows at tt in CI), run once at the other ends: HOLD_CORNERS.
+Hold cycle (project rows at tt in CI), run once at the other ends on the extracted array
+(`signoff sim signoff/mystram.toml hold_cycle --corner C`): ff_hot 32 of 32 bits read after the
+hold, 256 of 256 cells held, highest wordline 36 mV while VDD was down. ss_cold: not measured;
+its run had not finished after 30 minutes (the default time-out; the bench now has 60), and a
+second run was stopped unfinished with the session.

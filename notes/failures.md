@@ -67,16 +67,16 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
 17. **An energy `meas ... integ` over a window outside the run printed 0**, not an error. Fix:
     each frame's energy starts at a sentinel, and a frame whose energy is not positive counts as a
     missing edge, so no `t_access_ns` is printed and the run is not measured.
-18. **Every low-voltage pattern run stopped with 'timestep too small'** (1.6e-21 s) at the inner
-    node of the CLK input buffer, at all five corners, between 5 ns and 1.6 us, with gear and
-    with trap, with and without KLU, rshunt or a larger gmin; slower CLK edges (3 ns) made it
-    earlier, and an sg13g2_buf_2 in place of the sg13g2_buf_1 only moved it. Cause not found;
-    what was seen is that it depends on the largest time step, which ngspice takes as the print
-    step (1.25 ns, tick/20) on a long run: the same
-    30 ns at sf_cold stopped at 4.7 ns with a 1.25 ns largest step and ran through with 0.5 or
-    0.25 ns. Partly fixed: the low-voltage deck sets its largest step to 0.5 ns (tick/50); tt,
-    ss_cold, ff_hot and fs_hot then run through (128 bits), and sf_cold still stops at 1.39 us,
-    so row pattern_lv stands in signoff/pending.
+18. **Every low-voltage pattern run stopped with 'timestep too small'** (1.6e-21 s), the message
+    naming the CLK input buffer's inner node, at all five corners, between 5 ns and 1.6 us, with
+    gear and with trap, with and without KLU, rshunt or a larger gmin; slower CLK edges (3 ns) made
+    it earlier, and an sg13g2_buf_2 in place of the sg13g2_buf_1 only moved it. The node named is
+    not where the fault is: it is the first node of the netlist (item 29). What was seen is that
+    it depends on the largest time step, which ngspice takes as the print step (1.25 ns, tick/20)
+    on a long run: the same 30 ns at sf_cold stopped at 4.7 ns with a 1.25 ns largest step and ran
+    through with 0.5 or 0.25 ns. Partly fixed: the low-voltage deck sets its largest step to 0.5 ns
+    (tick/50); tt, ss_cold, ff_hot and fs_hot then run through (128 bits), and sf_cold still stops
+    at 1.39 us, so row pattern_lv stands in signoff/pending. Open: item 29.
 19. **The first write was lost at ss_cold and fs_hot in nominal mode** (pattern_nom, 56 and 120 bits
     of 128). Cause: the bench changed CS, WE, A and D a quarter tick (0.625 ns) before the CLK
     edge that samples them, and at 1.08 V the first access, where CS itself rises, is the one
@@ -153,3 +153,45 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     (-0.8, 0.8) instead of (0.2, 0.8). Fix: of all crossings where curve 1 falls below curve 2, the
     one with the widest opening on both sides; a closed lobe is measured beyond the open lobe's
     widest point, not in a fixed band.
+
+## Macro, the low-voltage step trap (second phase)
+
+29. **The 'timestep too small' of item 18 is a Newton failure after a step across a flop's
+    switching, and NaN afterwards; not the CLK buffer** (pattern_lv, schematic, hand reruns of
+    signoff's run.sp cut to 30 ns at sf_cold and 320 ns at tt, largest step 2.5 ns). Seen:
+    - The node named is the first node of the netlist: with the buffer's line moved to the end of
+      `mystram` the same stop (sf_cold, 4.774 ns) names `xdut.xctrl.n_00_`, the logic's first node;
+      with `set ngdebug` every retry reports node voltages that are NaN. The stop is the same
+      without KLU, and with itl4 = 1000 (14,014 Newton iterations on the last point).
+    - It comes on the step after an accepted step that spans a kit flop's internal switching: at
+      tt (stop at 289.56 ns, 2 ns after CLK fell) the j3 flop `x_23_`, master node net4 0.72 to
+      0.26 V and stack node net9 pulled to -0.12 V in one 0.40 ns step; at sf_cold the j0 flop
+      `x_26_`, clkpos 0.37 to 0.03 V in one 1.05 ns step, while the clock gates settle from the
+      `uic` start.
+    - The logic alone with the same drivers (array, decoder and columns cut) passes the same
+      points and needs 40 Newton iterations for that next step (5 to 9 elsewhere); each macro with
+      one of array, columns or decoder cut runs through at both corners. The 4,334 transistors
+      evaluated alone at the node voltages of the last accepted point give no NaN.
+    - Read in ngspice's source (dctran.c, niiter.c, osdiload.c), not probed: a step that fails
+      Newton is retried at 1/8 the step from the last Newton iterate, and the Verilog-A PSP model
+      is evaluated at that iterate (built-in models restart from their stored state); so once an
+      iterate is NaN every retry is NaN, down to 1e-11 of the largest step.
+    - The truncation-error test floors each charge's tolerance at chgtol = 1e-14 C, above the
+      1e-15 to 3e-15 C a kit-cell node swings at 0.7 V, so it does not shorten the steps across a
+      flop's switching (0.3 to 0.5 ns at tt with the default; 0.1 to 0.2 ns with chgtol 3e-15).
+    Tried, CPU against the 0.5 ns deck on the 320 ns tt cut (142 s, 867 timepoints): chgtol
+    1e-15 (240 s) and trtol 1 (220 s) pass both cuts; chgtol 3e-15 (165 s) passes both cuts, but
+    the whole sf_cold run stops at 558 ns. chgtol 1e-15 with a 2.5 ns largest step runs the whole
+    deck through at sf_cold (128 bits, e_read 0.642 pJ) and tt (128 bits, e_read 0.713 pJ, WL to
+    Q 26.1 ns), schematic, hand reruns of run.sp: 14,552 and 14,776 timepoints, 53 min of CPU each,
+    2.7 times the 0.5 ns deck; ss_cold, ff_hot and fs_hot not run. Not fixed: the deck keeps
+    0.5 ns, and sf_cold stays in signoff/pending. Next: a cause in the circuit that makes that
+    step hard for Newton (the flop's stack nodes driven beyond the rails), else chgtol 1e-15 at
+    its cost.
+30. **A larger largest step in column_lv stopped one mismatch sample** (column_lv, ff_hot, sample 8
+    of 20, CI run of 2026-12-23 on a fresh clone, schematic): with the largest step set to tk/10
+    (2.5 ns) apart from the 0.2 ns print step, ngspice stopped with 'timestep too small' at
+    1.025 us (the node named: pre_n), and the sample scored 2 of 4 bits; the other 99 samples read
+    4 of 4, at about a third of the CPU (hand reruns of three samples at sf_cold, tt and ff_hot: 93 s
+    before, 31 s after). The same trap as item 29. Fix: the change is taken back; column_lv keeps
+    the print step as its largest step, which read 4 of 4 in all 100 samples in the first phase.
