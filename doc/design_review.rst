@@ -26,7 +26,7 @@ README).
        (``rtl/mystram_ctrl.sv``); read energy broken down by block in the bench
      - row ``read_energy_nom`` (pattern_nom, tt) with ``e_logic_pj`` ... ``e_array_pj``;
        ``ctrl_check``
-     - open: missed, pending with its attempts (``signoff/pending``; README; notes/failures.md item 30)
+     - open: missed, pending with its attempts (``signoff/pending``; README; notes/failures.md item 31)
    * - DR2
      - The inverse pass's first read proves nothing; access time has no edge
      - high

@@ -47,7 +47,62 @@ come next.
 | `mystram_ctrl` | `rtl/mystram_ctrl.sv` -> `build/ctrl/mystram_ctrl.spice` | the 8-tick access sequencer, synthesised by Yosys to `sg13g2_*` cells |
 | `mystram` | `spice/mystram.spice` | the top: wiring and the CLK input buffer |
 
-@@RESULTS@@
+## Results
+
+Limits are the specification's (the locked rows) or the project's own rows for the design
+review's cases (doc/design_review.rst). Source: "extracted" where the run simulated the drawn
+array's extracted netlist (the macro benches, with the logic as the kit's standard-cell
+transistors and every other block as schematic transistors), "schematic" otherwise. The runs:
+**[A]** `signoff run signoff/mystram_array.toml` and **[B]** `signoff run signoff/mystram.toml`, as
+`make test` runs them from `.ci/run` on a fresh clone with an empty HOME, 2026-12-23 (the run of the commit before the last repairs; it was still running when this was written, so
+the figures below are read from its finished runs' folders and the verdict is not given here);
+**[C]** the margin rows, `signoff sim signoff/mystram.toml read_snm|write_trip|hold_snm` over their
+rows' corners, seeds and supplies, 2026-12-23, schematic, PL 0.15/0.80.
+
+| row | limit | figure | where | source | run | status |
+|---|---|---|---|---|---|---|
+| pattern_lv_tt: low-voltage pattern, 0.7 V, 5 MHz | 128 bits | 128 | tt | extracted | B | met |
+| pattern_lv: low-voltage pattern at every corner | 128 bits | 128 at tt, ss_cold, ff_hot, fs_hot; sf_cold: ngspice stops ('timestep too small') at 0.52 us | 5 corners | extracted | B | pending |
+| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at tt, ss_cold, ff_hot (sf_cold, fs_hot still running) | 5 corners | extracted | B | met where run |
+| pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at tt, ss_cold, ff_hot | 5 corners | extracted | B | met where run |
+| pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 wherever the run finished | 5 corners | extracted | B | met (pattern_lv at sf_cold: pending) |
+| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.95 ns (tt 2.72, ff_hot 2.70) | ss_cold | extracted | B | met where run |
+| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.18 pJ | tt | extracted | B | pending |
+| column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in 99 of 100 samples with a 2.5 ns largest step (one stopped in ngspice, notes/failures.md item 30); that step was taken back | 5 corners | schematic | B | see text |
+| array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA, 256 cells held (tt 0.040, ss_cold 0.010) | ff_hot | extracted | A | met |
+
+Not read from [B] when this was written: standby_0v4 and standby_retention, hold_cycle_*, dec_one_hot*,
+ctrl_duty_*, the margin rows (their figures from [C] below), the planted fault. The design runs of
+the same benches: standby 0.226 uA with 256 cells held (ff_hot, 0.4 V, extracted, PL 0.15/0.50);
+hold cycle 32 of 32 bits and 256 cells held at tt (schematic) and at ff_hot (extracted); decoder 0 of
+16 codes wrong at tt, at 0.665 V ss_cold and at every crossing (notes/corners.md); the logic at 35 %
+and 65 % CLK duty with 0 strobe, glitch and value errors at ss_cold (schematic). Model, logic
+bench and flow rows: not built yet (signoff/pending).
+
+Bitcell margins [C], schematic, 40 seeds, mean - 3 sigma at the worst corner and temperature:
+
+| row | limit | figure | where |
+|---|---|---|---|
+| read_snm_0v665 | >= 45 mV | 127.7 mV | fs_hot, 85 C |
+| write_trip_0v665 (worse side) | >= 60 mV | 98.2 mV | sf_cold, -20 C |
+| hold_snm_0v4 | >= 40 mV | 130.9 mV | sf_cold, -20 C |
+| hold_snm_0v3 (stretch) | >= 20 mV | 82.6 mV | sf_cold, -20 C |
+| read_snm_mean_0v7 (mean, the model's reference) | none | 185.6 mV | tt |
+| write_trip_skew_lv (VDD 0.665 V, VDDA 0.735 V) | >= 60 mV | 68.7 mV | ss_cold, -20 C |
+| write_trip_skew_nom (VDD 1.08 V, VDDA 1.32 V) | >= 60 mV | 329.6 mV | ss_cold, -20 C |
+| read_snm_skew_lv (VDD 0.735 V, VDDA 0.665 V) | >= 45 mV | 91.7 mV | fs_hot, 85 C |
+| read_snm_skew_nom (VDD 1.32 V, VDDA 1.08 V) | >= 45 mV | 88.2 mV | ff_hot, 85 C |
+
+Other figures:
+- Read energy by block [D] (`signoff sim signoff/mystram.toml pattern_nom_blocks --corner tt`,
+  extracted): BLOCKS.
+- The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V):
+  WL rise 0.226 ns, WL fall 0.362 ns, unselected WL 3.8 mV, precharge recovery 0.258 ns, sae to Q
+  0.255 and 0.278 ns, sense amplifier 10.9 and 23.7 fJ a column, decoder 70.7 fJ a read.
+- Standby (`signoff sim signoff/mystram.toml standby --corner ff_hot`, extracted array, PL
+  0.15/0.50 before its last change): 0.226 uA, 256 cells held, highest WL 75 mV with VDD off (4.2 mV
+  on the first phase's schematic with its estimated 8 fF wordline loads).
+- The corners' crossings, each block's shortest bench: notes/corners.md (no block failed).
 
 ## Operating conditions the design needs
 
@@ -81,8 +136,32 @@ of the first phase, one wordline 9.4 fF against 8 fF. `signoff run signoff/mystr
 (in CI): drc 0, lvs match, pex, and the array alone in hold at 0.4 V, 85 C, every cell keeping its
 state: 0.040 uA at tt, 0.010 uA at ss_cold, 0.249 uA at ff_hot (limit 1 uA, extracted).
 
+In the macro [B] the extracted array left the nominal access at tt at 2.72 ns, against 2.75 ns on
+the schematic array with the estimated wire loads (`signoff sim ... pattern_nom --corner tt`, same
+80 % valid level, before the array was drawn; that run also had PL 0.15/0.50 and the logic before
+its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the first phase (2.18 pJ).
+
 ![bitcell](doc/layout_cell.png)
 ![array corner](doc/layout_array_corner.png)
+
+## Cost of the sign-off (DR5)
+
+One thread an ngspice run. In the fresh-clone run [B] on 8 cores, each of the ten macro runs on the
+extracted array took 24.5 to about 29 min of CPU (pattern_lv at tt, ss_cold, ff_hot, fs_hot and
+pattern_nom at tt, ss_cold, ff_hot, read from the process table: 24.4 min at 13:59 and finished by
+14:05, with 10 runs sharing the cores); pattern_lv at sf_cold stopped early in ngspice. The array's
+configuration [A] took 5 min of CPU (`/usr/bin/time`, 1 min 37 s of wall time). A margin sample
+takes about 1.2 s (read or hold SNM) or about 1 s (the two-sided write trip), a column sample
+about 21 s (first phase).
+
+The whole `.ci/run`'s CPU time was not measured to its end in this phase: the fresh-clone run was
+still running when this was written. From the runs above it is over 300 CPU-minutes (ten macro
+runs of 25 to 30 min, the planted fault's low-voltage rerun, the hold cycle, 100 column samples,
+3,280 margin samples with the supply-skew rows), against the 160 CPU-minutes aimed at: unmet, in
+`signoff/pending` (`ci_cpu_time`). What was tried to cut the macro runs' timepoints is in
+notes/failures.md (items 18, 29, 30): the steps are set by the truncation error, and every larger
+step tried stopped some corner in ngspice. On a machine with 2 cores such a run would not finish
+within CI's 120 minutes.
 
 ## Set-up and use
 

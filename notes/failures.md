@@ -195,3 +195,19 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     4 of 4, at about a third of the CPU (hand reruns of three samples at sf_cold, tt and ff_hot: 93 s
     before, 31 s after). The same trap as item 29. Fix: the change is taken back; column_lv keeps
     the print step as its largest step, which read 4 of 4 in all 100 samples in the first phase.
+
+## Read energy (second phase)
+
+31. **Read energy still over 2 pJ** (read_energy_nom, pattern_nom, tt, extracted array, CI run of
+    2026-12-23: 2.18 pJ against 2 pJ). No design change aimed at it was made in this phase, so the
+    count of attempts stays at 1 of 3 (the first phase's sequencer). What was built: the breakdown
+    by block, `pattern_nom_blocks` (pattern_nom with one 0 V ammeter per group of blocks: logic with
+    the CLK buffer, decoder, precharge, write drivers, sense amplifiers with Q, array); per-pin
+    ammeters (ngspice's `.probe`) made a nominal run more than twice as slow, and the six group
+    ammeters more than 1.5 times (60 ns at tt: 248 s without, over 380 s with), so the signed-off
+    decks carry none. BREAKDOWN The analysis so far (ctrl_check, first phase): the logic takes about
+    1.4 pJ, of which the Johnson sequencer's eight flop toggles with their clock gates are 0.74 pJ,
+    about the least eight kit-flop toggles cost; the bitlines swing fully at nominal in a one-tick
+    wordline pulse, which only a self-timed wordline (the specification's later replica bitline)
+    would shorten. Next attempts: lighter precharge and sense-amplifier loads on pre_n and sae, then
+    the logic's once-loaded latches.
