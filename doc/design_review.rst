@@ -65,7 +65,7 @@ README).
      - low
      - Plan reworded; the hold benches print the highest wordline
      - ``standby`` (``wl_max_mv``), ``hold_cycle`` (``wl_hold_mv``)
-     - held: highest wordline 75 mV in standby (ff_hot, 0.4 V, extracted, ``signoff sim ... standby``) and 36 mV in the hold cycle (ff_hot, extracted)
+     - held: highest wordline 78.5 mV in standby (ff_hot, 0.4 V, extracted, CI run in the README) and 36 mV in the hold cycle (ff_hot, extracted)
    * - S1
      - The macro benches simulate the Yosys netlist, not the routed one (no clock tree, hold
        buffers or wires; at 0.665 V no Liberty checks it)

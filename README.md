@@ -63,18 +63,19 @@ rows' corners, seeds and supplies, 2026-12-23, schematic, PL 0.15/0.80.
 |---|---|---|---|---|---|---|
 | pattern_lv_tt: low-voltage pattern, 0.7 V, 5 MHz | 128 bits | 128 | tt | extracted | B | met |
 | pattern_lv: low-voltage pattern at every corner | 128 bits | 128 at tt, ss_cold, ff_hot, fs_hot; sf_cold: ngspice stops ('timestep too small') at 0.52 us | 5 corners | extracted | B | pending |
-| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at tt, ss_cold, ff_hot (sf_cold, fs_hot still running) | 5 corners | extracted | B | met where run |
-| pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at tt, ss_cold, ff_hot | 5 corners | extracted | B | met where run |
+| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at tt, ss_cold, ff_hot, sf_cold (fs_hot still running) | 5 corners | extracted | B | met where run |
+| pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at tt, ss_cold, ff_hot, sf_cold | 5 corners | extracted | B | met where run |
 | pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 wherever the run finished | 5 corners | extracted | B | met (pattern_lv at sf_cold: pending) |
-| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.95 ns (tt 2.72, ff_hot 2.70) | ss_cold | extracted | B | met where run |
+| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.95 ns (tt 2.72, ff_hot 2.70, sf_cold 2.79) | ss_cold | extracted | B | met where run |
 | read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.18 pJ | tt | extracted | B | pending |
 | column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in 99 of 100 samples with a 2.5 ns largest step (one stopped in ngspice, notes/failures.md item 30); that step was taken back | 5 corners | schematic | B | see text |
+| standby_0v4, standby_retention: macro in hold, VDD off, 0.4 V | <= 1 uA; 256 cells | 0.213 uA, 256 cells held, highest WL 78.5 mV | ff_hot | extracted | B | met |
 | array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA, 256 cells held (tt 0.040, ss_cold 0.010) | ff_hot | extracted | A | met |
 
-Not read from [B] when this was written: standby_0v4 and standby_retention, hold_cycle_*, dec_one_hot*,
-ctrl_duty_*, the margin rows (their figures from [C] below), the planted fault. The design runs of
-the same benches: standby 0.226 uA with 256 cells held (ff_hot, 0.4 V, extracted, PL 0.15/0.50);
-hold cycle 32 of 32 bits and 256 cells held at tt (schematic) and at ff_hot (extracted); decoder 0 of
+| dec_one_hot, dec_one_hot_lv: decoder over 16 codes | 0 codes | 0 at every corner, at vdd and at 0.665 V | 5 corners | schematic | B | met |
+
+Not read from [B] when this was written: hold_cycle_*, ctrl_duty_*, the margin rows (their figures
+from [C] below), the planted fault. The design runs of the same benches: hold cycle 32 of 32 bits and 256 cells held at tt (schematic) and at ff_hot (extracted); decoder 0 of
 16 codes wrong at tt, at 0.665 V ss_cold and at every crossing (notes/corners.md); the logic at 35 %
 and 65 % CLK duty with 0 strobe, glitch and value errors at ss_cold (schematic). Model, logic
 bench and flow rows: not built yet (signoff/pending).
@@ -99,9 +100,8 @@ Other figures:
 - The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V):
   WL rise 0.226 ns, WL fall 0.362 ns, unselected WL 3.8 mV, precharge recovery 0.258 ns, sae to Q
   0.255 and 0.278 ns, sense amplifier 10.9 and 23.7 fJ a column, decoder 70.7 fJ a read.
-- Standby (`signoff sim signoff/mystram.toml standby --corner ff_hot`, extracted array, PL
-  0.15/0.50 before its last change): 0.226 uA, 256 cells held, highest WL 75 mV with VDD off (4.2 mV
-  on the first phase's schematic with its estimated 8 fF wordline loads).
+- Standby [B]: the highest wordline with VDD off is 78.5 mV on the extracted array (4.2 mV on the
+  first phase's schematic with its estimated 8 fF wordline loads); every cell held.
 - The corners' crossings, each block's shortest bench: notes/corners.md (no block failed).
 
 ## Operating conditions the design needs
