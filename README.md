@@ -73,11 +73,12 @@ rows' corners, seeds and supplies, 2026-12-23, schematic, PL 0.15/0.80.
 | array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA, 256 cells held (tt 0.040, ss_cold 0.010) | ff_hot | extracted | A | met |
 
 | dec_one_hot, dec_one_hot_lv: decoder over 16 codes | 0 codes | 0 at every corner, at vdd and at 0.665 V | 5 corners | schematic | B | met |
+| hold_cycle_bits, hold_cycle_cells: write, hold at 0.4 V with VDD off, wake, read | 32 bits; 256 cells | 32, 256; highest WL 23.5 mV while VDD was down | tt | extracted | B | met |
+| ctrl_duty_lo_*, ctrl_duty_hi_*: the logic at 35 % and 65 % CLK duty | 0 errors | 0 strobe, glitch and value errors | ss_cold | schematic | B | met |
 
-Not read from [B] when this was written: hold_cycle_*, ctrl_duty_*, the margin rows (their figures
-from [C] below), the planted fault. The design runs of the same benches: hold cycle 32 of 32 bits and 256 cells held at tt (schematic) and at ff_hot (extracted); decoder 0 of
-16 codes wrong at tt, at 0.665 V ss_cold and at every crossing (notes/corners.md); the logic at 35 %
-and 65 % CLK duty with 0 strobe, glitch and value errors at ss_cold (schematic). Model, logic
+Not read from [B] when this was written: the margin rows (their figures from [C] below) and the
+planted faults' runs (the array's tiling fault was caught in [A]). The hold cycle, run once at
+ff_hot (extracted): 32 of 32 bits, 256 cells held (notes/corners.md). Model, logic
 bench and flow rows: not built yet (signoff/pending).
 
 Bitcell margins [C], schematic, 40 seeds, mean - 3 sigma at the worst corner and temperature:
