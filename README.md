@@ -52,7 +52,9 @@ come next.
 Limits are the specification's (the locked rows) or the project's own rows for the design
 review's cases (doc/design_review.rst). Source: "extracted" where the run simulated the drawn
 array's extracted netlist (the macro benches, with the logic as the kit's standard-cell
-transistors and every other block as schematic transistors), "schematic" otherwise. The runs:
+transistors and every other block as schematic transistors; signoff's own table calls such a run
+"schematic" because some of its cells are, while its netlist folder holds the extracted
+`mystram_array.spice` with 8,445 wire capacitors), "schematic" otherwise. The runs:
 **[A]** `signoff run signoff/mystram_array.toml` and **[B]** `signoff run signoff/mystram.toml`, as
 `make test` runs them from `.ci/run` on a fresh clone with an empty HOME, 2026-12-23 (the run of the commit before the last repairs; it was still running when this was written, so
 the figures below are read from its finished runs' folders and the verdict is not given here);
@@ -76,8 +78,10 @@ rows' corners, seeds and supplies, 2026-12-23, schematic, PL 0.15/0.80.
 | hold_cycle_bits, hold_cycle_cells: write, hold at 0.4 V with VDD off, wake, read | 32 bits; 256 cells | 32, 256; highest WL 23.5 mV while VDD was down | tt | extracted | B | met |
 | ctrl_duty_lo_*, ctrl_duty_hi_*: the logic at 35 % and 65 % CLK duty | 0 errors | 0 strobe, glitch and value errors | ss_cold | schematic | B | met |
 
-Not read from [B] when this was written: the margin rows (their figures from [C] below) and the
-planted faults' runs (the array's tiling fault was caught in [A]). The hold cycle, run once at
+[B]'s spec check had ended when this was written (24 of 38 rows met; every other one stands in
+`signoff/pending`, apart from column_lv's one stopped sample and pattern_lv_wl_wrong at sf_cold,
+both mended or listed since); the margin rows below gave the same figures in [B] as in [C]. Not
+read from [B]: the planted faults' runs (the array's tiling fault was caught in [A]). The hold cycle, run once at
 ff_hot (extracted): 32 of 32 bits, 256 cells held (notes/corners.md). Model, logic
 bench and flow rows: not built yet (signoff/pending).
 
