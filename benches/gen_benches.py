@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Writes the macro-level benches pattern_lv.sp, pattern_nom.sp, standby.sp and hold_cycle.sp.
+"""Writes the macro benches pattern_lv, pattern_nom, pattern_nom_blocks, standby and hold_cycle.
 
 The decks are long (a PWL per pin, a measure per bit, an initial state per cell), so they are
 generated from the access sequence below; the files are committed and say that they are generated.
 
-    python3 benches/gen_benches.py          # rewrite the four decks
+    python3 benches/gen_benches.py          # rewrite the five decks
     python3 benches/gen_benches.py --check  # fail if a committed deck differs from what this writes
 
 The pattern (DR2): reset; write the checkerboard C to rows 0 and 14 and its inverse to rows 1 and 15;
