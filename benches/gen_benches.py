@@ -107,16 +107,28 @@ def macro_instance(ammeters=False):
     else:
         amm, groups = [], None
     for line in top:
-        words = line.split()
-        out, cur = [], ""
-        for w in words:
-            if len(cur) + len(w) > 96:
-                out.append(cur.rstrip())
-                cur = "+ "
-            cur += w + " "
-        out.append(cur.rstrip())
-        lines += out
+        lines += wrap(line)
     return lines + amm, groups
+
+
+def wrap(line, width=96):
+    """One netlist line as SPICE continuation lines ('+ ') of at most about `width` characters."""
+    out, cur = [], ""
+    for w in line.split():
+        if cur.strip("+ ") and len(cur) + len(w) > width:
+            out.append(cur.rstrip())
+            cur = "+ "
+        cur += w + " "
+    out.append(cur.rstrip())
+    return out
+
+
+def wordline_max():
+    """Control lines: the vector wl_max, at each timepoint the highest of the 16 wordlines."""
+    L = ["let wl_max = v(wl0)"]
+    for r in range(1, N_ROWS):
+        L.append(f"let wl_max = (wl_max + v(wl{r}) + abs(wl_max - v(wl{r}))) / 2")
+    return L
 
 
 def read_subckts(path):
@@ -572,10 +584,8 @@ def standby_deck():
         "run",
         f"meas tran i_vdda avg vvdda#branch from={fmt(t_end - 200e-9)} to={fmt(t_end)}",
         "let i_cells_ua = -i_vdda * 1e6",
-        "let wl_max = v(wl0)",
     ]
-    for r in range(1, N_ROWS):
-        L.append(f"let wl_max = (wl_max + v(wl{r}) + abs(wl_max - v(wl{r}))) / 2")
+    L += wordline_max()
     L.append("let wl_max_mv = vecmax(wl_max) * 1e3")
     L += retention_count(states)
     L += [
@@ -674,10 +684,8 @@ def hold_cycle_deck():
         "let vlo = 0.2 * vs",
         powers_of_two(),
         "* the highest wordline while VDD is below its full value",
-        "let wl_max = v(wl0)",
     ]
-    for r in range(1, N_ROWS):
-        L.append(f"let wl_max = (wl_max + v(wl{r}) + abs(wl_max - v(wl{r}))) / 2")
+    L += wordline_max()
     L += [
         f"meas tran wl_hold max wl_max from={fmt(t_down)} to={fmt(t_top)}",
         "let wl_hold_mv = wl_hold * 1e3",

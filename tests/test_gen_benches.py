@@ -196,3 +196,22 @@ def test_each_group_of_blocks_has_its_own_ammetered_supply():
     assert 'echo "e_logic_pj = $&e_logic_pj"' in deck
     for name in ("nom", "lv"):          # the signed-off decks carry no ammeter (they slow a run)
         assert "vam_" not in gen.pattern_deck(name) and "e_logic" not in gen.pattern_deck(name)
+
+
+def test_wrap_keeps_every_word_in_order_within_the_width():
+    line = " ".join(f"net{i}" for i in range(60))
+    out = gen.wrap(line, width=40)
+    assert out[0].startswith("net0 ") and all(o.startswith("+ ") for o in out[1:])
+    assert all(len(o) <= 40 + len("net59") for o in out)
+    assert " ".join(o.lstrip("+ ") for o in out).split() == line.split()
+    # a first word longer than the width stays on the first line, no empty line before it
+    assert gen.wrap("x" * 50 + " a", width=40) == ["x" * 50, "+ a"]
+
+
+def test_wordline_max_takes_the_highest_of_all_sixteen_rows():
+    lines = gen.wordline_max()
+    assert lines[0] == "let wl_max = v(wl0)" and len(lines) == gen.N_ROWS
+    rows = [int(m) for ln in lines[1:] for m in re.findall(r"v\(wl(\d+)\)\)", ln)[:1]]
+    assert rows == list(range(1, gen.N_ROWS))
+    # the running maximum is (a + b + |a - b|) / 2, not the minimum (a + b - |a - b|) / 2
+    assert all("+ abs(wl_max - v(wl" in ln for ln in lines[1:])
