@@ -103,7 +103,7 @@ README).
        above a floor; a hold-cycle bench
      - rows ``standby_0v4``, ``standby_retention``, ``hold_cycle_bits``, ``hold_cycle_cells``,
        ``array_standby_0v4``
-     - built: 256 of 256 cells held in standby (ff_hot, 0.4 V, extracted) and through the hold cycle (tt in CI; ff_hot run once, notes/corners.md)
+     - built: 256 of 256 cells held in standby (ff_hot, 0.4 V, extracted) and through the hold cycle (tt in CI; ff_hot and ss_cold run once, notes/corners.md)
    * - R4
      - A lobe sign slip and ``wtv_mv`` x10 pass the extractor's tests; a fixed band drops the true
        crossing; the write trip writes one side only; bare ``pytest`` cannot import the package

@@ -82,7 +82,7 @@ rows' corners, seeds and supplies, 2026-12-23, schematic, PL 0.15/0.80.
 `signoff/pending`, apart from column_lv's one stopped sample and pattern_lv_wl_wrong at sf_cold,
 both mended or listed since); the margin rows below gave the same figures in [B] as in [C]. Not
 read from [B]: the planted faults' runs (the array's tiling fault was caught in [A]). The hold cycle, run once at
-ff_hot (extracted): 32 of 32 bits, 256 cells held (notes/corners.md). Model, logic
+ff_hot and once at ss_cold (extracted): 32 of 32 bits, 256 cells held at each (notes/corners.md). Model, logic
 bench and flow rows: not built yet (signoff/pending).
 
 Bitcell margins [C], schematic, 40 seeds, mean - 3 sigma at the worst corner and temperature:
