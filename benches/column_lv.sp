@@ -8,7 +8,8 @@ mystram column at low-voltage-mode timing: 16 cells, precharge, write driver, se
 * to row 15, read 0, read 15. Every read flips Q, so a dead sense amplifier scores 0.
 * Rows 1..14 hold fixed mixed data (.ic), their wordlines held low by a driver.
 * Prints bits_ok (0..4) from Q sampled late in each read frame (a valid level only),
-* and the bitline split bl - br at the sae edge of each read (split0_mv etc.).
+* and the bitline split bl - br at the sae edge of each read (split0_mv etc.), with the lowest
+* low line and the highest high line at those edges (low_line_mv, high_line_mv).
 
 .include ../spice/st_cell.spice
 
@@ -160,6 +161,24 @@ meas tran s0 find vsplit when v(sae)=$&half rise=1
 meas tran s1 find vsplit when v(sae)=$&half rise=2
 meas tran s2 find vsplit when v(sae)=$&half rise=3
 meas tran s3 find vsplit when v(sae)=$&half rise=4
+* the two lines apart at the same edges: the split is their difference, so a split above the
+* supply is a low line below 0 V or a high line above the supply (edge coupling)
+let vlow = (v(bl) + v(br) - abs(v(bl) - v(br)))/2
+let vhigh = (v(bl) + v(br) + abs(v(bl) - v(br)))/2
+let lo_min = 1e3
+let hi_max = -1e3
+foreach n 1 2 3 4
+  let l = 1e3
+  let h = -1e3
+  meas tran l find vlow when v(sae)=$&half rise=$n
+  meas tran h find vhigh when v(sae)=$&half rise=$n
+  if l lt lo_min
+    let lo_min = l
+  end
+  if h gt hi_max
+    let hi_max = h
+  end
+end
 * expected: read row 0 -> 0, row 15 -> 1, row 0 -> 1, row 15 -> 0; a level counts only if
 * it is a valid logic level (below 20 % or above 80 % of the supply)
 let lo = 0.2*vv
@@ -173,10 +192,12 @@ let split0_mv = 1000*s0
 let split1_mv = 1000*s1
 let split2_mv = 1000*s2
 let split3_mv = 1000*s3
+let low_line_mv = 1000*lo_min
+let high_line_mv = 1000*hi_max
 let q0_v = q0
 let q1_v = q1
 let q2_v = q2
 let q3_v = q3
-print bits_ok split0_mv split1_mv split2_mv split3_mv q0_v q1_v q2_v q3_v
+print bits_ok split0_mv split1_mv split2_mv split3_mv low_line_mv high_line_mv q0_v q1_v q2_v q3_v
 .endc
 .end

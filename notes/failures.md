@@ -41,6 +41,16 @@ schematic, from `signoff sim` runs of the bench named (one bench, one corner at 
 10. **Bench control scripts:** in `.control`, `let b = q > hi` redirected output into a file named
     `hi`. Fix: comparisons are written `gt`, `lt`, `ge`, `le`, `eq`, `and` in every deck.
 
+32. **column_lv printed a bitline split above the supply** (699 to 750 mV against 0.665 to
+    0.735 V, sf_cold, tt, ff_hot, first phase). Not a bench error: probed at sf_cold
+    (column_lv's run.sp rerun by hand, bl and br printed through the first read of row 0), both
+    lines sit at 0.687 V before the wordline rises: pre_n's rise at tick 0 couples them about
+    22 mV above the supply through the precharge PMOS gate overlap, and the wordline's rise adds
+    about 10 mV on the line that stays high (0.698 V) while the other falls to 0. The split at
+    the sae edge is therefore up to about 35 mV above the supply. column_lv now prints the two
+    lines apart at the sae edges (low_line_mv, high_line_mv: 0.7 and 700.6 mV at sf_cold,
+    `signoff sim signoff/mystram.toml column_lv --corner sf_cold --samples 0`).
+
 ## Control logic (`rtl/mystram_ctrl.sv`, `scripts/v2spice.py`)
 
 11. **Port order:** Yosys's `read_slang` put port `a` first in the netlist's port list, so a
