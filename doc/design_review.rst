@@ -23,9 +23,11 @@ README).
      - The control flops alone exceed the 2 pJ read (about 30 flops clocked 8 ticks)
      - high
      - Johnson count clocked only at its toggles, once-loaded latches, strobes decoded
-       (``rtl/mystram_ctrl.sv``); read energy broken down by block in the bench
-     - row ``read_energy_nom`` (pattern_nom, tt) with ``e_logic_pj`` ... ``e_array_pj``;
-       ``ctrl_check``
+       (``rtl/mystram_ctrl.sv``); lighter precharge and sense-amplifier loads (attempts 2 and
+       3); a design bench that breaks the read energy down by block (its run at tt has not
+       finished: ``energy_breakdown``)
+     - row ``read_energy_nom`` (pattern_nom, tt); ``pattern_nom_blocks`` (``e_logic_pj`` ...
+       ``e_array_pj``); ``ctrl_check``
      - open: missed, pending with its attempts (``signoff/pending``; README; notes/failures.md item 31)
    * - DR2
      - The inverse pass's first read proves nothing; access time has no edge
@@ -50,8 +52,9 @@ README).
    * - DR5
      - CI time does not add up (17 macro runs, 200 column runs)
      - medium
-     - Lean drivers, nominal rows at the corners' own temperatures, column bench of 4 reads,
-       largest steps set by accuracy once the ``chgtol`` trap was found (notes/failures.md)
+     - Lean drivers, nominal rows at the corners' own temperatures, column bench of 4 reads;
+       the step trap that holds the low-voltage deck at a 0.5 ns largest step is not removed,
+       and no step or tolerance setting tried halves a macro run (notes/failures.md 29, 33)
      - the whole ``.ci/run``'s CPU time, in the README
      - open: the whole CI takes more CPU than the 160 minutes aimed at (README; ``signoff/pending``: ``ci_cpu_time``)
    * - DR6
@@ -77,7 +80,7 @@ README).
      - The control structure exceeds the read energy by the plan's own flop figures
      - high
      - As DR1; the logic's share measured by block in the bench
-     - row ``read_energy_nom``, ``e_logic_pj``
+     - row ``read_energy_nom``; ``e_logic_pj`` of ``pattern_nom_blocks``
      - open, as DR1
    * - R1
      - VDD 0.665 V against VDDA 0.735 V lowers the write trip (about 58 mV estimated); VDD above

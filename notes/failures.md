@@ -198,6 +198,22 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     0.5 ns, and sf_cold stays in signoff/pending. Next: a cause in the circuit that makes that
     step hard for Newton (the flop's stack nodes driven beyond the rails), else chgtol 1e-15 at
     its cost.
+    Third phase of this item (hand reruns of signoff's pattern_lv run.sp of the CI run of
+    commit f839c36, extracted array, whole 3.55 us deck, CPU by /usr/bin/time on a machine
+    shared with other runs; the deck itself took 18 to 20 CPU-min at tt, ss_cold, ff_hot and
+    fs_hot in that CI run):
+    - a 0.1 fF capacitor on every node (`.option cshunt=1e-16`), largest step 2.5 ns: sf_cold
+      stopped at 318 ns instead of 4.8 ns; 1e-17 F changed nothing (4.8 ns). Node charge is
+      part of the trap, a shunt does not remove it.
+    - the truncation-error test tightened instead of the step capped: trtol 1 with a 2.5 ns
+      largest step ran sf_cold through (128 bits, e_read 0.642 pJ) in 39 CPU-min; trtol 2 with
+      1 ns ran sf_cold through (128 bits) in 34 CPU-min; trtol 3 with 1 ns stopped sf_cold at
+      441 ns and took 27 CPU-min at tt (128 bits, t_access 26.4 ns, e_read 0.706 pJ) against
+      the deck's 20. Each setting that carries sf_cold through costs 1.7 to 2 times the deck at
+      every corner, so none is adopted: with it the CI's low-voltage runs alone would take
+      about 200 CPU-min.
+    Not fixed; the deck keeps trtol 7 and 0.5 ns. Row pattern_lv at sf_cold stays in
+    signoff/pending.
 30. **A larger largest step in column_lv stopped one mismatch sample** (column_lv, ff_hot, sample 8
     of 20, CI run of 2026-12-23 on a fresh clone, schematic): with the largest step set to tk/10
     (2.5 ns) apart from the 0.2 ns print step, ngspice stopped with 'timestep too small' at
@@ -208,16 +224,61 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
 
 ## Read energy (second phase)
 
-31. **Read energy still over 2 pJ** (read_energy_nom, pattern_nom, tt, extracted array, CI run of
-    2026-12-23: 2.18 pJ against 2 pJ). No design change aimed at it was made in this phase, so the
-    count of attempts stays at 1 of 3 (the first phase's sequencer). What was built: the breakdown
-    by block, `pattern_nom_blocks` (pattern_nom with one 0 V ammeter per group of blocks: logic with
-    the CLK buffer, decoder, precharge, write drivers, sense amplifiers with Q, array); per-pin
-    ammeters (ngspice's `.probe`) made a nominal run more than twice as slow, and the six group
-    ammeters more than 1.5 times (60 ns at tt: 248 s without, over 380 s with), so the signed-off
-    decks carry none. BREAKDOWN The analysis so far (ctrl_check, first phase): the logic takes about
-    1.4 pJ, of which the Johnson sequencer's eight flop toggles with their clock gates are 0.74 pJ,
-    about the least eight kit-flop toggles cost; the bitlines swing fully at nominal in a one-tick
-    wordline pulse, which only a self-timed wordline (the specification's later replica bitline)
-    would shorten. Next attempts: lighter precharge and sense-amplifier loads on pre_n and sae, then
-    the logic's once-loaded latches.
+31. **Read energy still over 2 pJ** (read_energy_nom, pattern_nom, tt, extracted array). Attempt 1
+    was the first phase's sequencer (2.18 pJ, CI run of 2026-12-23, commit f839c36). The logic
+    takes about 1.4 pJ of it (ctrl_check, tt: 1.37 and 1.45 pJ for its two read frames, run of
+    2026-12-23), of which the Johnson sequencer's eight flop toggles with their clock gates and
+    enables are about 0.74 pJ (first-phase table in rtl/mystram_ctrl.sv): every 8-state count
+    changes a bit at every tick, so eight toggles is the least, and a kit flop toggle with its
+    gate costs about 90 fJ. The bitlines swing fully at nominal well inside the one-tick
+    wordline pulse, which only a self-timed wordline (the specification's later replica
+    bitline) would shorten. So the attempts went after the periphery's loads:
+    - Attempt 2, lighter pre_n load: precharge pull-ups 0.50 -> 0.30 um, equaliser 0.30 ->
+      0.15 um (pre_n gate and bitline junction). pattern_nom at tt, hand rerun of the CI run's
+      run.sp with the cells changed: 2.156 pJ (-28 fJ), 128 bits, word 16, t_access 2.724 ns.
+    - Attempt 3, attempt 2 and no x-node reset devices in the sense amplifier (0.3 um less sae
+      gate a column and no full recharge of x1/x2): 2.137 pJ (-47 fJ in all), 128 bits, word
+      16, t_access 2.721 ns, same rerun. Checked before adoption: column_lv 20 mismatch samples
+      each at sf_cold, ff_hot and ss_cold read 4 of 4; periph_check at ss_cold restores a full
+      bitline in 0.57 ns of the 2.5 ns precharge tick, SA decision 0.41/0.44 ns.
+    Attempt 3 is adopted (spice/mystram_pre.spice, spice/mystram_sa.spice); the signed-off
+    figure is the CI run's in the README. After three attempts the row stays in signoff/pending
+    with that figure: the rest of the gap is the logic's, and a kit-cell sequencer with fewer
+    than eight flop toggles an access does not exist.
+    The breakdown by block is bench `pattern_nom_blocks` (pattern_nom with one 0 V ammeter per
+    group of blocks: logic with the CLK buffer, decoder, precharge, write drivers, sense
+    amplifiers with Q, array). Its run at tt (`signoff sim signoff/mystram.toml
+    pattern_nom_blocks --corner tt`, design before attempts 2 and 3, 2026-12-23, on a machine
+    shared with the CI run) did not finish within its 120-minute time-out, after about 95 min of
+    CPU against pattern_nom's 18: the six ammeters make the run several times slower (a 60 ns cut
+    in the first phase: 248 s without, over 380 s with), so the signed-off decks carry none, and
+    there is no figure by block yet (signoff/pending: energy_breakdown). The shares above come
+    from ctrl_check (the logic) and from the two attempts' differences.
+
+## Cost of the sign-off (second phase)
+
+33. **The whole CI takes about 300 CPU-minutes against the 160 aimed at** (fresh-clone `.ci/run`
+    of commit f839c36, 2026-12-23, 8 cores shared with the hand reruns below: 17,724 s user and
+    264 s sys, 82 min of wall time). Per run, from the process table every 10 s: pattern_nom 17
+    to 22 CPU-min at each of the five corners (97 in all), pattern_lv 18 to 20 at four corners
+    (sf_cold stops, item 29), the planted fault's pattern_lv rerun at tt 25, the 100 column
+    samples 26, the two duty-limit runs of the logic 6 each, the hold cycle 6, standby 1.6; the
+    3,240 margin samples and the rest about 55. Tried, on the macro runs that are three
+    quarters of it:
+    - Nominal deck with a 0.5 ns largest step instead of 0.125 ns (hand rerun, tt and sf_cold):
+      128 bits and word 16 at both, t_access 2.724 ns and e_read 2.18385 pJ at tt (the deck:
+      2.72 ns, 2.183 pJ), 2.811 ns at sf_cold; CPU 19.1 min at tt against 18.3, so no gain: the
+      truncation error, not the cap, sets the nominal steps.
+    - Where a nominal run's time goes (`rusage all`, first 60 ns at tt): 1,160 accepted and 121
+      rejected timepoints, 5,992 Newton iterations (5.2 a timepoint), 89 % of the time in device
+      evaluation (30 ms an iteration for the 4,334 transistors). trtol 14 and 28 cut the
+      iterations by 5 % and 12 %, vntol 1e-5 with abstol 1e-10 and vntol 1e-4 by 2 to 3 %,
+      method trap by 13 % (trap stopped a low-voltage run at 155 ns, item 18); none halves it.
+    - Low voltage: every step setting that passes sf_cold costs more than the 0.5 ns deck
+      (item 29).
+    - read_snm with a 20 ms largest step: 0.41 s a sample against 0.67 s, SNM within 0.07 mV on
+      four seeds, but a 10 ms step had stopped 1 seed in 40 (item 27), so it keeps 5 ms;
+      hold_snm is already set by its truncation error (0.4 s at 10, 20 or 40 ms).
+    Not met: row ci_cpu_time stays in signoff/pending with the CI run's figure (README). Halving
+    it needs the step trap of item 29 gone (the low-voltage runs would drop to about a third) and
+    cheaper device evaluation than the kit's PSP through OSDI gives.
