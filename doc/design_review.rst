@@ -24,7 +24,7 @@ README).
      - high
      - Johnson count clocked only at its toggles, once-loaded latches, strobes decoded
        (``rtl/mystram_ctrl.sv``); lighter precharge and sense-amplifier loads (attempts 2 and
-       3); a design bench that breaks the read energy down by block (its run at tt has not
+       3: measured, taken back, notes/failures.md item 31); a design bench that breaks the read energy down by block (its run at tt has not
        finished: ``energy_breakdown``)
      - row ``read_energy_nom`` (pattern_nom, tt); ``pattern_nom_blocks`` (``e_logic_pj`` ...
        ``e_array_pj``); ``ctrl_check``

@@ -106,11 +106,9 @@ Other figures:
   time-out, so there is no figure by block (signoff/pending: energy_breakdown). The logic alone
   takes 1.37 and 1.45 pJ in ctrl_check's two read frames (tt, with 48 fF on pre_n and sae; run of
   2026-12-23), about two thirds of the macro's read; notes/failures.md item 31.
-- The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V,
-  run of 2026-12-23 with the lighter precharge and sense amplifier): WL rise 0.227 ns, WL fall
-  0.362 ns, unselected WL 2.8 mV, precharge recovery 0.387 ns (0.574 ns at ss_cold, 1.08 V, of a
-  2.5 ns tick), sae to Q 0.246 and 0.273 ns, sense amplifier 10.4 and 23.1 fJ a column, decoder
-  70.8 fJ a read.
+- The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V):
+  WL rise 0.226 ns, WL fall 0.362 ns, unselected WL 3.8 mV, precharge recovery 0.258 ns, sae to Q
+  0.255 and 0.278 ns, sense amplifier 10.9 and 23.7 fJ a column, decoder 70.7 fJ a read.
 - Standby [B]: the highest wordline with VDD off is 78.5 mV on the extracted array (4.2 mV on the
   first phase's schematic with its estimated 8 fF wordline loads); every cell held.
 - The corners' crossings, each block's shortest bench: notes/corners.md (no block failed).

@@ -212,6 +212,9 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
       the deck's 20. Each setting that carries sf_cold through costs 1.7 to 2 times the deck at
       every corner, so none is adopted: with it the CI's low-voltage runs alone would take
       about 200 CPU-min.
+    - where the trap falls moves with small changes of the circuit: with read-energy attempt 3
+      (a narrower precharge, two fewer devices in each sense amplifier, item 31) the 0.5 ns
+      deck ran sf_cold through (128 bits) and stopped tt at 2.264 us (CI run of commit 7c5a1b6).
     Not fixed; the deck keeps trtol 7 and 0.5 ns. Row pattern_lv at sf_cold stays in
     signoff/pending.
 30. **A larger largest step in column_lv stopped one mismatch sample** (column_lv, ff_hot, sample 8
@@ -241,10 +244,16 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
       16, t_access 2.721 ns, same rerun. Checked before adoption: column_lv 20 mismatch samples
       each at sf_cold, ff_hot and ss_cold read 4 of 4; periph_check at ss_cold restores a full
       bitline in 0.57 ns of the 2.5 ns precharge tick, SA decision 0.41/0.44 ns.
-    Attempt 3 is adopted (spice/mystram_pre.spice, spice/mystram_sa.spice); the signed-off
-    figure is the CI run's in the README. After three attempts the row stays in signoff/pending
-    with that figure: the rest of the gap is the logic's, and a kit-cell sequencer with fewer
-    than eight flop toggles an access does not exist.
+    Attempt 3 was committed and run in a fresh-clone CI run (commit 7c5a1b6, 2026-12-23,
+    extracted array, stopped once the macro runs had ended): pattern_nom 128 bits and word 16 at
+    tt, ss_cold and ff_hot (read energy 2.137 pJ at tt; access 2.721, 2.847 and 2.643 ns),
+    pattern_lv 128 bits at ss_cold, ff_hot, fs_hot and, for the first time, sf_cold; but
+    pattern_lv at tt stopped in the step trap of item 29 at 2.264 us (64 bits), a locked row that
+    the design had met. So attempt 3 is taken back, and attempt 2 with it (it was not run through
+    every corner): the precharge and the sense amplifier are as before, and the signed-off figure
+    stays the CI run's in the README (2.18 pJ). After three attempts the row stays in
+    signoff/pending; its best measured figure is attempt 3's 2.137 pJ. The rest of the gap is the
+    logic's, and no 8-state sequencer has fewer than eight bit changes an access.
     The breakdown by block is bench `pattern_nom_blocks` (pattern_nom with one 0 V ammeter per
     group of blocks: logic with the CLK buffer, decoder, precharge, write drivers, sense
     amplifiers with Q, array). Its run at tt (`signoff sim signoff/mystram.toml
