@@ -56,7 +56,8 @@ README).
        the step trap that holds the low-voltage deck at a 0.5 ns largest step is not removed,
        and no step or tolerance setting tried halves a macro run (notes/failures.md 29, 33)
      - the whole ``.ci/run``'s CPU time, in the README
-     - open: the whole CI takes more CPU than the 160 minutes aimed at (README; ``signoff/pending``: ``ci_cpu_time``)
+     - open: the whole CI took 354 CPU-minutes against the 160 aimed at (fresh clone of 41f638c,
+       README; ``signoff/pending``: ``ci_cpu_time``)
    * - DR6
      - Write trip at 0.665 V short with a strong minimum pull-up
      - high

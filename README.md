@@ -56,34 +56,32 @@ transistors and every other block as schematic transistors; signoff's own table 
 "schematic" because some of its cells are, while its netlist folder holds the extracted
 `mystram_array.spice` with 8,445 wire capacitors), "schematic" otherwise. The runs:
 **[A]** `signoff run signoff/mystram_array.toml` and **[B]** `signoff run signoff/mystram.toml`, as
-`make test` runs them from `.ci/run` on a fresh clone with an empty HOME, 2026-12-23 (the run of the commit before the last repairs; it was still running when this was written, so
-the figures below are read from its finished runs' folders and the verdict is not given here);
-**[C]** the margin rows, `signoff sim signoff/mystram.toml read_snm|write_trip|hold_snm` over their
-rows' corners, seeds and supplies, 2026-12-23, schematic, PL 0.15/0.80.
+`make test` runs them from `.ci/run` on a fresh clone with an empty HOME: the run of commit 41f638c,
+2026-12-23, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, every miss in
+`signoff/pending` (its CPU time is under "Cost of the sign-off"); **[C]** the margin rows,
+`signoff sim signoff/mystram.toml read_snm|write_trip|hold_snm` over their rows' corners, seeds
+and supplies, 2026-12-23, schematic, PL 0.15/0.80 (the same figures as in [B]).
 
 | row | limit | figure | where | source | run | status |
 |---|---|---|---|---|---|---|
 | pattern_lv_tt: low-voltage pattern, 0.7 V, 5 MHz | 128 bits | 128 | tt | extracted | B | met |
 | pattern_lv: low-voltage pattern at every corner | 128 bits | 128 at tt, ss_cold, ff_hot, fs_hot; sf_cold: ngspice stops ('timestep too small') at 0.52 us | 5 corners | extracted | B | pending |
-| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at tt, ss_cold, ff_hot, sf_cold (fs_hot still running) | 5 corners | extracted | B | met where run |
-| pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at tt, ss_cold, ff_hot, sf_cold | 5 corners | extracted | B | met where run |
-| pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 wherever the run finished | 5 corners | extracted | B | met (pattern_lv at sf_cold: pending) |
-| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.95 ns (tt 2.72, ff_hot 2.70, sf_cold 2.79) | ss_cold | extracted | B | met where run |
-| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.18 pJ | tt | extracted | B | pending |
-| column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in 99 of 100 samples with a 2.5 ns largest step (one stopped in ngspice, notes/failures.md item 30); that step was taken back | 5 corners | schematic | B | see text |
+| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at every corner | 5 corners | extracted | B | met |
+| pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at every corner | 5 corners | extracted | B | met |
+| pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 in every run that finished | 5 corners | extracted | B | met (pattern_lv at sf_cold: pending) |
+| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.95 ns (tt 2.72, ff_hot 2.70, sf_cold 2.79, fs_hot 2.76) | ss_cold | extracted | B | met |
+| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.18 pJ (best of three attempts: 2.137 pJ, taken back, notes/failures.md 31) | tt | extracted | B | pending |
+| column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in all 100 samples | 5 corners | schematic | B | met |
 | standby_0v4, standby_retention: macro in hold, VDD off, 0.4 V | <= 1 uA; 256 cells | 0.213 uA, 256 cells held, highest WL 78.5 mV | ff_hot | extracted | B | met |
 | array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA, 256 cells held (tt 0.040, ss_cold 0.010) | ff_hot | extracted | A | met |
-
 | dec_one_hot, dec_one_hot_lv: decoder over 16 codes | 0 codes | 0 at every corner, at vdd and at 0.665 V | 5 corners | schematic | B | met |
 | hold_cycle_bits, hold_cycle_cells: write, hold at 0.4 V with VDD off, wake, read | 32 bits; 256 cells | 32, 256; highest WL 23.5 mV while VDD was down | tt | extracted | B | met |
 | ctrl_duty_lo_*, ctrl_duty_hi_*: the logic at 35 % and 65 % CLK duty | 0 errors | 0 strobe, glitch and value errors | ss_cold | schematic | B | met |
 
-[B]'s spec check had ended when this was written (24 of 38 rows met; every other one stands in
-`signoff/pending`, apart from column_lv's one stopped sample and pattern_lv_wl_wrong at sf_cold,
-both mended or listed since); the margin rows below gave the same figures in [B] as in [C]. Not
-read from [B]: the planted faults' runs (the array's tiling fault was caught in [A]). The hold cycle, run once at
-ff_hot and once at ss_cold (extracted): 32 of 32 bits, 256 cells held at each (notes/corners.md). Model, logic
-bench and flow rows: not built yet (signoff/pending).
+The planted faults: the tiling offset is caught by [A]'s lvs, the sense amplifier's crossed inputs
+by row pattern_lv_tt in [B] (0 of 128 bits). The hold cycle, run once at ff_hot and once at
+ss_cold (extracted): 32 of 32 bits, 256 cells held at each (notes/corners.md). Model, logic bench
+and flow rows: not built yet (signoff/pending).
 
 Bitcell margins [C], schematic, 40 seeds, mean - 3 sigma at the worst corner and temperature:
 
@@ -109,6 +107,9 @@ Other figures:
 - The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V):
   WL rise 0.226 ns, WL fall 0.362 ns, unselected WL 3.8 mV, precharge recovery 0.258 ns, sae to Q
   0.255 and 0.278 ns, sense amplifier 10.9 and 23.7 fJ a column, decoder 70.7 fJ a read.
+- column_lv [B], 100 samples: the lower bitline at the sae edges -8.7 to 0.9 mV, the higher 685 to
+  753 mV, so the split can exceed the supply by coupling from pre_n and the wordline
+  (notes/failures.md item 32).
 - Standby [B]: the highest wordline with VDD off is 78.5 mV on the extracted array (4.2 mV on the
   first phase's schematic with its estimated 8 fF wordline loads); every cell held.
 - The corners' crossings, each block's shortest bench: notes/corners.md (no block failed).
@@ -155,22 +156,31 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 
 ## Cost of the sign-off (DR5)
 
-One thread an ngspice run. In the fresh-clone run [B] on 8 cores, each of the ten macro runs on the
-extracted array took 24.5 to about 29 min of CPU (pattern_lv at tt, ss_cold, ff_hot, fs_hot and
-pattern_nom at tt, ss_cold, ff_hot, read from the process table: 24.4 min at 13:59 and finished by
-14:05, with 10 runs sharing the cores); pattern_lv at sf_cold stopped early in ngspice. The array's
-configuration [A] took 5 min of CPU (`/usr/bin/time`, 1 min 37 s of wall time). A margin sample
-takes about 1.2 s (read or hold SNM) or about 1 s (the two-sided write trip), a column sample
-about 21 s (first phase).
+The whole `.ci/run` of commit 41f638c on a fresh clone with an empty HOME (run [B] above, 8 cores,
+2026-12-23, `/usr/bin/time -v`): **354 CPU-minutes** (20,876 s user + 343 s sys), 68.5 min of wall
+time, against the 160 CPU-minutes aimed at: unmet, in `signoff/pending` (`ci_cpu_time`). On 2
+cores it would take a little over 3 hours, beyond CI's 120 minutes. The same decks on the same
+circuit (commit f839c36, the run before, with other runs sharing the machine) took 300 CPU-minutes:
+the machine's speed varies by about a fifth between runs.
 
-The whole `.ci/run`'s CPU time was not measured to its end in this phase: the fresh-clone run was
-still running when this was written. From the runs above it is over 300 CPU-minutes (ten macro
-runs of 25 to 30 min, the planted fault's low-voltage rerun, the hold cycle, 100 column samples,
-3,280 margin samples with the supply-skew rows), against the 160 CPU-minutes aimed at: unmet, in
-`signoff/pending` (`ci_cpu_time`). What was tried to cut the macro runs' timepoints is in
-notes/failures.md (items 18, 29, 30): the steps are set by the truncation error, and every larger
-step tried stopped some corner in ngspice. On a machine with 2 cores such a run would not finish
-within CI's 120 minutes.
+One thread an ngspice run; each macro run's CPU from the process table every 10 s, run [B]:
+
+| run | CPU min |
+|---|---|
+| pattern_lv tt, ss_cold, ff_hot, fs_hot | 26.3, 23.1, 23.3, 24.1 |
+| pattern_lv sf_cold (stops at 0.52 us) | 4.5 |
+| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 23.4, 21.9, 26.6, 24.8, 23.4 |
+| planted fault sa_inputs_crossed (pattern_lv at tt again) | 21.5 |
+| hold_cycle tt; standby ff_hot | 5.0; 1.5 |
+| ctrl_duty_lo, ctrl_duty_hi (the logic alone) | 4.2, 4.6 |
+| column_lv, 100 samples | 31.4 |
+| margins (3,240 samples), decoder, array configuration [A], build and pytest | about 65 |
+
+The macro runs are four fifths of it. What was tried to cut them is in notes/failures.md (items
+18, 29, 33): a nominal run spends 89 % of its time evaluating the 4,334 PSP transistors, about 5
+Newton iterations a timepoint, with timepoints set by the truncation error (a 4 times larger
+largest step saved nothing); the low-voltage deck's 0.5 ns largest step holds off the step trap
+at four corners, and every setting that carries sf_cold through costs more.
 
 ## Set-up and use
 

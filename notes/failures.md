@@ -288,6 +288,9 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     - read_snm with a 20 ms largest step: 0.41 s a sample against 0.67 s, SNM within 0.07 mV on
       four seeds, but a 10 ms step had stopped 1 seed in 40 (item 27), so it keeps 5 ms;
       hold_snm is already set by its truncation error (0.4 s at 10, 20 or 40 ms).
-    Not met: row ci_cpu_time stays in signoff/pending with the CI run's figure (README). Halving
+    The final run of this phase (fresh clone of commit 41f638c, same decks and circuit, 8 cores,
+    no other runs) took 354 CPU-minutes (20,876 s user, 343 s sys, 68.5 min wall), its macro runs
+    22 to 27 CPU-min each: the machine's speed varies by about a fifth between runs. Not met: row
+    ci_cpu_time stays in signoff/pending with that figure (README). Halving
     it needs the step trap of item 29 gone (the low-voltage runs would drop to about a third) and
     cheaper device evaluation than the kit's PSP through OSDI gives.
