@@ -159,8 +159,8 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 The whole `.ci/run` of commit 41f638c on a fresh clone with an empty HOME (run [B] above, 8 cores,
 2026-12-23, `/usr/bin/time -v`): **354 CPU-minutes** (20,876 s user + 343 s sys), 68.5 min of wall
 time, against the 160 CPU-minutes aimed at: unmet, in `signoff/pending` (`ci_cpu_time`). On 2
-cores it would take a little over 3 hours, beyond CI's 120 minutes. The same decks on the same
-circuit (commit f839c36, the run before, with other runs sharing the machine) took 300 CPU-minutes:
+cores it would take a little over 3 hours, beyond CI's 120 minutes. The same circuit and macro decks
+(commit f839c36, the run before, with other runs sharing the machine) took 300 CPU-minutes:
 the machine's speed varies by about a fifth between runs.
 
 One thread an ngspice run; each macro run's CPU from the process table every 10 s, run [B]:
@@ -176,7 +176,7 @@ One thread an ngspice run; each macro run's CPU from the process table every 10 
 | column_lv, 100 samples | 31.4 |
 | margins (3,240 samples), decoder, array configuration [A], build and pytest | about 65 |
 
-The macro runs are four fifths of it. What was tried to cut them is in notes/failures.md (items
+The macro runs are seven tenths of it. What was tried to cut them is in notes/failures.md (items
 18, 29, 33): a nominal run spends 89 % of its time evaluating the 4,334 PSP transistors, about 5
 Newton iterations a timepoint, with timepoints set by the truncation error (a 4 times larger
 largest step saved nothing); the low-voltage deck's 0.5 ns largest step holds off the step trap
