@@ -272,8 +272,8 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     to 22 CPU-min at each of the five corners (97 in all), pattern_lv 18 to 20 at four corners
     (sf_cold stops, item 29), the planted fault's pattern_lv rerun at tt 25, the 100 column
     samples 26, the two duty-limit runs of the logic 6 each, the hold cycle 6, standby 1.6; the
-    3,240 margin samples and the rest about 55. Tried, on the macro runs that are three
-    quarters of it:
+    3,240 margin samples and the rest about 55. Tried, on the macro runs, about seven
+    tenths of it:
     - Nominal deck with a 0.5 ns largest step instead of 0.125 ns (hand rerun, tt and sf_cold):
       128 bits and word 16 at both, t_access 2.724 ns and e_read 2.18385 pJ at tt (the deck:
       2.72 ns, 2.183 pJ), 2.811 ns at sf_cold; CPU 19.1 min at tt against 18.3, so no gain: the
