@@ -126,8 +126,15 @@ cq q 0 5f
 .ic v(xc13.q)=vlv v(xc13.qb)=0  v(xc14.q)=0   v(xc14.qb)=vlv
 .ic v(xsa.qi)=vlv v(xsa.qbi)=0
 
-.options method=gear reltol=1e-4
-.tran 0.2n {tend}
+* Time steps: set by the truncation error, with chgtol (the charge below which the error test
+* stops scaling) at 0.1 fC, under the 0.5 to 1 fC that a cell or sense-amplifier node swings at
+* 0.7 V; at ngspice's default of 10 fC those nodes were not watched, a step could span a cell's
+* flip, and ngspice stopped with 'timestep too small' (notes/failures.md, item 30). Largest step
+* tk/10; 0.2 ns is the print step. Against the former 0.2 ns steps at reltol 1e-4, the 100
+* samples read the same bits and the same splits and lines within 1.4 mV (signoff sim of
+* column_lv at the five corners, schematic, 2026-12-23), at about 40 % of the CPU time.
+.options method=gear chgtol=1e-16
+.tran 0.2n {tend} 0 {tk/10}
 .save v(bl) v(br) v(q) v(sae) v(vdd)
 
 .csparam tk={tk} k={k} vlvc={vlv}

@@ -17,7 +17,7 @@
 * capacitance keeps a transient on the stable branch (gear: trapezoidal rang at the snap; the
 * extractor bears gear's small undershoot there). 10 s a ramp is static at the weakest point
 * (hold, 0.3 V, ss, -20 C, where the output settles in tens of ms); a step moves the input at
-* most vdda/2000 (read) or vdd/1000 (hold).
+* most vdda/500 (read) or vdd/1000 (hold).
 
 *
 * Supplies: vdd is the wordline and the precharged bitline level (pin VDD), vdda the cell's supply
@@ -33,7 +33,11 @@ xh2 q2 in br wl vdda 0 st_half
 * and with a 10 ms largest step, ngspice stopped at the snap with 'timestep too small' in 1 of 40
 * seeds (ss_cold, -20 C, VDD 0.735 V against VDDA 0.665 V, and VDD 1.32 V against VDDA 1.08 V);
 * with it, in 1 of 40 at sf_cold, -20 C, VDD 1.32 / VDDA 1.08 V; with it and a 5 ms largest step,
-* none of those 120 seeds stopped.
+* none of those 120 seeds stopped. The cause was the truncation-error test, which stops scaling
+* below chgtol (ngspice's default 10 fC) while these nodes swing about 1 fC, so a step could span
+* the snap; with chgtol at 0.1 fC the steps shorten there, and with a 20 ms largest step all 1,400
+* samples of the five corners ran, each SNM within 0.1 mV of the 5 ms steps (signoff sim of
+* read_snm, schematic, 2026-12-23), at two thirds of the CPU time.
 cq1 q1 0 1f
 cq2 q2 0 1f
 vsup vdda 0 {vdda}
@@ -41,8 +45,8 @@ vwl  wl   0 {vdd}
 vbl  bl   0 {vdd}
 vbr  br   0 {vdd}
 vin  in   0 pwl(0 0 10 {vdda} 20 0)
-.tran 1m 20 0 5m
-.option method=gear reltol=1e-4
+.tran 1m 20 0 20m
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set wr_singlescale

@@ -158,6 +158,13 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     load) and left read_snm_0v665 unchanged (127.7 mV, fs_hot), but another seed stopped (sf_cold,
     -20 C, VDD 1.32 / VDDA 1.08 V). Fix: the 1 fF load and a 5 ms largest step (a step moves the
     input vdda/2000): none of the 40 seeds of the three failing points stopped (decks run by hand).
+    Cause found later (item 30's): ngspice's truncation-error test stops scaling below chgtol,
+    10 fC by default, and these nodes swing about 1 fC, so a step could span the snap. With
+    chgtol at 0.1 fC and a 20 ms largest step, all 1,400 samples of the five corners ran and each
+    SNM came within 0.1 mV of the 5 ms deck (signoff sim of read_snm, schematic, 2026-12-23), at
+    1,100 CPU-s against 1,726. The deck now runs so. hold_snm keeps its 10 ms step: with chgtol
+    at 0.1 fC its CPU time is the same (616 s against 643 s for 800 samples), and a 40 ms step
+    stopped one sample (ss_cold, -20 C, 0.4 V, sample 3).
 28. **The SNM extractor dropped the true metastable crossing** when it lay far from the diagonal:
     it kept only crossings within half the swing of u = 0, so `lobes(step(0.2), step(0.8))` gave
     (-0.8, 0.8) instead of (0.2, 0.8). Fix: of all crossings where curve 1 falls below curve 2, the
@@ -217,6 +224,20 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
       deck ran sf_cold through (128 bits) and stopped tt at 2.264 us (CI run of commit 7c5a1b6).
     Not fixed; the deck keeps trtol 7 and 0.5 ns. Row pattern_lv at sf_cold stays in
     signoff/pending.
+    Fourth phase (hand reruns of the same CI run folders, whole deck; CPU with up to seven runs
+    sharing the machine). What item 30 found in one column holds here: chgtol, 10 fC by default,
+    floors the truncation-error test above the 1 to 3 fC that kit-cell and bitcell nodes swing,
+    so no setting of the largest step alone is set by accuracy. In the macro, though, watching
+    those charges costs more than the 0.5 ns cap, and the trap still moves from corner to corner:
+    - chgtol 3 fC, 0.5 ns: sf_cold ran through (128 bits, t_access 27.989 ns, e_read 0.639 pJ,
+      13,888 timepoints, 31 CPU-min), but ff_hot stopped at 487 ns. With 1 ns: sf_cold stopped at
+      2.16 us.
+    - chgtol 1 fC with 0.5 ns, and chgtol 0.1 fC with 2.5 ns: over 44 CPU-min at sf_cold (and at
+      tt for the second) without reaching the end; stopped there, as each costs more than 1.8
+      times the deck.
+    - Backward Euler (maxord 1), 2.5 ns: sf_cold stopped at 4.8 ns, tt at 556 ns; with 1 ns, at
+      4.95 ns and 756 ns.
+    The deck keeps its settings; the row stays pending.
 30. **A larger largest step in column_lv stopped one mismatch sample** (column_lv, ff_hot, sample 8
     of 20, CI run of 2026-12-23 on a fresh clone, schematic): with the largest step set to tk/10
     (2.5 ns) apart from the 0.2 ns print step, ngspice stopped with 'timestep too small' at
@@ -224,6 +245,20 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     4 of 4, at about a third of the CPU (hand reruns of three samples at sf_cold, tt and ff_hot: 93 s
     before, 31 s after). The same trap as item 29. Fix: the change is taken back; column_lv keeps
     the print step as its largest step, which read 4 of 4 in all 100 samples in the first phase.
+    Cause and fix, third phase (signoff sim of column_lv at the five corners, 100 samples,
+    schematic, and hand reruns of one stopped sample, tt sample 13, 2026-12-23):
+    - With a 1 ns largest step and reltol 1e-3, 5 of 100 samples stopped; tt sample 13 at
+      252.43 ns, 2 ns after row 15's wordline and wen rose, while its cell flipped (qb 0.62 to
+      0.14 V in one 0.35 ns step). The last accepted point is ordinary; with `set ngdebug` the
+      first failing iterate is already NaN, and so is every retry, with itl4 anywhere from 4 to 100.
+    - The truncation-error test takes a charge's tolerance as reltol times the larger of the charge
+      and chgtol; ngspice's chgtol is 10 fC, and a cell or sense-amplifier node swings 0.5 to
+      1 fC at 0.7 V, so the test never shortened a step across a flip.
+    - chgtol 0.1 fC (1e-16) with a 2.5 ns (tk/10) largest step at the default reltol: all 100
+      samples ran, 4 of 4 bits each, splits and lines within 1.4 mV of the 0.2 ns, reltol 1e-4
+      deck (the default reltol at 0.2 ns moved them by up to 8 mV), 814 CPU-s against 1,997.
+      chgtol 1 fC stopped 1 sample (ff_hot 20); with reltol 1e-4 it ran all, at 1,027 CPU-s.
+    Fix: column_lv runs with chgtol 1e-16 and a tk/10 largest step.
 
 ## Read energy (second phase)
 
@@ -294,3 +329,23 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     ci_cpu_time stays in signoff/pending with that figure (README). Halving
     it needs the step trap of item 29 gone (the low-voltage runs would drop to about a third) and
     cheaper device evaluation than the kit's PSP through OSDI gives.
+    Third phase, measured:
+    - Where the time goes (perf record over the first 30 ns of pattern_nom at tt): 57 % in the
+      kit's psp103.osdi (its eval alone 49 %), 12 % in libm (pow, log, exp called by it), 22 % in
+      ngspice (matrix, truncation error, set-up), 8 % in libc.
+    - The nominal deck over its first 60 ns at tt, against 1,281 timepoints, 5,992 Newton
+      iterations and 189 CPU-s: reltol 2e-3 and 3e-3, 6 % and 12 % fewer iterations; trtol 20,
+      12 %; method trap, 13 %; a 0.5 ns largest step, 5 %; vntol 1e-5, 1 %; CLK from a sine
+      through the same driver (no breakpoints), 37 % fewer timepoints but only 9 % fewer
+      iterations (6.7 a timepoint). CPU moved by 0 to 9 %: the Newton work of the switching, not
+      the count of timepoints, sets a macro run's cost.
+    - A margin sample (read_snm, hold_snm, write_trip) takes about 1 CPU-s, of which about 0.3 s
+      is ngspice reading the kit's model files and about 0.3 s the extractor (Python and NumPy
+      starting); so the
+      3,240 samples take about 55 CPU-min whatever their decks do. read_snm now runs at a third
+      less (item 27); hold_snm is set by its truncation error; write_trip's 1 mV DC steps are its
+      resolution.
+    - column_lv at 40 % of its CPU (item 30), and the planted crossed sense amplifier now caught
+      by column_lv_mismatch (its 20 samples at tt read 0 of 4 bits in a test run: signoff sim
+      with the patch applied) instead of a second pattern_lv run at tt: about 14 CPU-min instead
+      of 22.
