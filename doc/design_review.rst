@@ -54,9 +54,11 @@ README).
      - medium
      - Lean drivers, nominal rows at the corners' own temperatures, column bench of 4 reads;
        the step trap that holds the low-voltage deck at a 0.5 ns largest step is not removed,
-       and no step or tolerance setting tried halves a macro run (notes/failures.md 29, 33)
+       and no step or tolerance setting tried halves a macro run (notes/failures.md 29, 33);
+       column_lv and read_snm with chgtol at 0.1 fC and larger steps, the crossed sense amplifier
+       caught by the column (notes/failures.md 27, 30)
      - the whole ``.ci/run``'s CPU time, in the README
-     - open: the whole CI took 354 CPU-minutes against the 160 aimed at (fresh clone of 41f638c,
+     - open: the whole CI took 293 CPU-minutes against the 160 aimed at (fresh clone of 7b3da9d,
        README; ``signoff/pending``: ``ci_cpu_time``)
    * - DR6
      - Write trip at 0.665 V short with a strong minimum pull-up

@@ -56,11 +56,10 @@ transistors and every other block as schematic transistors; signoff's own table 
 "schematic" because some of its cells are, while its netlist folder holds the extracted
 `mystram_array.spice` with 8,445 wire capacitors), "schematic" otherwise. The runs:
 **[A]** `signoff run signoff/mystram_array.toml` and **[B]** `signoff run signoff/mystram.toml`, as
-`make test` runs them from `.ci/run` on a fresh clone with an empty HOME: the run of commit 41f638c,
-2026-12-23, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, every miss in
-`signoff/pending` (its CPU time is under "Cost of the sign-off"); **[C]** the margin rows,
-`signoff sim signoff/mystram.toml read_snm|write_trip|hold_snm` over their rows' corners, seeds
-and supplies, 2026-12-23, schematic, PL 0.15/0.80 (the same figures as in [B]).
+`make test` runs them from `.ci/run` on a fresh clone with an empty HOME: the run of commit 7b3da9d,
+2026-12-24, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, every miss in
+`signoff/pending` (its CPU time is under "Cost of the sign-off"); **[C]** the margin rows of the
+same run [B], schematic, PL 0.15/0.80.
 
 | row | limit | figure | where | source | run | status |
 |---|---|---|---|---|---|---|
@@ -79,7 +78,7 @@ and supplies, 2026-12-23, schematic, PL 0.15/0.80 (the same figures as in [B]).
 | ctrl_duty_lo_*, ctrl_duty_hi_*: the logic at 35 % and 65 % CLK duty | 0 errors | 0 strobe, glitch and value errors | ss_cold | schematic | B | met |
 
 The planted faults: the tiling offset is caught by [A]'s lvs, the sense amplifier's crossed inputs
-by row pattern_lv_tt in [B] (0 of 128 bits). The hold cycle, run once at ff_hot and once at
+by row column_lv_mismatch in [B] (0 of 4 bits in each of the 100 samples). The hold cycle, run once at ff_hot and once at
 ss_cold (extracted): 32 of 32 bits, 256 cells held at each (notes/corners.md). Model, logic bench
 and flow rows: not built yet (signoff/pending).
 
@@ -91,7 +90,7 @@ Bitcell margins [C], schematic, 40 seeds, mean - 3 sigma at the worst corner and
 | write_trip_0v665 (worse side) | >= 60 mV | 98.2 mV | sf_cold, -20 C |
 | hold_snm_0v4 | >= 40 mV | 130.9 mV | sf_cold, -20 C |
 | hold_snm_0v3 (stretch) | >= 20 mV | 82.6 mV | sf_cold, -20 C |
-| read_snm_mean_0v7 (mean, the model's reference) | none | 185.6 mV | tt |
+| read_snm_mean_0v7 (mean, the model's reference) | none | 185.5 mV | tt |
 | write_trip_skew_lv (VDD 0.665 V, VDDA 0.735 V) | >= 60 mV | 68.7 mV | ss_cold, -20 C |
 | write_trip_skew_nom (VDD 1.08 V, VDDA 1.32 V) | >= 60 mV | 329.6 mV | ss_cold, -20 C |
 | read_snm_skew_lv (VDD 0.735 V, VDDA 0.665 V) | >= 45 mV | 91.7 mV | fs_hot, 85 C |
@@ -107,8 +106,8 @@ Other figures:
 - The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V):
   WL rise 0.226 ns, WL fall 0.362 ns, unselected WL 3.8 mV, precharge recovery 0.258 ns, sae to Q
   0.255 and 0.278 ns, sense amplifier 10.9 and 23.7 fJ a column, decoder 70.7 fJ a read.
-- column_lv [B], 100 samples: the lower bitline at the sae edges -8.7 to 0.9 mV, the higher 685 to
-  753 mV, so the split can exceed the supply by coupling from pre_n and the wordline
+- column_lv [B], 100 samples: the lower bitline at the sae edges -7.9 to 0.8 mV, the higher 686 to
+  754 mV, so the split can exceed the supply by coupling from pre_n and the wordline
   (notes/failures.md item 32).
 - Standby [B]: the highest wordline with VDD off is 78.5 mV on the extracted array (4.2 mV on the
   first phase's schematic with its estimated 8 fF wordline loads); every cell held.
@@ -156,31 +155,35 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 
 ## Cost of the sign-off (DR5)
 
-The whole `.ci/run` of commit 41f638c on a fresh clone with an empty HOME (run [B] above, 8 cores,
-2026-12-23, `/usr/bin/time -v`): **354 CPU-minutes** (20,876 s user + 343 s sys), 68.5 min of wall
+The whole `.ci/run` of commit 7b3da9d on a fresh clone with an empty HOME (run [B] above, 8 cores,
+2026-12-24, `/usr/bin/time -v`): **293 CPU-minutes** (17,243 s user + 313 s sys), 45.6 min of wall
 time, against the 160 CPU-minutes aimed at: unmet, in `signoff/pending` (`ci_cpu_time`). On 2
-cores it would take a little over 3 hours, beyond CI's 120 minutes. The same circuit and macro decks
-(commit f839c36, the run before, with other runs sharing the machine) took 300 CPU-minutes:
-the machine's speed varies by about a fifth between runs.
+cores it would take about 2.5 hours, beyond CI's 120 minutes. The run before (commit 41f638c, same
+circuit) took 354 CPU-minutes: column_lv and read_snm now let the truncation-error test watch the
+cells' charges and take larger steps (notes/failures.md items 27 and 30), and the planted fault is
+caught by the column instead of a second low-voltage pattern run.
 
-One thread an ngspice run; each macro run's CPU from the process table every 10 s, run [B]:
+One thread an ngspice run; each macro run's CPU from the process table every 10 s, run [B]; the
+column samples from a `signoff sim` of the same deck (schematic, 2026-12-23), as a 10 s sample
+misses most of these 8 s runs:
 
 | run | CPU min |
 |---|---|
-| pattern_lv tt, ss_cold, ff_hot, fs_hot | 26.3, 23.1, 23.3, 24.1 |
-| pattern_lv sf_cold (stops at 0.52 us) | 4.5 |
-| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 23.4, 21.9, 26.6, 24.8, 23.4 |
-| planted fault sa_inputs_crossed (pattern_lv at tt again) | 21.5 |
-| hold_cycle tt; standby ff_hot | 5.0; 1.5 |
-| ctrl_duty_lo, ctrl_duty_hi (the logic alone) | 4.2, 4.6 |
-| column_lv, 100 samples | 31.4 |
-| margins (3,240 samples), decoder, array configuration [A], build and pytest | about 65 |
+| pattern_lv tt, ss_cold, ff_hot, fs_hot | 23.9, 22.2, 21.9, 22.2 |
+| pattern_lv sf_cold (stops at 0.52 us) | 4.2 |
+| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 22.5, 21.0, 24.7, 23.5, 21.2 |
+| hold_cycle tt; standby ff_hot | 4.8; 1.4 |
+| ctrl_duty_lo, ctrl_duty_hi (the logic alone) | 4.3, 4.3 |
+| column_lv, 100 samples; the planted fault sa_inputs_crossed (column_lv again) | about 14; about 14 |
+| margins (3,240 samples), decoder, array configuration [A], build and pytest | about 41 |
 
 The macro runs are seven tenths of it. What was tried to cut them is in notes/failures.md (items
-18, 29, 33): a nominal run spends 89 % of its time evaluating the 4,334 PSP transistors, about 5
-Newton iterations a timepoint, with timepoints set by the truncation error (a 4 times larger
-largest step saved nothing); the low-voltage deck's 0.5 ns largest step holds off the step trap
-at four corners, and every setting that carries sf_cold through costs more.
+18, 29, 33): a run spends about 70 % of its time in the kit's PSP model (psp103.osdi and the libm
+calls it makes) for its 4,334 transistors, about 5 Newton iterations a timepoint, and the Newton
+work of the switching, not the count of timepoints, sets the cost (a 4 times larger largest step,
+37 % fewer timepoints or looser tolerances moved a nominal run by 0 to 9 %); the low-voltage deck's
+0.5 ns largest step holds off the step trap at four corners, and every setting that carries
+sf_cold through costs more or stops another corner.
 
 ## Set-up and use
 

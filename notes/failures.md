@@ -349,3 +349,7 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
       by column_lv_mismatch (its 20 samples at tt read 0 of 4 bits in a test run: signoff sim
       with the patch applied) instead of a second pattern_lv run at tt: about 14 CPU-min instead
       of 22.
+    The fresh-clone CI run of commit 7b3da9d (2026-12-24, 8 cores, no other runs) with these
+    changes: 293 CPU-min (17,243 s user, 313 s sys), 45.6 min wall, figures as before (read SNM
+    rows within 0.03 mV; the planted fault read 0 of 4 bits in all 100 column samples). Not met:
+    ci_cpu_time stays pending.
