@@ -349,6 +349,11 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
       by column_lv_mismatch (its 20 samples at tt read 0 of 4 bits in a test run: signoff sim
       with the patch applied) instead of a second pattern_lv run at tt: about 14 CPU-min instead
       of 22.
+    - The duty-limit benches (ctrl_body.inc, reltol 1e-4, 4.3 CPU-min each at ss_cold): with
+      chgtol 0.1 fC added, 6.4 CPU-min each, rows met; at the default reltol instead, 1.7 CPU-min,
+      but at 35 % duty the bench found no fall of pre_n or wlen in the last of its nine accesses
+      (CS rises at tick 78.5 in it), so the row had no figure (both
+      operating-point gmin steppings had failed first; not traced further). Kept at reltol 1e-4.
     The fresh-clone CI run of commit 7b3da9d (2026-12-24, 8 cores, no other runs) with these
     changes: 293 CPU-min (17,243 s user, 313 s sys), 45.6 min wall, figures as before (read SNM
     rows within 0.03 mV; the planted fault read 0 of 4 bits in all 100 column samples). Not met:
