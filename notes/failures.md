@@ -224,9 +224,9 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
       deck ran sf_cold through (128 bits) and stopped tt at 2.264 us (CI run of commit 7c5a1b6).
     Not fixed; the deck keeps trtol 7 and 0.5 ns. Row pattern_lv at sf_cold stays in
     signoff/pending.
-    Fourth phase (hand reruns of the same CI run folders, whole deck; CPU with up to seven runs
-    sharing the machine). What item 30 found in one column holds here: chgtol, 10 fC by default,
-    floors the truncation-error test above the 1 to 3 fC that kit-cell and bitcell nodes swing,
+    Later runs, 2026-12-23 (hand reruns of the same CI run folders, whole deck; CPU with up to
+    seven runs sharing the machine). What item 30 found in one column holds here: chgtol, 10 fC
+    by default, floors the truncation-error test above the 1 to 3 fC that kit-cell and bitcell nodes swing,
     so no setting of the largest step alone is set by accuracy. In the macro, though, watching
     those charges costs more than the 0.5 ns cap, and the trap still moves from corner to corner:
     - chgtol 3 fC, 0.5 ns: sf_cold ran through (128 bits, t_access 27.989 ns, e_read 0.639 pJ,
@@ -245,12 +245,13 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     4 of 4, at about a third of the CPU (hand reruns of three samples at sf_cold, tt and ff_hot: 93 s
     before, 31 s after). The same trap as item 29. Fix: the change is taken back; column_lv keeps
     the print step as its largest step, which read 4 of 4 in all 100 samples in the first phase.
-    Cause and fix, third phase (signoff sim of column_lv at the five corners, 100 samples,
+    Cause and fix, 2026-12-23 (signoff sim of column_lv at the five corners, 100 samples,
     schematic, and hand reruns of one stopped sample, tt sample 13, 2026-12-23):
     - With a 1 ns largest step and reltol 1e-3, 5 of 100 samples stopped; tt sample 13 at
       252.43 ns, 2 ns after row 15's wordline and wen rose, while its cell flipped (qb 0.62 to
       0.14 V in one 0.35 ns step). The last accepted point is ordinary; with `set ngdebug` the
-      first failing iterate is already NaN, and so is every retry, with itl4 anywhere from 4 to 100.
+      first non-convergence warning already names a NaN node, and so does every retry, with itl4
+      anywhere from 4 to 100.
     - The truncation-error test takes a charge's tolerance as reltol times the larger of the charge
       and chgtol; ngspice's chgtol is 10 fC, and a cell or sense-amplifier node swings 0.5 to
       1 fC at 0.7 V, so the test never shortened a step across a flip.
@@ -329,7 +330,7 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     ci_cpu_time stays in signoff/pending with that figure (README). Halving
     it needs the step trap of item 29 gone (the low-voltage runs would drop to about a third) and
     cheaper device evaluation than the kit's PSP through OSDI gives.
-    Third phase, measured:
+    Measured later (2026-12-23 and 24):
     - Where the time goes (perf record over the first 30 ns of pattern_nom at tt): 57 % in the
       kit's psp103.osdi (its eval alone 49 %), 12 % in libm (pow, log, exp called by it), 22 % in
       ngspice (matrix, truncation error, set-up), 8 % in libc.
@@ -341,10 +342,9 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
       the count of timepoints, sets a macro run's cost.
     - A margin sample (read_snm, hold_snm, write_trip) takes about 1 CPU-s, of which about 0.3 s
       is ngspice reading the kit's model files and about 0.3 s the extractor (Python and NumPy
-      starting); so the
-      3,240 samples take about 55 CPU-min whatever their decks do. read_snm now runs at a third
-      less (item 27); hold_snm is set by its truncation error; write_trip's 1 mV DC steps are its
-      resolution.
+      starting): about 30 of the 3,240 samples' CPU-minutes go before and after the simulation,
+      whatever the decks do. read_snm now runs at a third less (item 27); hold_snm is set by its
+      truncation error; write_trip's 1 mV DC steps are its resolution.
     - column_lv at 40 % of its CPU (item 30), and the planted crossed sense amplifier now caught
       by column_lv_mismatch (its 20 samples at tt read 0 of 4 bits in a test run: signoff sim
       with the patch applied) instead of a second pattern_lv run at tt: about 14 CPU-min instead
@@ -352,8 +352,9 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     - The duty-limit benches (ctrl_body.inc, reltol 1e-4, 4.3 CPU-min each at ss_cold): with
       chgtol 0.1 fC added, 6.4 CPU-min each, rows met; at the default reltol instead, 1.7 CPU-min,
       but at 35 % duty the bench found no fall of pre_n or wlen in the last of its nine accesses
-      (CS rises at tick 78.5 in it), so the row had no figure (both
-      operating-point gmin steppings had failed first; not traced further). Kept at reltol 1e-4.
+      (CS rises at tick 78.5 in it), so the row had no figure (both operating-point gmin
+      steppings had failed first; not traced further, signoff/pending: duty_lo_tolerance). Kept
+      at reltol 1e-4.
     The fresh-clone CI run of commit 7b3da9d (2026-12-24, 8 cores, no other runs) with these
     changes: 293 CPU-min (17,243 s user, 313 s sys), 45.6 min wall, figures as before (read SNM
     rows within 0.03 mV; the planted fault read 0 of 4 bits in all 100 column samples). Not met:
