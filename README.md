@@ -158,7 +158,9 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 The whole `.ci/run` of commit 7b3da9d on a fresh clone with an empty HOME (run [B] above, 8 cores,
 2026-12-24, `/usr/bin/time -v`): **293 CPU-minutes** (17,243 s user + 313 s sys), 45.6 min of wall
 time, against the 160 CPU-minutes aimed at: unmet, in `signoff/pending` (`ci_cpu_time`). On 2
-cores it would take about 2.5 hours, beyond CI's 120 minutes. The run before (commit 41f638c, same
+cores it would take about 2.5 hours, beyond CI's 120 minutes. A second fresh-clone run, of commit
+b0c3d5f (same decks; only notes and pending changed), took 281 CPU-minutes and 45.9 min of wall
+time, SIGNOFF OPEN as [B]. The run before (commit 41f638c, same
 circuit) took 354 CPU-minutes: column_lv and read_snm now let the truncation-error test watch the
 cells' charges and take larger steps (notes/failures.md items 27 and 30), and the planted fault is
 caught by the column instead of a second low-voltage pattern run.
