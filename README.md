@@ -78,9 +78,9 @@ same run [B], schematic, PL 0.15/0.80.
 | ctrl_duty_lo_*, ctrl_duty_hi_*: the logic at 35 % and 65 % CLK duty | 0 errors | 0 strobe, glitch and value errors | ss_cold | schematic | B | met |
 
 The planted faults: the tiling offset is caught by [A]'s lvs, the sense amplifier's crossed inputs
-by row column_lv_mismatch in [B] (0 of 4 bits in each of the 100 samples). The hold cycle, run once at ff_hot and once at
-ss_cold (extracted): 32 of 32 bits, 256 cells held at each (notes/corners.md). Model, logic bench
-and flow rows: not built yet (signoff/pending).
+by row column_lv_mismatch in [B] (0 of 4 bits in each of the 100 samples). The hold cycle, run
+once at ff_hot and once at ss_cold (extracted): 32 of 32 bits, 256 cells held at each
+(notes/corners.md). Model, logic bench and flow rows: not built yet (signoff/pending).
 
 Bitcell margins [C], schematic, 40 seeds, mean - 3 sigma at the worst corner and temperature:
 
@@ -160,9 +160,9 @@ The whole `.ci/run` of commit 7b3da9d on a fresh clone with an empty HOME (run [
 time, against the 160 CPU-minutes aimed at: unmet, in `signoff/pending` (`ci_cpu_time`). On 2
 cores it would take about 2.5 hours, beyond CI's 120 minutes. A second fresh-clone run, of commit
 b0c3d5f (same decks; only notes and pending changed), took 281 CPU-minutes and 45.9 min of wall
-time, SIGNOFF OPEN as [B]. The run before (commit 41f638c, same
-circuit) took 354 CPU-minutes: column_lv and read_snm now let the truncation-error test watch the
-cells' charges and take larger steps (notes/failures.md items 27 and 30), and the planted fault is
+time, SIGNOFF OPEN as [B]. The run before (commit 41f638c, same circuit) took 354 CPU-minutes:
+column_lv and read_snm now let the truncation-error test watch the cells' charges and take larger
+steps (notes/failures.md items 27 and 30), and the planted fault is
 caught by the column instead of a second low-voltage pattern run.
 
 One thread an ngspice run; each macro run's CPU from the process table every 10 s, run [B]; the
