@@ -1,9 +1,11 @@
 # mystram build
-#   make setup     install what the project imports (pytest, numpy) into python3
+#   make setup     install what the project imports (pytest, numpy, gdstk, matplotlib) into python3
 #   make ctrl      control logic: rtl/mystram_ctrl.sv -> Yosys -> build/ctrl/mystram_ctrl.spice
 #   make benches   check that the generated macro benches are what benches/gen_benches.py writes
 #   make layout    the bitcell array's GDS: layout/mystram_array.py -> build/gds/mystram_array.gds
 #   make layout-png  doc/layout_cell.png and doc/layout_array_corner.png from that GDS (KLayout)
+#   make plots     the datasheet's margin plots from 40-seed runs, and its supply plot from the
+#                  pattern runs that `make test` left in build/signoff/mystram (needs matplotlib)
 #   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (about 15 min)
 #   make pytest    pytest cases of the project's scripts
 #   make test      all of it: setup, build, pytest, `signoff run` whole, then signoff/pending;
@@ -30,7 +32,7 @@ CTRL_PORTS := clk rstn cs we a0 a1 a2 a3 \
 	mode sdn0 sdn1 sdn2 sdl0 sdl1 sdl2 ra0 ra1 ra2 ra3 wlen pre_n wen \
 	wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 sae
 
-.PHONY: all setup ctrl layout layout-png benches pattern crossings pytest test clean
+.PHONY: all setup ctrl layout layout-png plots benches pattern crossings pytest test clean
 .DELETE_ON_ERROR:
 
 all: ctrl
@@ -46,7 +48,7 @@ $(CTRL)/mystram_ctrl.spice: $(CTRL)/mystram_ctrl.v scripts/v2spice.py $(KIT_SPIC
 		--ports "$(CTRL_PORTS)" -o $@
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk matplotlib
 
 layout: $(BUILD)/gds/mystram_array.gds
 
@@ -55,6 +57,23 @@ $(BUILD)/gds/mystram_array.gds: layout/mystram_array.py
 
 layout-png: $(BUILD)/gds/mystram_array.gds layout/plot_layout.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py --gds $< --out doc
+
+# the worst corner of each margin row at 0.665 V, every row of the bench at that one supply pair
+PLOTS := $(BUILD)/plots
+plots:
+	signoff sim signoff/mystram.toml read_snm --corner fs_hot --samples 40 \
+		--at vdd=0.665 --at vdda=0.665 --at temp=85 --out $(PLOTS)/read_snm
+	signoff sim signoff/mystram.toml write_trip --corner sf_cold --samples 40 \
+		--at vdd=0.665 --at vdda=0.665 --at temp=-20 --out $(PLOTS)/write_trip
+	$(PYTHON) doc/plots.py butterfly $(PLOTS)/read_snm/spec/read_snm/fs_hot_temp_85.0_vdd_0.665_vdda_0.665_sample_1 \
+		--title "Read butterfly, 0.665 V, fs_hot, 85 C, seed 1 (schematic)" --out doc/read_butterfly.png
+	$(PYTHON) doc/plots.py distributions \
+		--read-run $(PLOTS)/read_snm --read-tag temp_85.0_vdd_0.665_vdda_0.665 \
+		--read-title "read SNM, 0.665 V, fs_hot, 85 C" \
+		--write-run $(PLOTS)/write_trip --write-tag temp_-20.0_vdd_0.665_vdda_0.665 \
+		--write-title "write trip (worse side), 0.665 V, sf_cold, -20 C" --out doc/margins.png
+	$(PYTHON) doc/plots.py supply $(BUILD)/signoff/mystram \
+		--title "pattern_lv and pattern_nom at the five corners (extracted array)" --out doc/supply.png
 
 benches:
 	$(PYTHON) benches/gen_benches.py --check
