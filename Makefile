@@ -4,7 +4,7 @@
 #   make benches   check that the generated macro benches are what benches/gen_benches.py writes
 #   make layout    the bitcell array's GDS: layout/mystram_array.py -> build/gds/mystram_array.gds
 #   make layout-png  doc/layout_cell.png and doc/layout_array_corner.png from that GDS (KLayout)
-#   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (about 15 min)
+#   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (about 23 min)
 #   make pytest    pytest cases of the project's scripts
 #   make test      all of it: setup, build, pytest, `signoff run` whole, then signoff/pending;
 #                  fails on SIGNOFF FAIL or ERROR (what .ci/run calls)
@@ -60,6 +60,7 @@ benches:
 	$(PYTHON) benches/gen_benches.py --check
 
 pattern: ctrl layout
+	@echo "pattern_lv at tt, 0.7 V, on one core: about 23 minutes, silent until ngspice ends"
 	signoff sim signoff/mystram.toml pattern_lv --corner tt
 
 # each block's shortest bench at the crossings the five corners leave out (outside CI)

@@ -5,7 +5,8 @@ mystram column at low-voltage-mode timing: 16 cells, precharge, write driver, se
 * Strobes from PWL sources through sg13g2_inv_2 drivers on vbench (same volts, not counted),
 * with 1 ns edges; each PWL is the complement of its strobe.
 * Sequence: write 0 to row 0, write 1 to row 15, read 0, read 15, write 1 to row 0, write 0
-* to row 15, read 0, read 15. Every read flips Q, so a dead sense amplifier scores 0.
+* to row 15, read 0, read 15. Q changes in the first, second and fourth reads and stays high
+* into the third, so a sense amplifier that never fires scores 2 and a crossed one 0.
 * Rows 1..14 hold fixed mixed data (.ic), their wordlines held low by a driver.
 * Prints bits_ok (0..4) from Q sampled late in each read frame (a valid level only),
 * and the bitline split bl - br at the sae edge of each read (split0_mv etc.), with the lowest

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Writes the macro benches pattern_lv, pattern_nom, pattern_nom_blocks, standby and hold_cycle.
+"""Writes the macro benches: the pattern decks, wiring_nom, standby and the hold cycles.
 
 The decks are long (a PWL per pin, a measure per bit, an initial state per cell), so they are
 generated from the access sequence below; the files are committed and say that they are generated.
 
-    python3 benches/gen_benches.py          # rewrite the five decks
+    python3 benches/gen_benches.py          # rewrite the decks
     python3 benches/gen_benches.py --check  # fail if a committed deck differs from what this writes
 
 The pattern (DR2): reset; write the checkerboard C to rows 0 and 14 and its inverse to rows 1 and 15;
@@ -49,8 +49,17 @@ W_ROW, W_WORD = 10, 0x36C9
 SEQUENCE_WORD = [("w", 15 - W_ROW, ~W_WORD & 0xFFFF), ("w", W_ROW, W_WORD),
                  ("u", 15 - W_ROW, ~W_WORD & 0xFFFF), ("x", W_ROW, W_WORD)]
 
-# Access kinds in the deck's table: write, unscored read, pattern read, read of the word W.
-KIND_CODE = {"w": 0, "u": 1, "r": 2, "x": 3}
+# Rows 1, 2, 4 and 8 (one address line high each) and a word each that gives every column its
+# own 4-bit code across the four rows. A swap of two address lines only exchanges rows, which the
+# data cannot show, so the wiring deck checks the addressed wordline in every access. A swap of
+# two data nets on the write path reads back as wrong bits. These reads are scored by level only,
+# because several bits keep their value from one read to the next.
+SEQUENCE_WIRING = ([("w", 1 << a, word) for a, word in enumerate((0x00FF, 0x0F0F, 0x3333, 0x5555))]
+                   + [("l", 1 << a, word) for a, word in enumerate((0x00FF, 0x0F0F, 0x3333, 0x5555))])
+
+# Access kinds in the deck's table: write, unscored read, pattern read, read of the word W, read
+# scored by level only.
+KIND_CODE = {"w": 0, "u": 1, "r": 2, "x": 3, "l": 4}
 
 # Mode settings: tick period, edge time of the bench's PWL, supply parameter, pins MODE and codes.
 MODES = {
@@ -70,6 +79,8 @@ MODES = {
 # tt: 248 s without them, over 380 s with them), so the signed-off decks carry none.
 MODES["nom_blocks"] = dict(MODES["nom"], blocks=True,
                            title="pattern_nom_blocks: pattern_nom with the read energy broken down by block")
+MODES["wiring"] = dict(MODES["nom"], sequence=SEQUENCE_WIRING,
+                       title="wiring_nom: rows 1, 2, 4 and 8 written with a code for each column and read back, nominal mode")
 
 INPUT_PINS = (["CLK", "RSTN", "CS", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N_BITS)]
               + ["MODE"] + [f"SDN{i}" for i in range(3)] + [f"SDL{i}" for i in range(3)])
@@ -161,7 +172,8 @@ OPENED = ("mystram", "mystram_col")
 
 def flat_top(pin_nets, subs=None, name="mystram", prefix="x"):
     """Instance lines of `name` with its pins on `pin_nets`, the OPENED levels expanded, inner
-    nets and instances named by their path (xcol3_xsa). Returns (lines, {instance: subckt})."""
+    nets and instances named by their path (xcol3_xsa). Capacitors (wire loads) are kept on the
+    mapped nets. Returns (lines, {instance: subckt}), capacitors not in the map."""
     subs = subs or read_subckts(TOP_FILE)
     ports, body = subs[name]
     if len(ports) != len(pin_nets):
@@ -169,11 +181,19 @@ def flat_top(pin_nets, subs=None, name="mystram", prefix="x"):
     net = dict(zip(ports, pin_nets))
     lines, cells = [], {}
     for words in body:
-        inst, nodes, sub = words[0], words[1:-1], words[-1]
-        if "=" in sub or not inst.lower().startswith("x"):
-            raise ValueError(f"{name}: only subcircuit instances expected, got {' '.join(words)}")
-        mapped = [net.get(n, n if prefix == "x" or n == "0" else f"{prefix}_{n}") for n in nodes]
+        inst = words[0]
         path = inst if prefix == "x" else f"{prefix}_{inst}"
+        rename = lambda n: net.get(n, n if prefix == "x" or n == "0" else f"{prefix}_{n}")
+
+        # Keep wire capacitors as they are, on the mapped nets
+        if inst.lower().startswith("c") and len(words) == 4:
+            lines.append(" ".join([path, rename(words[1]), rename(words[2]), words[3]]))
+            continue
+
+        nodes, sub = words[1:-1], words[-1]
+        if "=" in sub or not inst.lower().startswith("x"):
+            raise ValueError(f"{name}: only subcircuit instances and capacitors expected, got {' '.join(words)}")
+        mapped = [rename(n) for n in nodes]
         if sub in OPENED:
             sub_lines, sub_cells = flat_top(mapped, subs, sub, path)
             lines += sub_lines
@@ -211,6 +231,9 @@ def supply_ammeters(cells, top_lines):
     for line in top_lines:
         words = line.split()
         inst, nodes, sub = words[0], words[1:-1], words[-1]
+        if inst not in cells:
+            out.append(line)
+            continue
         group, pin = SUPPLY[cells[inst]]
         idx = len(nodes) - 2 if sub == "mystram_ctrl" else ports[sub].index(pin)  # ctrl: vdd vss last
         supply = nodes[idx]
@@ -270,12 +293,14 @@ def cell_saves():
 
 
 def retention_count(states, name="cells_held"):
-    """Control lines that count the cells whose last stored state (q above qb = 1) is `states`."""
+    """Control lines that count the cells whose last stored state (q above qb = 1) is `states`,
+    against a fifth of the bench's own reference source vref."""
     L = [
         "* retention: a cell holds when q - qb at the last point has the sign of its expected bit",
-        "* and at least a fifth of the array supply in size (a mid-rail cell is not held)",
+        "* and at least a fifth of the reference in size (a mid-rail cell is not held). The reference",
+        "* is a source of its own, so an array that lost its supply cannot lower it.",
         "let n_last = length(time) - 1",
-        "let v_min = 0.2 * v(vdda)[n_last]",
+        "let v_min = 0.2 * v(vref)[n_last]",
         f"let {name} = 0",
     ]
     for (r, c), bit in sorted(states.items()):
@@ -330,7 +355,7 @@ def access_table(sequence, t_acc):
     """The deck's table of accesses as control-language vectors."""
     return [
         "* table of accesses: CLK edge of tick 0 (s), row, kind (0 write, 1 unscored read,",
-        "* 2 pattern read, 3 read of the word W) and the word a read must return",
+        "* 2 pattern read, 3 read of the word W, 4 read scored by level) and the word a read must return",
         "compose acc_t values " + " ".join(f"{t:.6e}" for t in t_acc),
         "compose acc_row values " + " ".join(str(row) for _, row, _ in sequence),
         "compose acc_kind values " + " ".join(str(KIND_CODE[k]) for k, _, _ in sequence),
@@ -342,12 +367,14 @@ def access_table(sequence, t_acc):
 def scoring_loop(tick, blocks=False):
     """One loop over the accesses: the addressed wordline must rise and no other pass half the
     supply; a read's 16 Q bits must reach the valid level (80 % rising, 20 % falling) in the
-    expected direction within its 8-tick frame, and hold a valid level a quarter tick before its end."""
+    expected direction within its 8-tick frame, and hold a valid level a quarter tick before its end.
+    Reads of kind "l" are scored by that level alone."""
     rows = " ".join(str(r) for r in range(N_ROWS))
     bits = " ".join(str(i) for i in range(N_BITS))
     return [
         "let bits_ok = 0",
         "let word_bits_ok = 0",
+        "let wiring_bits_ok = 0",
         "let n_missing = 0",
         "let wl_wrong = 0",
         "let t_acc_max = 0",
@@ -380,17 +407,19 @@ def scoring_loop(tick, blocks=False):
         "  if kind ge 2",
         f"    foreach b {bits}",
         "      let bit = floor(w / pw[$b]) - 2 * floor(w / (2 * pw[$b]))",
-        "      let t_q = -1",
-        "      if bit eq 1",
-        "        meas tran t_q when v(q$b)=$&vhi rise=1 from=$&ts to=$&te",
-        "      else",
-        "        meas tran t_q when v(q$b)=$&vlo fall=1 from=$&ts to=$&te",
-        "      end",
-        "      if t_q lt 0",
-        "        let n_missing = n_missing + 1",
-        "      else",
-        "        if t_q - t_wl gt t_acc_max",
-        "          let t_acc_max = t_q - t_wl",
+        "      if kind lt 4",
+        "        let t_q = -1",
+        "        if bit eq 1",
+        "          meas tran t_q when v(q$b)=$&vhi rise=1 from=$&ts to=$&te",
+        "        else",
+        "          meas tran t_q when v(q$b)=$&vlo fall=1 from=$&ts to=$&te",
+        "        end",
+        "        if t_q lt 0",
+        "          let n_missing = n_missing + 1",
+        "        else",
+        "          if t_q - t_wl gt t_acc_max",
+        "            let t_acc_max = t_q - t_wl",
+        "          end",
         "        end",
         "      end",
         "      let v_q = -1",
@@ -398,18 +427,24 @@ def scoring_loop(tick, blocks=False):
         "      if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ge 0 and v_q lt vlo)",
         "        if kind eq 2",
         "          let bits_ok = bits_ok + 1",
-        "        else",
+        "        end",
+        "        if kind eq 3",
         "          let word_bits_ok = word_bits_ok + 1",
+        "        end",
+        "        if kind eq 4",
+        "          let wiring_bits_ok = wiring_bits_ok + 1",
         "        end",
         "      end",
         "    end",
         "  end",
         "  if kind eq 2",
         "    let e_vdd = -1",
+        "    let e_vdda = -1",
+        "    let q_pins = -1",
         "    meas tran e_vdd integ p_vdd from=$&ts to=$&te",
         "    meas tran e_vdda integ p_vdda from=$&ts to=$&te",
         "    meas tran q_pins integ ipins from=$&ts to=$&te",
-        "    if e_vdd le 0",
+        "    if e_vdd le 0 or e_vdda eq -1 or q_pins eq -1",
         "      let n_missing = n_missing + 1",
         "    end",
         "    let e_vdd_sum = e_vdd_sum + e_vdd",
@@ -453,12 +488,19 @@ def pattern_deck(name):
             first[row] = word
     states = initial_states(set(first), first)
 
+    # The low-voltage deck takes VDDA as a parameter of its own, so that a row can skew the supplies
+    cell_supply = "vdda" if name == "lv" else vs
+
     L = header(m["title"])
     L += [
         f"* tick {tick * 1e9:g} ns, CLK edge k at {t0 * 1e9:g} ns + k ticks; reset for {RESET_TICKS} ticks;",
         f"* {n_acc} accesses of 8 ticks; MODE = {m['mode']}, SDN = {m['sdn']}, SDL = {m['sdl']}.",
+    ]
+    if cell_supply != vs:
+        L.append(f".param {cell_supply} = {{{vs}}}")
+    L += [
         f"vvdd vdd 0 {{{vs}}}",
-        f"vvdda vdda 0 {{{vs}}}",
+        f"vvdda vdda 0 {{{cell_supply}}}",
         f"* bench supply of the drivers and the Q loads, same volts, not counted in the macro's energy",
         f"vbench vbench 0 {{{vs}}}",
     ]
@@ -466,7 +508,7 @@ def pattern_deck(name):
     L += dut
     L += drivers(waves, vs)
     L += q_loads(ammeters=bool(groups))
-    L += cell_ic(states, vs)
+    L += cell_ic(states, cell_supply)
     L += [
         "* gear against SG13G2's 'timestep too small'; KLU for the 4,000-device matrix (no .noise here)",
         ".options method=gear klu",
@@ -495,29 +537,38 @@ def pattern_deck(name):
     L.append("* comparisons as gt/lt: in .control, < and > redirect output")
     L += access_table(sequence, t_acc)
     L += scoring_loop(tick, blocks=bool(groups))
-    L += [
-        "let e_read_vdd_pj = e_vdd_sum / n_pattern * 1e12",
-        "let e_read_vdda_pj = e_vdda_sum / n_pattern * 1e12",
-        "let e_read_pj = e_read_vdd_pj + e_read_vdda_pj",
-        "let e_pins_pj = vs * q_pins_sum / n_pattern * 1e12",
-        "let t_access_ns = t_acc_max * 1e9",
-        "echo \"bits_ok = $&bits_ok\"",
-    ]
-    if any(k == "x" for k, _, _ in sequence):
+    kinds = {k for k, _, _ in sequence}
+
+    # Print the figures of the kinds of read the sequence holds
+    if "r" in kinds:
+        L += [
+            "let e_read_vdd_pj = e_vdd_sum / n_pattern * 1e12",
+            "let e_read_vdda_pj = e_vdda_sum / n_pattern * 1e12",
+            "let e_read_pj = e_read_vdd_pj + e_read_vdda_pj",
+            "let e_pins_pj = vs * q_pins_sum / n_pattern * 1e12",
+            "let t_access_ns = t_acc_max * 1e9",
+            "echo \"bits_ok = $&bits_ok\"",
+        ]
+    if "x" in kinds:
         L.append("echo \"word_bits_ok = $&word_bits_ok\"")
+    if "l" in kinds:
+        L.append("echo \"wiring_bits_ok = $&wiring_bits_ok\"")
     L += [
         "echo \"missing_edges = $&n_missing\"",
         "echo \"wl_wrong = $&wl_wrong\"",
-        "* a missing WL or Q edge, or a wordline other than the addressed one, is an error: no",
-        "* access time is printed, so the row is not measured",
-        "if n_missing eq 0 and wl_wrong eq 0",
-        "  echo \"t_access_ns = $&t_access_ns\"",
-        "end",
-        "echo \"e_read_pj = $&e_read_pj\"",
-        "echo \"e_read_vdd_pj = $&e_read_vdd_pj\"",
-        "echo \"e_read_vdda_pj = $&e_read_vdda_pj\"",
-        "echo \"e_pins_pj = $&e_pins_pj\"",
     ]
+    if "r" in kinds:
+        L += [
+            "* a missing WL or Q edge, or a wordline other than the addressed one, is an error: no",
+            "* access time is printed, so the row is not measured",
+            "if n_missing eq 0 and wl_wrong eq 0",
+            "  echo \"t_access_ns = $&t_access_ns\"",
+            "end",
+            "echo \"e_read_pj = $&e_read_pj\"",
+            "echo \"e_read_vdd_pj = $&e_read_vdd_pj\"",
+            "echo \"e_read_vdda_pj = $&e_read_vdda_pj\"",
+            "echo \"e_pins_pj = $&e_pins_pj\"",
+        ]
     if groups:
         L.append("* the read by block (each from its own supply pin; Q is part of the sense amplifiers' share)")
         for g in GROUPS + ("q",):
@@ -567,6 +618,8 @@ def standby_deck():
         "* VDD (periphery and logic) switched off outside the macro; only the array supply stays up.",
         "vvdd vdd 0 0",
         "vvdda vdda 0 {vdd}",
+        "* the level that retention is judged against, apart from VDDA",
+        "vref vref 0 {vdd}",
         "* every input held at 0 V by a driver whose input sits at the bench supply",
         "vbench vbench 0 {vdd}",
     ]
@@ -580,7 +633,7 @@ def standby_deck():
         ".options method=gear reltol=1e-4",
         f".tran 1n {fmt(t_end)} uic",
         ".control",
-        "save vvdda#branch vdda " + " ".join(f"wl{r}" for r in range(N_ROWS)) + " " + " ".join(cell_saves()),
+        "save vvdda#branch vdda vref " + " ".join(f"wl{r}" for r in range(N_ROWS)) + " " + " ".join(cell_saves()),
         "run",
         f"meas tran i_vdda avg vvdda#branch from={fmt(t_end - 200e-9)} to={fmt(t_end)}",
         "let i_cells_ua = -i_vdda * 1e6",
@@ -614,22 +667,52 @@ HOLD = dict(tick=2.5e-9, edge=0.1e-9, vhold=0.4, ramp=50e-9, hold=200e-9)
 HOLD_SEQUENCE = [("w", 0, C_WORD), ("w", 15, ~C_WORD & 0xFFFF)]
 HOLD_READS = [("r", 0, C_WORD), ("r", 15, ~C_WORD & 0xFFFF)]
 
+# Orders of the supplies on leaving hold. "together": both ramp back at once, then CLK and RSTN.
+# "vdd_first": VDD ramps back while VDDA stays at the hold level, then VDDA, then CLK and RSTN.
+# "vdda_late": VDD back, CLK running and RSTN released with the array still at the hold level,
+# VDDA ramps back one tick after RSTN rises and is up at least two ticks before the first read's
+# CLK edge.
+HOLD_ORDERS = {
+    "together": ("hold_cycle", "hold_cycle: write, hold at 0.4 V with the periphery off, wake, read (nominal mode)"),
+    "vdd_first": ("hold_vdd_first", "hold_vdd_first: the hold cycle with VDD back before VDDA (nominal mode)"),
+    "vdda_late": ("hold_vdda_late", "hold_vdda_late: the hold cycle with VDDA back after RSTN rises, "
+                                    "before the first read (nominal mode)"),
+}
 
-def hold_cycle_deck():
+
+def hold_cycle_deck(order="together"):
     h = HOLD
-    tick, edge = h["tick"], h["edge"]
+    tick, edge, ramp_t = h["tick"], h["edge"], h["ramp"]
     t0 = tick
     edge_t = lambda k: t0 + k * tick
+    next_edge = lambda t: int((t - t0) / tick) + 1
     t_acc = [edge_t(RESET_TICKS + 8 * n) for n in range(len(HOLD_SEQUENCE))]
     t_rstn_lo = edge_t(RESET_TICKS + 8 * len(HOLD_SEQUENCE)) + tick / 4
     t_down = t_rstn_lo + tick
-    t_low = t_down + h["ramp"]
+    t_low = t_down + ramp_t
     t_up = t_low + h["hold"]
-    t_top = t_up + h["ramp"]
-    # the CLK stops before VDD goes down and restarts once it is up; RSTN rises two ticks later
-    k_restart = int((t_top - t0) / tick) + 1
+    t_top = t_up + ramp_t
+
+    # Place VDDA's return and the CLK restart for the order
+    if order == "together":
+        t_vdda_up = t_up
+        k_restart = next_edge(t_top)
+    elif order == "vdd_first":
+        t_vdda_up = t_top
+        k_restart = next_edge(t_vdda_up + ramp_t)
+    elif order == "vdda_late":
+        k_restart = next_edge(t_top)
+    else:
+        raise ValueError(f"unknown hold exit order {order!r}")
+    t_restart = edge_t(k_restart)
     t_rstn_hi = edge_t(k_restart + 2) + tick / 4
-    k_read = k_restart + 4
+    if order == "vdda_late":
+        t_vdda_up = edge_t(k_restart + 3)
+        k_read = next_edge(t_vdda_up + ramp_t) + 2
+    else:
+        k_read = k_restart + 4
+    t_vdda_top = t_vdda_up + ramp_t
+
     t_reads = [edge_t(k_read + 8 * n) for n in range(len(HOLD_READS))]
     t_end = t_reads[-1] + 9 * tick
     sequence = HOLD_SEQUENCE + HOLD_READS
@@ -640,7 +723,7 @@ def hold_cycle_deck():
     clk = [(0.0, 0)]
     for k in range(0, int((t_end - t0) / tick) + 1):
         t = edge_t(k)
-        if t_acc[-1] + 8 * tick < t < t_top + tick / 2:
+        if t_acc[-1] + 8 * tick < t < t_restart - tick / 2:
             continue
         clk += [(t - edge, 1), (t + tick / 2 - edge, 0)]
     waves = {p: pwl(steps[p], "vdd", edge) for p in INPUT_PINS if p != "CLK"}
@@ -653,20 +736,23 @@ def hold_cycle_deck():
         for c in range(N_BITS):
             final[(row, c)] = (word >> c) & 1
 
-    ramp = lambda hi, lo: (f"pwl(0 {hi} {fmt(t_down)} {hi} {fmt(t_low)} {lo} {fmt(t_up)} {lo} "
-                           f"{fmt(t_top)} {hi})")
-    L = header("hold_cycle: write, hold at 0.4 V with the periphery off, wake, read (nominal mode)")
+    ramp = lambda hi, lo, up: (f"pwl(0 {hi} {fmt(t_down)} {hi} {fmt(t_low)} {lo} {fmt(up)} {lo} "
+                               f"{fmt(up + ramp_t)} {hi})")
+    L = header(HOLD_ORDERS[order][1])
     L += [
         f"* tick {tick * 1e9:g} ns; writes at ticks {RESET_TICKS} and {RESET_TICKS + 8}; RSTN low at "
         f"{t_rstn_lo * 1e9:g} ns;",
-        f"* VDD {{vdd}} -> 0 and VDDA {{vdd}} -> {h['vhold']} V from {t_down * 1e9:g} to {t_low * 1e9:g} ns, "
-        f"held to {t_up * 1e9:g} ns, back by {t_top * 1e9:g} ns;",
+        f"* VDD {{vdd}} -> 0 and VDDA {{vdd}} -> {h['vhold']} V from {t_down * 1e9:g} to {t_low * 1e9:g} ns;",
+        f"* VDD back from {t_up * 1e9:g} to {t_top * 1e9:g} ns, VDDA from {t_vdda_up * 1e9:g} to "
+        f"{t_vdda_top * 1e9:g} ns; CLK again from {t_restart * 1e9:g} ns;",
         f"* RSTN high at {t_rstn_hi * 1e9:g} ns; reads of rows 0 and 15 from {t_reads[0] * 1e9:g} ns. Q is undefined",
         "* after hold, so the reads are scored by level only.",
-        f"vvdd vdd 0 {ramp('{vdd}', 0)}",
-        f"vvdda vdda 0 {ramp('{vdd}', h['vhold'])}",
+        f"vvdd vdd 0 {ramp('{vdd}', 0, t_up)}",
+        f"vvdda vdda 0 {ramp('{vdd}', h['vhold'], t_vdda_up)}",
+        "* the level that retention is judged against, apart from VDDA",
+        "vref vref 0 {vdd}",
         "* the bench drivers follow VDD, so every input is at 0 V in hold",
-        f"vbench vbench 0 {ramp('{vdd}', 0)}",
+        f"vbench vbench 0 {ramp('{vdd}', 0, t_up)}",
     ]
     L += macro_instance()[0]
     L += drivers(waves, "vdd")
@@ -676,7 +762,7 @@ def hold_cycle_deck():
         ".options method=gear klu",
         f".tran {fmt(tick / 20)} {fmt(t_end)} 0 {fmt(tick / 2)} uic",
         ".control",
-        "save vdd vdda " + " ".join(f"q{i}" for i in range(N_BITS)) + " "
+        "save vdd vdda vref " + " ".join(f"q{i}" for i in range(N_BITS)) + " "
         + " ".join(f"wl{r}" for r in range(N_ROWS)) + " " + " ".join(cell_saves()),
         "run",
         "let vs = v(vdd)[0]",
@@ -718,8 +804,9 @@ def decks():
         "pattern_lv.sp": pattern_deck("lv"),
         "pattern_nom.sp": pattern_deck("nom"),
         "pattern_nom_blocks.sp": pattern_deck("nom_blocks"),
+        "wiring_nom.sp": pattern_deck("wiring"),
         "standby.sp": standby_deck(),
-        "hold_cycle.sp": hold_cycle_deck(),
+        **{f"{deck}.sp": hold_cycle_deck(order) for order, (deck, _) in HOLD_ORDERS.items()},
     }
 
 

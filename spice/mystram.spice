@@ -48,4 +48,19 @@ xcol12 pre_n wen sae wd12 bl12 br12 Q12 VDD VSS mystram_col
 xcol13 pre_n wen sae wd13 bl13 br13 Q13 VDD VSS mystram_col
 xcol14 pre_n wen sae wd14 bl14 br14 Q14 VDD VSS mystram_col
 xcol15 pre_n wen sae wd15 bl15 br15 Q15 VDD VSS mystram_col
+
+* Wire loads of the nets that cross the 16 columns
+* Estimated as a minimum-width (0.20 um) Metal3 line over the array's drawn width of 87.84 um:
+* 12.0 aF/um2 of area and 44.8 aF/um on each edge (CPERSQDIST and EDGECAPACITANCE of Metal3 in
+* the kit's libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef) give 92 aF/um, so 8.1 fF a net. Replace
+* them by extracted values once the periphery is drawn.
+cw_clki clki VSS 8.1f
+cw_pre_n pre_n VSS 8.1f
+cw_sae sae VSS 8.1f
+cw_wen wen VSS 8.1f
+cw_wlen wlen VSS 8.1f
+cw_ra0 ra0 VSS 8.1f
+cw_ra1 ra1 VSS 8.1f
+cw_ra2 ra2 VSS 8.1f
+cw_ra3 ra3 VSS 8.1f
 .ends mystram

@@ -215,3 +215,106 @@ def test_wordline_max_takes_the_highest_of_all_sixteen_rows():
     assert rows == list(range(1, gen.N_ROWS))
     # the running maximum is (a + b + |a - b|) / 2, not the minimum (a + b - |a - b|) / 2
     assert all("+ abs(wl_max - v(wl" in ln for ln in lines[1:])
+
+
+def test_flat_top_keeps_wire_capacitors_on_their_nets(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(
+        ".subckt mystram_col a vdd\nxpre a vdd mystram_pre\ncw_a a 0 2f\n.ends\n"
+        ".subckt mystram p1 VDD VSS\nxcol0 inner VDD mystram_col\nxctrl inner p1 VDD VSS mystram_ctrl\n"
+        "cw_inner inner VSS 8.1f\n.ends\n")
+    lines, cells = gen.flat_top(["n1", "vdd", "0"], gen.read_subckts(top))
+    assert "cw_inner inner 0 8.1f" in lines
+    assert "xcol0_cw_a inner 0 2f" in lines
+    assert set(cells) == {"xcol0_xpre", "xctrl"}
+    # the ammetered top passes its capacitors through unchanged
+    amm_lines, _ = gen.macro_instance(ammeters=True)
+    assert "cw_pre_n pre_n 0 8.1f" in amm_lines
+    top.write_text(".subckt mystram p1\nr1 p1 0 1k\n.ends\n")
+    with pytest.raises(ValueError):
+        gen.flat_top(["n1"], gen.read_subckts(top))
+
+
+def test_the_nets_across_the_columns_carry_a_wire_load():
+    text = "\n".join(gen.macro_instance()[0])
+    for node in ["clki", "pre_n", "sae", "wen", "wlen", "ra0", "ra1", "ra2", "ra3"]:
+        line = next(l for l in text.splitlines() if l.startswith(f"cw_{node} "))
+        words = line.split()
+        assert words[1:3] == [node, "0"]
+        # 92 aF/um of Metal3 over the 87.84 um array
+        assert words[3] == "8.1f"
+    assert text.count("\ncw_") + text.startswith("cw_") == 9
+
+
+def test_wiring_rows_give_every_column_its_own_code():
+    writes = [(row, word) for kind, row, word in gen.SEQUENCE_WIRING if kind == "w"]
+    reads = [(row, word) for kind, row, word in gen.SEQUENCE_WIRING if kind == "l"]
+    assert [row for row, _ in writes] == [1, 2, 4, 8] and reads == writes
+    codes = [sum(((word >> c) & 1) << n for n, (_, word) in enumerate(writes)) for c in range(16)]
+    assert sorted(codes) == list(range(16))
+    # each row has exactly one address line high
+    assert all(bin(row).count("1") == 1 for row, _ in writes)
+
+
+def test_wiring_deck_scores_64_bits_by_level_and_checks_every_wordline():
+    deck = gen.pattern_deck("wiring")
+    assert table(deck, "acc_kind") == [0, 0, 0, 0, 4, 4, 4, 4]
+    assert table(deck, "acc_row") == [1, 2, 4, 8, 1, 2, 4, 8]
+    assert "let wiring_bits_ok = wiring_bits_ok + 1" in deck
+    assert 'echo "wiring_bits_ok = $&wiring_bits_ok"' in deck
+    assert 'echo "wl_wrong = $&wl_wrong"' in deck
+    # reads of kind 4 time no Q edge, and the wiring deck prints no pattern figure
+    loop = deck[deck.index("foreach b "):]
+    assert loop.index("if kind lt 4") < loop.index("meas tran t_q when")
+    assert "bits_ok = $&bits_ok" not in deck and "e_read_pj" not in deck
+    assert 'echo "bits_ok = $&bits_ok"' in gen.pattern_deck("nom")
+
+
+def test_every_energy_measure_starts_from_a_sentinel():
+    deck = gen.pattern_deck("nom")
+    for name in ("e_vdd", "e_vdda", "q_pins"):
+        assert deck.index(f"let {name} = -1") < deck.index(f"meas tran {name} integ")
+    assert "if e_vdd le 0 or e_vdda eq -1 or q_pins eq -1" in deck
+
+
+def test_retention_is_judged_against_a_reference_apart_from_vdda():
+    for deck in (gen.standby_deck(), *(gen.hold_cycle_deck(o) for o in gen.HOLD_ORDERS)):
+        assert "\nvref vref 0 {vdd}\n" in deck
+        assert "let v_min = 0.2 * v(vref)[n_last]" in deck
+        assert "v(vdda)[n_last]" not in deck
+
+
+def test_low_voltage_deck_takes_vdda_apart_from_vdd():
+    lv = gen.pattern_deck("lv")
+    assert ".param vdda = {vlv}" in lv and "\nvvdda vdda 0 {vdda}\n" in lv and "\nvvdd vdd 0 {vlv}\n" in lv
+    assert ".ic v(xarr.xr0.xc0.qb)={vdda}" in lv
+    nom = gen.pattern_deck("nom")
+    assert ".param vdda" not in nom and "\nvvdda vdda 0 {vdd}\n" in nom
+
+
+def ramp_times(deck, source):
+    line = next(l for l in deck.splitlines() if l.startswith(f"{source} "))
+    points = re.findall(r"([\d.]+)n", line)
+    return [float(t) for t in points]
+
+
+def test_hold_exit_orders():
+    together = gen.hold_cycle_deck("together")
+    first = gen.hold_cycle_deck("vdd_first")
+    late = gen.hold_cycle_deck("vdda_late")
+    # down at 55.625 ns, 50 ns ramps, 200 ns hold: VDD back from 305.625 to 355.625 ns in all three
+    for deck in (together, first, late):
+        assert ramp_times(deck, "vvdd") == [55.625, 105.625, 305.625, 355.625]
+    assert ramp_times(together, "vvdda") == [55.625, 105.625, 305.625, 355.625]
+    assert ramp_times(first, "vvdda") == [55.625, 105.625, 355.625, 405.625]
+    assert ramp_times(late, "vvdda") == [55.625, 105.625, 365.0, 415.0]
+    # VDDA late: its ramp starts after RSTN rises and ends before the first read's inputs change
+    rstn_hi = float(re.search(r"RSTN high at ([\d.]+) ns", late)[1])
+    first_read = float(re.search(r"reads of rows 0 and 15 from ([\d.]+) ns", late)[1])
+    assert rstn_hi < 365.0 and 415.0 + 2 * 2.5 <= first_read
+    assert first_read - gen.SETUP * 2.5 > 415.0
+    # VDD first: CLK restarts only once VDDA is back
+    restart = float(re.search(r"CLK again from ([\d.]+) ns", first)[1])
+    assert restart > 405.625
+    with pytest.raises(ValueError):
+        gen.hold_cycle_deck("vdda_first")
