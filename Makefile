@@ -4,6 +4,7 @@
 #   make benches   check that the generated macro benches are what benches/gen_benches.py writes
 #   make layout    the bitcell array's GDS: layout/mystram_array.py -> build/gds/mystram_array.gds
 #   make layout-png  doc/layout_cell.png and doc/layout_array_corner.png from that GDS (KLayout)
+#   make logic-tb  the control logic's Icarus testbench (tb/), into $SIGNOFF_DIR or build/tb
 #   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (about 15 min)
 #   make pytest    pytest cases of the project's scripts
 #   make test      all of it: setup, build, pytest, `signoff run` whole, then signoff/pending;
@@ -30,7 +31,7 @@ CTRL_PORTS := clk rstn cs we a0 a1 a2 a3 \
 	mode sdn0 sdn1 sdn2 sdl0 sdl1 sdl2 ra0 ra1 ra2 ra3 wlen pre_n wen \
 	wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 sae
 
-.PHONY: all setup ctrl layout layout-png benches pattern crossings pytest test clean
+.PHONY: all setup ctrl logic-tb layout layout-png benches pattern crossings pytest test clean
 .DELETE_ON_ERROR:
 
 all: ctrl
@@ -44,6 +45,19 @@ $(CTRL)/mystram_ctrl.v: rtl/mystram_ctrl.sv rtl/synth.tcl $(KIT_LIB)
 $(CTRL)/mystram_ctrl.spice: $(CTRL)/mystram_ctrl.v scripts/v2spice.py $(KIT_SPICE)
 	$(PYTHON) scripts/v2spice.py $< --kit $(KIT_SPICE) --top mystram_ctrl \
 		--ports "$(CTRL_PORTS)" -o $@
+
+# Icarus runs the kit's own cell models; it ignores their specify blocks (zero delay) and says
+# "sorry" for each ifnone path, so the compile log is shown only when it fails.
+KIT_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+TB_SOURCES  := tb/mystram_ctrl_tb.sv tb/array_model.sv rtl/mystram_ctrl.sv
+TB_DIR       = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/tb)
+
+logic-tb:
+	@mkdir -p $(TB_DIR)
+	@echo "logic_tb: compiling $(TB_SOURCES) with the kit's cell models"
+	@iverilog -g2012 -o $(TB_DIR)/logic_tb.vvp -s mystram_ctrl_tb $(TB_SOURCES) $(KIT_VERILOG) \
+		> $(TB_DIR)/iverilog.log 2>&1 || { cat $(TB_DIR)/iverilog.log; exit 1; }
+	@vvp -n $(TB_DIR)/logic_tb.vvp
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
