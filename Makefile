@@ -1,6 +1,7 @@
 # mystram build
 #   make setup     install what the project imports (pytest, numpy) into python3
-#   make ctrl      control logic: rtl/mystram_ctrl.sv -> Yosys -> build/ctrl/mystram_ctrl.spice
+#   make ctrl      control logic: rtl/mystram_ctrl.sv -> ORFS (flow/run.sh, in build/flow) -> routed
+#                  netlist and wire capacitance -> build/ctrl/mystram_ctrl.spice (about 3 min)
 #   make benches   check that the generated macro benches are what benches/gen_benches.py writes
 #   make layout    the bitcell array's GDS: layout/mystram_array.py -> build/gds/mystram_array.gds
 #   make layout-png  doc/layout_cell.png and doc/layout_array_corner.png from that GDS (KLayout)
@@ -9,12 +10,12 @@
 #   make pytest    pytest cases of the project's scripts
 #   make test      all of it: setup, build, pytest, `signoff run` whole, then signoff/pending;
 #                  fails on SIGNOFF FAIL or ERROR (what .ci/run calls)
-#   make clean     remove what make built (build/ctrl, build/gds); signoff's own build/signoff is left alone
-# Needs: yosys (with read_verilog -sv and Tcl), ngspice 45, signoff, python3, $PDK_ROOT holding
-# ihp-sg13g2.
+#   make clean     remove what make built (build/ctrl, build/flow, build/tb, build/gds); signoff's own
+#                  build/signoff is left alone
+# Needs: OpenROAD-flow-scripts in $FLOW_HOME, Icarus Verilog, ngspice 45, signoff, python3, $PDK_ROOT
+# holding ihp-sg13g2.
 
 PDK_ROOT ?= /opt/pdk
-YOSYS    ?= yosys
 PYTHON   ?= python3
 # the Python that has KLayout's module (for the layout pictures)
 PYTHON_EXE ?= python3
@@ -22,10 +23,9 @@ PYTHON_EXE ?= python3
 BUILD     := build
 CTRL      := $(BUILD)/ctrl
 STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-KIT_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 
-# The subcircuit's ports, fixed by the macro's interface (checked by v2spice).
+# The subcircuit's ports, fixed by the macro's interface (v2spice checks them and takes this order).
 CTRL_PORTS := clk rstn cs we a0 a1 a2 a3 \
 	d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 \
 	mode sdn0 sdn1 sdn2 sdl0 sdl1 sdl2 ra0 ra1 ra2 ra3 wlen pre_n wen \
@@ -38,13 +38,23 @@ all: ctrl
 
 ctrl: $(CTRL)/mystram_ctrl.spice
 
-$(CTRL)/mystram_ctrl.v: rtl/mystram_ctrl.sv rtl/synth.tcl $(KIT_LIB)
-	@mkdir -p $(CTRL)
-	PDK_ROOT=$(PDK_ROOT) CTRL_OUT=$(CTRL) $(YOSYS) -q -l $(CTRL)/synth.log -c rtl/synth.tcl
+# The flow places, routes and extracts the logic; the routed netlist (clock and hold buffers
+# included) becomes the subcircuit, with each net's extracted capacitance to vss.
+FLOW_WORK    := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/mystram_ctrl/base
+FLOW_SOURCES := rtl/mystram_ctrl.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl \
+	flow/fastroute.tcl flow/report.tcl flow/run.sh scripts/flow_report.py
 
-$(CTRL)/mystram_ctrl.spice: $(CTRL)/mystram_ctrl.v scripts/v2spice.py $(KIT_SPICE)
-	$(PYTHON) scripts/v2spice.py $< --kit $(KIT_SPICE) --top mystram_ctrl \
-		--ports "$(CTRL_PORTS)" -o $@
+$(FLOW_WORK)/figures.txt: $(FLOW_SOURCES)
+	flow/run.sh $(FLOW_WORK) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@cat $@.tmp
+	@mv $@.tmp $@
+
+$(CTRL)/mystram_ctrl.spice: $(FLOW_WORK)/figures.txt scripts/v2spice.py $(KIT_SPICE)
+	@mkdir -p $(CTRL)
+	$(PYTHON) scripts/v2spice.py $(FLOW_RESULTS)/6_final.v --kit $(KIT_SPICE) --top mystram_ctrl \
+		--ports "$(CTRL_PORTS)" --stat $(FLOW_RESULTS)/6_final_stat.txt \
+		--spef $(FLOW_RESULTS)/6_final.spef -o $@
 
 # Icarus runs the kit's own cell models; it ignores their specify blocks (zero delay) and says
 # "sorry" for each ifnone path, so the compile log is shown only when it fails.
@@ -96,4 +106,4 @@ test: setup ctrl layout benches pytest
 	cat signoff/pending; exit $$status
 
 clean:
-	rm -rf $(CTRL) $(BUILD)/gds
+	rm -rf $(CTRL) $(FLOW_WORK) $(BUILD)/tb $(BUILD)/gds

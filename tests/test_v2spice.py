@@ -134,11 +134,106 @@ def test_header_says_generated_and_counts(kit):
     assert "4 cells, 11 transistors" in out
 
 
-def test_expected_port_order_is_enforced(kit):
+def test_expected_ports_set_the_order(kit):
     good = "clk a0 a1 a2 y0 y1 q".split()
-    v2spice.convert(NETLIST, kit, "top", expect_ports=good)
-    with pytest.raises(v2spice.NetlistError, match="expected order"):
-        v2spice.convert(NETLIST, kit, "top", expect_ports=list(reversed(good)))
+    assert subckt_ports(v2spice.convert(NETLIST, kit, "top", expect_ports=good))[:-2] == good
+    # the routed netlist lists its ports in another order: the subcircuit takes the expected one
+    other = list(reversed(good))
+    out = v2spice.convert(NETLIST, kit, "top", expect_ports=other)
+    assert subckt_ports(out) == other + ["vdd", "vss"]
+    assert cell_lines(out)["x_2_"][0] == "y0"
+    with pytest.raises(v2spice.NetlistError, match="missing qq, extra none"):
+        v2spice.convert(NETLIST, kit, "top", expect_ports=good + ["qq"])
+    with pytest.raises(v2spice.NetlistError, match="missing none, extra q"):
+        v2spice.convert(NETLIST, kit, "top", expect_ports=good[:-1])
+    with pytest.raises(v2spice.NetlistError, match="missing a3, extra a2"):
+        v2spice.convert(NETLIST, kit, "top", expect_ports=good[:3] + ["a3"] + good[4:])
+
+
+def test_output_pin_left_out_is_its_own_node(kit):
+    # a clock tree's dummy load lists only its input
+    text = NETLIST.replace(".A(a[1]),\n    .B(1'h1),\n    .Y(y[0])", ".A(a[1]),\n    .B(1'h1)") \
+        .replace("output [1:0] y;", "output [1:1] y;").replace("wire [1:0] y;", "wire [1:1] y;")
+    assert text.count(".Y(") == NETLIST.count(".Y(") - 1
+    out = v2spice.convert(text, kit, "top")
+    assert cell_lines(out)["x_2_"][0] == "nc_n_2__y"
+
+
+# The routed netlist's parasitics: port bits unescaped, other names escaped, in pF.
+SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "top"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _0_
+*2 a[0]
+*3 a[1]
+*4 a[2]
+*5 clk
+*6 q
+*7 u\\.odd\\[1\\]
+*8 y[0]
+
+*PORTS
+*2 I
+
+*D_NET *1 0.00125
+*CONN
+*D_NET *2 0.0021
+*D_NET *3 0.0005
+*D_NET *4 0.0007
+*D_NET *5 0.0030
+*D_NET *6 0.0040
+*D_NET *7 0.0011
+*D_NET *8 0.0009
+"""
+
+
+def caps_of(text):
+    return {l.split()[1]: float(l.split()[3]) for l in text.splitlines() if l.startswith("cw_")}
+
+
+def test_spef_capacitance_on_each_net(kit):
+    caps = v2spice.read_spef(SPEF)
+    assert caps["a[0]"] == pytest.approx(2.1e-15) and caps["u.odd[1]"] == pytest.approx(1.1e-15)
+    out = v2spice.convert(NETLIST, kit, "top", caps=caps)
+    got = caps_of(out)
+    # u.odd[1] is merged into y1 by the assign, so its capacitance lands there
+    assert got == pytest.approx({"n_0_": 1.25e-15, "a0": 2.1e-15, "a1": 0.5e-15, "a2": 0.7e-15,
+                                 "clk": 3.0e-15, "q": 4.0e-15, "y1": 1.1e-15, "y0": 0.9e-15})
+    assert "8 routed net capacitances" in out
+    assert out.index("cw_") > out.index("x_3_") and out.rstrip().endswith(".ends top")
+    # femtofarads are read as such
+    assert v2spice.read_spef(SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))["a[0]"] == pytest.approx(2.1e-18)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("*C_UNIT 1 PF\n", ""), "no .C_UNIT"),
+    (("*D_NET *8 0.0009\n", ""), "nets without a capacitance in the SPEF file: y0"),
+    (("*8 y[0]", "*8 y[3]"), "out of range"),
+    (("*8 y[0]", "*8 z[0]"), "SPEF net z\\[0\\] is not a net"),
+    (("*D_NET *8 0.0009", "*D_NET *9 0.0009"), "not in the name map"),
+    (("*D_NET *8 0.0009", "*D_NET *8 9e-4x"), "cannot read the capacitance"),
+    (("*D_NET *8 0.0009", "*D_NET *8 -0.0009"), "negative"),
+    (("*D_NET *8 0.0009", "*D_NET *8 0.0009 0.1"), "cannot read"),
+    (("*D_NET *8 0.0009", "*D_NET *6 0.0009"), "listed twice"),
+])
+def test_garbled_spef_fails(kit, edit, message):
+    text = SPEF.replace(*edit)
+    assert text != SPEF
+    with pytest.raises(v2spice.NetlistError, match=message):
+        v2spice.convert(NETLIST, kit, "top", caps=v2spice.read_spef(text))
+
+
+def test_spef_with_no_nets_fails():
+    with pytest.raises(v2spice.NetlistError, match="no .D_NET"):
+        v2spice.read_spef(SPEF[:SPEF.index("*D_NET")])
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -303,3 +398,20 @@ def test_the_real_kit_file_gives_its_own_order():
     assert kit["sg13g2_dfrbpq_1"] == (["Q", "CLK", "D", "RESET_B", "VDD", "VSS"], 32, {"CLK", "D", "RESET_B"})
     assert kit["sg13g2_mux2_1"][2] == {"A0", "A1", "S"}
     assert kit["sg13g2_tiehi"][2] == set()     # its output is on a drain
+
+
+def test_command_line_with_spef(tmp_path):
+    kitfile = tmp_path / "kit.spice"
+    kitfile.write_text(KIT)
+    net = tmp_path / "n.v"
+    net.write_text(NETLIST)
+    (tmp_path / "synth_stat.txt").write_text(STAT_NEW)
+    out = tmp_path / "out.spice"
+    script = ROOT / "scripts" / "v2spice.py"
+    base = [sys.executable, script, net, "--kit", kitfile, "--top", "top", "-o", out]
+    r = subprocess.run(base + ["--spef", tmp_path / "absent.spef"], capture_output=True, text=True)
+    assert r.returncode != 0 and "SPEF file not found" in r.stderr and not out.exists()
+    spef = tmp_path / "n.spef"
+    spef.write_text(SPEF)
+    r = subprocess.run(base + ["--spef", spef], capture_output=True, text=True)
+    assert r.returncode == 0 and caps_of(out.read_text())["clk"] == pytest.approx(3e-15)

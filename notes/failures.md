@@ -359,3 +359,44 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     changes: 293 CPU-min (17,243 s user, 313 s sys), 45.6 min wall, figures as before (read SNM
     rows within 0.03 mV; the planted fault read 0 of 4 bits in all 100 column samples). Not met:
     ci_cpu_time stays pending.
+
+## Logic bench and flow (third phase)
+
+50. **RSTN asserted inside a read opened a second row in the testbench's array model.** With
+    RSTN falling in tick 3 of a read of row 9, the reset cleared `ra` to 0 while `wlen` was still
+    high, and the model saw rows 9 and 0 open in one access and the wordline high with the
+    precharge on (Icarus, zero delay, kit cell models). On silicon the same edge would pulse row
+    0's wordline for a gate delay. Hold entry is defined as finishing the access before RSTN
+    falls, so the testbench resets between accesses only. RSTN inside an access stays outside
+    the datasheet's operation.
+51. **The platform's power grid did not fit a small core.** With CORE_MARGIN 4 the rings did not
+    fit the die (PDN-0351), and at 40 % utilisation (core about 53 um wide) the TopMetal2 straps
+    did not fit (PDN-0185). Fix: the platform's own margin and 25 % utilisation (core about
+    67 um). Placement still packs the cells at 60 % density in the middle.
+52. **Paths through the open load latches into `sae` failed setup by 1.3 ns** (floorplan,
+    slow corner). They run from an input through a transparent `g_ld` latch and the code mux to
+    `sae`, but while the latches are open the sequencer is idle and `sae` is held low. Fix: a
+    two-cycle multicycle path through the `g_ld` and `g_wd` latch outputs, which are loaded at
+    tick 0 and first used at tick 1.
+53. **The default clock tree cost energy and failed timing.** CTS put two levels of
+    `sg13g2_buf_4` on `clk` and `clk_idle`, three `sg13g2_buf_4` delay buffers to balance the
+    clock gate's branch, and the flow put `sg13g2_buf_8` on every output port. The latency pushed
+    the `sae` path to -0.66 ns at the slow corner, and every buffer on `clk` switches on every
+    tick. Fix: CTS only on `ldw_en` (16 latches, over the fanout limit of 8) with
+    `sg13g2_buf_1` and `sg13g2_buf_2`, no insertion delay and no dummy loads, and no port
+    buffers. At the same time the outputs' external delay went from 0.2 to 0.1 tick (the
+    strobes must settle within 0.9 tick of their edge). All slack is then positive
+    (flow/run.sh, 2026-12-24).
+54. **The clock-gating check on `u_ldw` came back after synthesis** (-0.11 ns at the fast
+    corner). OpenSTA has no `set_disable_clock_gating_check`, and the flow's `write_sdc` between
+    steps drops `set_disable_inferred_clock_gating`. Fix: `set_disable_timing` on the enable arcs
+    of `u_ld` and `u_ldw`, which `write_sdc` keeps. CS opens these latches while `clk_idle` is
+    low by design, and the transistor bench `ctrl_setup` covers how early it must come.
+55. **OpenROAD crashed in the report script.** `sta::max_fanout_violation_count` ended in a
+    segmentation fault unless `report_check_types` had run first, and
+    `report_checks -format full_clock_expanded` crashed in the fast scene. Fix: the check types
+    are reported first, and the paths with `full_clock`.
+56. **v2spice refused the routed netlist.** OpenROAD's `write_verilog` lists the ports in
+    another order than the macro's instance, and a CTS dummy load has no output pin in the
+    netlist. Fix: v2spice takes the expected port order when the names match exactly, and an
+    output pin may be left out (an input pin still may not).
