@@ -5,6 +5,8 @@
 #   make layout    the bitcell array's GDS: layout/mystram_array.py -> build/gds/mystram_array.gds
 #   make layout-png  doc/layout_cell.png and doc/layout_array_corner.png from that GDS (KLayout)
 #   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (about 15 min)
+#   make pfail     doc/pfail.png: the margin model's P_fail against supply at its worst corner, with
+#                  the transistors' 40-seed rows there (outside CI; needs matplotlib)
 #   make pytest    pytest cases of the project's scripts
 #   make test      all of it: setup, build, pytest, `signoff run` whole, then signoff/pending;
 #                  fails on SIGNOFF FAIL or ERROR (what .ci/run calls)
@@ -30,7 +32,7 @@ CTRL_PORTS := clk rstn cs we a0 a1 a2 a3 \
 	mode sdn0 sdn1 sdn2 sdl0 sdl1 sdl2 ra0 ra1 ra2 ra3 wlen pre_n wen \
 	wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 sae
 
-.PHONY: all setup ctrl layout layout-png benches pattern crossings pytest test clean
+.PHONY: all setup ctrl layout layout-png benches pattern crossings pfail pytest test clean
 .DELETE_ON_ERROR:
 
 all: ctrl
@@ -65,6 +67,19 @@ pattern: ctrl layout
 # each block's shortest bench at the crossings the five corners leave out (outside CI)
 crossings: ctrl layout
 	scripts/crossings.sh | tee build/crossings.txt
+
+# The model's worst corner (lowest read and write margins and highest P_fail at 0.665 V)
+PFAIL_CORNER ?= fs_hot
+PFAIL_TEMP   ?= 85
+PFAIL_MODEL  := $(BUILD)/signoff/pfail_model
+PFAIL_SEEDS  := $(BUILD)/signoff/pfail_seeds
+
+pfail:
+	signoff sim signoff/mystram.toml model --corner $(PFAIL_CORNER) --out $(PFAIL_MODEL)
+	signoff sim signoff/mystram.toml read_snm write_trip hold_snm --corner $(PFAIL_CORNER) --out $(PFAIL_SEEDS)
+	$(PYTHON) scripts/plot_pfail.py --model $(PFAIL_MODEL)/spec/model/$(PFAIL_CORNER)/model_curve.csv \
+		--samples $(PFAIL_SEEDS)/spec/values.csv --corner $(PFAIL_CORNER) --temp $(PFAIL_TEMP) -o doc/pfail.png \
+		--source "Made by make pfail on $$(date -u +%Y-%m-%d): signoff sim signoff/mystram.toml model, and read_snm write_trip hold_snm with their 40-seed rows, --corner $(PFAIL_CORNER), schematic, commit $$(git rev-parse --short HEAD)"
 
 pytest:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q tests

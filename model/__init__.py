@@ -1,0 +1,1 @@
+"""Statistical margin model of the bitcell."""

@@ -1,0 +1,308 @@
+"""Read, write and hold margins of the bitcell against supply."""
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import gauss
+from model.kit import PARAMETERS, NetlistError, half_devices
+from model.spice import SimulationError, butterfly_deck, run_deck, write_deck
+from mystram.snm import CurveError, branches, lobes, read_columns, trip
+
+# Supplies of the block runs. 0.7 V is left out: the model's 0.7 V figures are a prediction.
+SUPPLIES = (0.3, 0.4, 0.5, 0.6, 0.8, 0.9, 1.0, 1.1, 1.2)
+# Each parameter is moved by this many of its own sigmas. One sigma of w or l moves a lobe by
+# less than the write sweep's 1 mV step, so a larger move keeps the slopes out of that noise.
+STEP_SIGMAS = 2.0
+FIT_DEGREE = 4
+# A margin needs this many supplies with a butterfly (or a clean write); the fit's degree drops
+# to two below the count, and nothing is extrapolated beyond them.
+MIN_SUPPLIES = 4
+# P_fail below this prints as the floor: the normal tails mean nothing so far out.
+PFAIL_FLOOR = 1e-99
+MODES = {
+    "read": ("read_snm", (0.7, 0.665)),
+    "write": ("write_trip", (0.7, 0.665)),
+    "hold": ("hold_snm", (0.4, 0.3)),
+}
+
+
+class ModelError(RuntimeError):
+    """The model cannot give a figure."""
+
+
+@dataclass
+class Lobes:
+    """Two correlated normal lobes at one supply, in volts."""
+    mean: np.ndarray
+    covariance: np.ndarray
+
+    @property
+    def sigma(self):
+        return np.sqrt(np.diag(self.covariance))
+
+    @property
+    def rho(self):
+        sigma = self.sigma
+        return float(np.clip(self.covariance[0, 1] / (sigma[0] * sigma[1]), -1.0, 1.0))
+
+
+def steps(device):
+    return [(parameter, STEP_SIGMAS * device.sigma(parameter)) for parameter in PARAMETERS]
+
+
+def lobes_from_gradients(nominal, shifted):
+    """Lobes from the nominal pair and each parameter's pair moved by STEP_SIGMAS sigmas.
+
+    A parameter moved by k sigmas shifts lobe l by dL; its share of the lobe's sigma is dL / k.
+    """
+    nominal = np.asarray(nominal, dtype=float)
+    shares = (np.asarray(shifted, dtype=float) - nominal[None, :]) / STEP_SIGMAS
+    return Lobes(nominal, shares.T @ shares)
+
+
+def half_curves(path):
+    """(up, down) branches of one half, each (vin, vout), from a triangle sweep."""
+    time_axis, vin, vout = read_columns(path, 3)
+    if not (np.all(np.diff(time_axis) >= 0) and time_axis[-1] > time_axis[0]):
+        raise CurveError(f"{path}: time does not increase")
+    up, down = branches(vin, vout, vout)
+    return (up[0], up[1]), (down[0], down[1])
+
+
+def cell_lobes(half1, half2):
+    """Lobe 1 (q high) takes half 1 rising and half 2 falling, lobe 2 the reverse."""
+    (up1, down1), (up2, down2) = half1, half2
+    return lobes(*up1, *down2)[0], lobes(*down1, *up2)[1]
+
+
+def write_sweep(path, supply):
+    """(vbl, vq, vqb) of one write sweep; br must be back at the supply before bl leaves it."""
+    vbl, vbr, vq, vqb = read_columns(path, 5)[1:]
+    check_supply(path, vbl, supply)
+    falling = np.nonzero(vbl < vbl[0] - 1e-6)[0]
+    start = int(falling[0]) if len(falling) else len(vbl)
+    if np.any(np.abs(vbr[start:] - supply) > 1e-6 * supply + 1e-6):
+        raise CurveError(f"{path}: br is not at the supply while bl falls")
+    return vbl, vq, vqb
+
+
+def check_supply(path, values, supply):
+    """A sweep must reach the supply: a run that stopped early is no curve."""
+    top = float(np.max(values))
+    if abs(top - supply) > 0.01 * supply:
+        raise CurveError(f"{path}: the sweep peaks at {top:.4f} V, not at the supply {supply:.3f} V")
+
+
+def butterfly_lobes(runs, directory):
+    """Lobes of each supply, and the supplies whose curves make no butterfly.
+
+    Half 2 is the same subcircuit on the same input, so its shifted curves are half 1's, paired
+    the other way round.
+    """
+    result, dropped = {}, {}
+    for supply in sorted({run.supply for run in runs}):
+        here = [run for run in runs if run.supply == supply]
+        curves = {}
+        for run in here:
+            path = Path(directory) / run.output
+            check_supply(path, read_columns(path, 3)[1], supply)
+            curves[run] = half_curves(path)
+        nominal = curves[next(run for run in here if not run.device)]
+        try:
+            shifted = []
+            for run in here:
+                if run.device:
+                    shifted.append(cell_lobes(curves[run], nominal))
+                    shifted.append(cell_lobes(nominal, curves[run]))
+            result[supply] = lobes_from_gradients(cell_lobes(nominal, nominal), shifted)
+        except CurveError as error:
+            dropped[supply] = str(error)
+    return result, dropped
+
+
+def write_lobes(runs, directory):
+    """Lobes of each supply, and the supplies where a sweep found no clean write.
+
+    Lobe 1 is the bl side, lobe 2 the br side: by the cell's mirror symmetry a device of xr
+    moves the br side as its twin in xl moves the bl side.
+    """
+    result, dropped = {}, {}
+    for supply in sorted({run.supply for run in runs}):
+        here = [run for run in runs if run.supply == supply]
+        sweeps = {(run.half, run.device, run.parameter): write_sweep(Path(directory) / run.output, supply)
+                  for run in here}
+        try:
+            trips = {key: trip(*sweep) for key, sweep in sweeps.items()}
+        except CurveError as error:
+            dropped[supply] = str(error)
+            continue
+        nominal = trips[("", "", "")]
+        shifted = []
+        for (half, device, parameter), value in trips.items():
+            if half:
+                twin = trips[("xr" if half == "xl" else "xl", device, parameter)]
+                shifted.append((value, twin))
+        result[supply] = lobes_from_gradients((nominal, nominal), shifted)
+    return result, dropped
+
+
+def fit(supplies, values, degree=FIT_DEGREE):
+    """Least-squares polynomial in supply; returns it and its RMS residual."""
+    supplies, values = np.asarray(supplies, dtype=float), np.asarray(values, dtype=float)
+    if supplies.shape != values.shape or len(supplies) <= degree or not np.all(np.isfinite(values)):
+        raise ModelError(f"cannot fit degree {degree} to {len(values)} values: {values}")
+    polynomial = np.polynomial.Polynomial.fit(supplies, values, degree)
+    residual = float(np.sqrt(np.mean((polynomial(supplies) - values) ** 2)))
+    return polynomial, residual
+
+
+@dataclass
+class Curve:
+    """A margin's lobes fitted across supply."""
+    mean: tuple
+    sigma: tuple
+    rho: object
+    residual: float
+    span: tuple
+
+    @classmethod
+    def from_lobes(cls, by_supply):
+        supplies = sorted(by_supply)
+        if len(supplies) < MIN_SUPPLIES:
+            raise ModelError(f"lobes at {len(supplies)} supplies only ({supplies}); the fit needs {MIN_SUPPLIES}")
+        degree = min(FIT_DEGREE, len(supplies) - 2)
+        fits = [fit(supplies, [by_supply[v].mean[i] for v in supplies], degree) for i in (0, 1)]
+        sigmas = [fit(supplies, [by_supply[v].sigma[i] for v in supplies], degree) for i in (0, 1)]
+        rho, _ = fit(supplies, [by_supply[v].rho for v in supplies], degree)
+        return cls(tuple(f for f, _ in fits), tuple(s for s, _ in sigmas), rho, max(r for _, r in fits),
+                   (supplies[0], supplies[-1]))
+
+    def lobes(self, supply):
+        if not self.span[0] - 1e-9 <= supply <= self.span[1] + 1e-9:
+            raise ModelError(f"{supply} V lies outside the supplies with lobes, {self.span[0]} to {self.span[1]} V")
+        mean = [float(f(supply)) for f in self.mean]
+        sigma = [float(s(supply)) for s in self.sigma]
+        if min(sigma) <= 0:
+            raise ModelError(f"fitted lobe sigma {min(sigma) * 1e3:.3f} mV at {supply} V is not positive")
+        rho = float(np.clip(self.rho(supply), -1.0, 1.0))
+        return mean, sigma, rho
+
+
+def margin(mean, sigma, rho):
+    """Mean, mean - 3 sigma and log10 P(min < 0) of the cell margin, the lower of its two lobes."""
+    average, spread = gauss.minimum_moments(mean[0], sigma[0], mean[1], sigma[1], rho)
+    log_pfail = gauss.log_pfail(mean[0], sigma[0], mean[1], sigma[1], rho) / math.log(10.0)
+    return average, average - 3.0 * spread, log_pfail
+
+
+def pfail_text(log10_pfail):
+    if log10_pfail < math.log10(PFAIL_FLOOR):
+        return f"{PFAIL_FLOOR:.0e}"
+    return f"{10.0 ** log10_pfail:.3e}"
+
+
+def tag(supply):
+    millivolts = round(supply * 1000)
+    return f"{millivolts // 1000}v{f'{millivolts % 1000:03d}'.rstrip('0') or '0'}"
+
+
+def report(curves):
+    """The printed figures: name = number. A margin without a fit, or a supply outside its fit,
+    prints nothing; the supplies that caused it are counted in supplies_dropped."""
+    lines = []
+    for mode, (prefix, supplies) in MODES.items():
+        curve = curves.get(mode)
+        if curve is None:
+            continue
+        for supply in supplies:
+            if not curve.span[0] - 1e-9 <= supply <= curve.span[1] + 1e-9:
+                continue
+            mean, sigma, rho = curve.lobes(supply)
+            average, low, log_pfail = margin(mean, sigma, rho)
+            lines += [f"{prefix}_mean_{tag(supply)}_mv = {average * 1e3:.2f}",
+                      f"{prefix}_3s_{tag(supply)}_mv = {low * 1e3:.2f}",
+                      f"pfail_{mode}_{tag(supply)} = {pfail_text(log_pfail)}",
+                      f"{prefix}_lobe_sigma_{tag(supply)}_mv = {max(sigma) * 1e3:.2f}",
+                      f"{prefix}_lobe_rho_{tag(supply)} = {rho:.3f}"]
+        lines.append(f"{prefix}_fit_rms_mv = {curve.residual * 1e3:.3f}")
+    return lines
+
+
+def write_tables(directory, by_mode, curves):
+    """Block-run lobes and the fitted curves, for the P_fail plot."""
+    with open(Path(directory) / "model_points.csv", "w") as stream:
+        stream.write("mode,supply_v,lobe1_mv,lobe2_mv,sigma1_mv,sigma2_mv,rho\n")
+        for mode, by_supply in by_mode.items():
+            for supply, lobe in sorted(by_supply.items()):
+                stream.write(f"{mode},{supply:.3f},{lobe.mean[0] * 1e3:.3f},{lobe.mean[1] * 1e3:.3f},"
+                             f"{lobe.sigma[0] * 1e3:.3f},{lobe.sigma[1] * 1e3:.3f},{lobe.rho:.4f}\n")
+    with open(Path(directory) / "model_curve.csv", "w") as stream:
+        stream.write("mode,supply_v,mean_mv,mean_3s_mv,log10_pfail\n")
+        for mode, curve in curves.items():
+            if curve is None:
+                continue
+            for supply in np.arange(curve.span[0], curve.span[1] + 1e-4, 0.005):
+                average, low, log_pfail = margin(*curve.lobes(supply))
+                stream.write(f"{mode},{supply:.3f},{average * 1e3:.3f},{low * 1e3:.3f},{log_pfail:.4f}\n")
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not set: {', '.join(missing)} (run it as signoff's command bench)")
+    return [os.environ[name] for name in names]
+
+
+def main(argv):
+    if argv:
+        print("usage: python3 -m model (as signoff's command bench; no arguments)", file=sys.stderr)
+        return 2
+    started = time.process_time()
+    try:
+        header, netlist, directory = environment()
+        devices = half_devices(netlist)
+        print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {len(devices)} devices a half, "
+              f"supplies {', '.join(f'{v:g}' for v in SUPPLIES)} V", flush=True)
+
+        # Simulate the block runs
+        decks = {}
+        for mode in ("read", "hold"):
+            text, runs = butterfly_deck(mode, header, netlist, SUPPLIES, devices, steps)
+            run_deck(text, f"model_{mode}", directory)
+            decks[mode] = runs
+        text, runs = write_deck(header, netlist, SUPPLIES, devices, steps)
+        run_deck(text, "model_write", directory)
+        decks["write"] = runs
+
+        # Extract the lobes and fit them across supply
+        by_mode, dropped = {}, 0
+        for mode in MODES:
+            by_mode[mode], refused = (write_lobes if mode == "write" else butterfly_lobes)(decks[mode], directory)
+            for supply, reason in refused.items():
+                print(f"model: {mode} at {supply:g} V left out, {reason.replace('=', 'is')}", file=sys.stderr)
+            dropped += len(refused)
+        curves = {}
+        for mode in MODES:
+            if len(by_mode[mode]) < MIN_SUPPLIES:
+                print(f"model: {mode}: lobes at {len(by_mode[mode])} supplies only, no fit", file=sys.stderr)
+                curves[mode] = None
+            else:
+                curves[mode] = Curve.from_lobes(by_mode[mode])
+        write_tables(directory, by_mode, curves)
+        lines = report(curves) + [f"supplies_dropped = {dropped}"]
+    except (ModelError, NetlistError, SimulationError, CurveError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    for line in lines:
+        print(line)
+    children = os.times()
+    print(f"model: done, {time.process_time() - started + children.children_user + children.children_system:.0f} CPU-s",
+          flush=True)
+    return 0

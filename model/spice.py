@@ -1,0 +1,135 @@
+"""ngspice decks of the margin model."""
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+# A failed analysis leaves no new plot: the decks destroy every plot after writing it, so a
+# wrdata after a failed run finds no vector and writes nothing, instead of the last run's data.
+FAILURES = re.compile(r"error|timestep too small|singular matrix|iteration limit|no such vector|"
+                      r"not converge|aborted|fatal", re.IGNORECASE)
+DONE = "mystram-model-deck-done"
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run of the model failed or left an output missing."""
+
+
+@dataclass(frozen=True)
+class Run:
+    """One analysis of a deck: the supply, the altered parameter (or none) and its output file."""
+    supply: float
+    half: str
+    device: str
+    parameter: str
+    step: float
+    output: str
+
+
+def millivolts(volts):
+    return f"{volts:.3f}".replace(".", "v")
+
+
+def alter(instance, device, parameter, value):
+    return f"alter @n.{instance}.{device.name}.{device.psp}[{parameter}] = {value:.6g}"
+
+
+def _plan(mode, supplies, devices, steps, halves):
+    runs = []
+    for supply in supplies:
+        runs.append(Run(supply, "", "", "", 0.0, f"{mode}_{millivolts(supply)}_nominal.txt"))
+        for half in halves:
+            for device in devices:
+                for parameter, step in steps(device):
+                    name = f"{mode}_{millivolts(supply)}_{half}_{device.name}_{parameter}_{'up' if step > 0 else 'down'}.txt"
+                    runs.append(Run(supply, half, device.name, parameter, step, name))
+    return runs
+
+
+def _control(runs, devices, set_supply, analysis, vectors):
+    by_name = {device.name: device for device in devices}
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    supply = None
+    for run in runs:
+        if run.supply != supply:
+            supply = run.supply
+            lines += [f"* supply {supply:.3f} V"] + set_supply(supply)
+        device = by_name.get(run.device)
+        if device:
+            lines.append(alter(run.half, device, run.parameter, device.nominal(run.parameter) + run.step))
+        lines += [analysis(supply), f"wrdata {run.output} {vectors}", "destroy all"]
+        if device:
+            lines.append(alter(run.half, device, run.parameter, device.nominal(run.parameter)))
+    lines += [f"echo {DONE}", ".endc", ".end"]
+    return lines
+
+
+def butterfly_deck(mode, header, netlist, supplies, devices, steps):
+    """One open-loop st_half swept up and down by a slow triangle, each perturbation in turn."""
+    # Read: wordline and bitline at the cell supply. Hold: both at 0 V.
+    access = "vdda vdda" if mode == "read" else "0 0"
+    lines = [f"* mystram model: {mode} butterflies of st_half", f".include {header}", f".include {netlist}",
+             f"xh q in {access} vdda 0 st_half",
+             "cq q 0 1f",
+             f"vsup vdda 0 {supplies[0]}",
+             f"vin in 0 pwl(0 0 10 {supplies[0]} 20 0)",
+             ".option method=gear reltol=1e-4 chgtol=1e-16"]
+    runs = _plan(mode, supplies, devices, steps, ["xh"])
+
+    # The half's input rises and falls back, as in the read_snm bench: a DC sweep of a Schmitt
+    # half can land on its unstable middle branch, a slow transient stays on the stable one.
+    def set_supply(volts):
+        return [f"alter vsup dc = {volts}", f"alter @vin[pwl] = [ 0 0 10 {volts} 20 0 ]"]
+
+    def analysis(volts):
+        return "tran 1m 20 0 20m"
+
+    lines += _control(runs, devices, set_supply, analysis, "v(in) v(q)")
+    return "\n".join(lines) + "\n", runs
+
+
+def write_deck(header, netlist, supplies, devices, steps, step_mv=1.0):
+    """The closed cell, WL high, bl swept down from the supply with br held there."""
+    lines = ["* mystram model: write trips of two st_half", f".include {header}", f".include {netlist}",
+             "xl q qb bl wl vdda 0 st_half",
+             "xr qb q br wl vdda 0 st_half",
+             f"vsup vdda 0 {supplies[0]}",
+             f"vwl wl 0 {supplies[0]}",
+             "vs s 0 0",
+             # br rises from 0 over the first tenth of the sweep, then bl falls from the supply
+             "bbr br 0 v = min(10 * max(v(s), 0), v(wl))",
+             "bbl bl 0 v = v(wl) - min(max(v(s) - 0.1 * v(wl), 0), v(wl))"]
+    runs = _plan("write", supplies, devices, steps, ["xl", "xr"])
+
+    # Every sweep starts with br at 0 V, where q = 1 is the cell's only state: a nodeset alone
+    # left some read-disturbed cells on their metastable point or in q = 0 (0.5 to 0.9 V, tt).
+    def set_supply(volts):
+        return [f"alter {source} dc = {volts}" for source in ("vsup", "vwl")]
+
+    # A DC sweep serves here: the closed cell has no middle branch to land on before its fold.
+    def analysis(volts):
+        return f"dc vs 0 {1.1 * volts:.6g} {step_mv}m"
+
+    lines += _control(runs, devices, set_supply, analysis, "v(bl) v(br) v(q) v(qb)")
+    return "\n".join(lines) + "\n", runs
+
+
+def run_deck(text, name, directory):
+    """Run a deck in batch mode; fail on any error in its log or a missing end."""
+    directory = Path(directory)
+    deck, log = directory / f"{name}.sp", directory / f"{name}.log"
+    deck.write_text(text)
+    for line in text.splitlines():
+        if line.startswith("wrdata "):
+            (directory / line.split()[1]).unlink(missing_ok=True)
+    print(f"model: running {deck.name}", flush=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=stream,
+                                stderr=subprocess.STDOUT, env=os.environ.copy())
+    output = log.read_text(errors="replace")
+    bad = [line for line in output.splitlines() if FAILURES.search(line)]
+    if result.returncode != 0 or bad or DONE not in output:
+        reason = bad[0] if bad else f"exit {result.returncode}" if result.returncode else "the deck did not reach its end"
+        raise SimulationError(f"{deck.name}: {reason.strip()} (see {log})")
+    return log

@@ -1,0 +1,284 @@
+"""Margin model cases"""
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import gauss, margins
+from model.kit import Device, NetlistError, half_devices
+from model.spice import Run, SimulationError, run_deck
+from mystram.snm import CurveError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def pfail(mu1, sigma1, mu2, sigma2, rho):
+    return math.exp(gauss.log_pfail(mu1, sigma1, mu2, sigma2, rho))
+
+
+def grid_moments(mu1, sigma1, mu2, sigma2, rho, points=1601):
+    """Mean and sigma of min(L1, L2) by a deterministic grid over the bivariate normal."""
+    x = np.linspace(-8, 8, points)
+    a, b = np.meshgrid(x, x, indexing="ij")
+    density = np.exp(-(a * a - 2 * rho * a * b + b * b) / (2 * (1 - rho * rho)))
+    density /= density.sum()
+    low = np.minimum(mu1 + sigma1 * a, mu2 + sigma2 * b)
+    mean = float((density * low).sum())
+    return mean, math.sqrt(float((density * (low - mean) ** 2).sum()))
+
+
+# ---- single lobe, pairs of lobes ----------------------------------------------------------
+
+def test_single_lobe():
+    # the second lobe is 1000 sigma away: P_fail is the first lobe's Phi(-3)
+    p = pfail(0.060, 0.020, 100.0, 0.1, 0.0)
+    assert p == pytest.approx(0.5 * math.erfc(3 / math.sqrt(2)), rel=1e-9)
+    assert p == pytest.approx(1.3498980316e-3, rel=1e-9)
+    # a variance taken for a sigma would give Phi(-150)
+    assert pfail(0.060, 0.020, 100.0, 0.1, 0.0) > 1e-3
+
+
+def test_single_lobe_either_side():
+    first = pfail(0.060, 0.020, 100.0, 0.1, 0.3)
+    second = pfail(100.0, 0.1, 0.060, 0.020, 0.3)
+    assert first == pytest.approx(second, rel=1e-9)
+    assert pfail(0.040, 0.020, 100.0, 0.1, 0.0) == pytest.approx(0.0227501319, rel=1e-8)
+
+
+def test_two_equal_independent_lobes():
+    p = 0.5 * math.erfc(2.5 / math.sqrt(2))
+    assert pfail(0.05, 0.02, 0.05, 0.02, 0.0) == pytest.approx(1 - (1 - p) ** 2, rel=1e-9)
+
+
+def test_fully_correlated_lobes_are_one_lobe():
+    p = 0.5 * math.erfc(2.5 / math.sqrt(2))
+    assert pfail(0.05, 0.02, 0.05, 0.02, 1.0) == pytest.approx(p, rel=1e-9)
+
+
+def test_anticorrelated_lobes_add():
+    # with rho = -1 both lobes never fail together
+    p = 0.5 * math.erfc(2.0 / math.sqrt(2))
+    assert pfail(0.04, 0.02, 0.04, 0.02, -1.0) == pytest.approx(2 * p, rel=1e-9)
+
+
+def test_unequal_lobes_in_both_orders():
+    p1 = 0.5 * math.erfc(2.0 / math.sqrt(2))
+    p2 = 0.5 * math.erfc(4.0 / math.sqrt(2))
+    expected = p1 + p2 - p1 * p2
+    assert pfail(0.04, 0.02, 0.08, 0.02, 0.0) == pytest.approx(expected, rel=1e-9)
+    assert pfail(0.08, 0.02, 0.04, 0.02, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_deep_tail_has_no_underflow():
+    # two independent lobes 40 sigma out: 2 Phi(-40), about 7.3e-350
+    log10 = gauss.log_pfail(0.4, 0.01, 0.4, 0.01, 0.0) / math.log(10)
+    assert log10 == pytest.approx(math.log10(2) - 349.437, abs=1e-3)
+    assert margins.pfail_text(log10) == "1e-99"
+    assert margins.pfail_text(math.log10(1.2e-15)) == "1.200e-15"
+
+
+def test_normal_cdf_tail_joins():
+    # the series beyond -20 against erfc, which still holds at -25
+    assert gauss.log_cdf(-25.0) == pytest.approx(math.log(0.5 * math.erfc(25 / math.sqrt(2))), rel=1e-10)
+    assert gauss.log_cdf(-20.000001) - gauss.log_cdf(-19.999999) == pytest.approx(-2e-6 * (20 + 1 / 20), rel=1e-3)
+    assert gauss.log_cdf(-3.0) == pytest.approx(math.log(1.3498980316e-3), rel=1e-9)
+
+
+def test_bivariate_cdf():
+    for rho in (-0.9, -0.35, 0.0, 0.5, 0.95, 0.9999):
+        expected = 0.25 + math.asin(rho) / (2 * math.pi)
+        assert math.exp(gauss.log_cdf2(0.0, 0.0, rho)) == pytest.approx(expected, rel=1e-9)
+    assert math.exp(gauss.log_cdf2(-1.0, -2.0, 0.0)) == pytest.approx(gauss.cdf(-1) * gauss.cdf(-2), rel=1e-9)
+    assert math.exp(gauss.log_cdf2(-2.0, -1.0, 0.0)) == pytest.approx(gauss.cdf(-1) * gauss.cdf(-2), rel=1e-9)
+    with pytest.raises(ValueError):
+        gauss.log_cdf2(0.0, 0.0, 1.5)
+
+
+# ---- the minimum's mean and sigma ---------------------------------------------------------
+
+def test_minimum_of_two_standard_normals():
+    mean, sigma = gauss.minimum_moments(0.0, 1.0, 0.0, 1.0, 0.0)
+    assert mean == pytest.approx(-1 / math.sqrt(math.pi), rel=1e-12)
+    assert sigma == pytest.approx(math.sqrt(1 - 1 / math.pi), rel=1e-12)
+
+
+def test_minimum_of_fully_correlated_lobes():
+    assert gauss.minimum_moments(0.1, 0.01, 0.1, 0.01, 1.0) == pytest.approx((0.1, 0.01), rel=1e-12)
+
+
+@pytest.mark.parametrize("case", [(0.10, 0.012, 0.12, 0.020, -0.35), (0.12, 0.020, 0.10, 0.012, -0.35),
+                                  (0.10, 0.015, 0.10, 0.015, 0.5), (0.20, 0.010, 0.10, 0.030, 0.0)])
+def test_minimum_against_a_grid(case):
+    mean, sigma = gauss.minimum_moments(*case)
+    grid_mean, grid_sigma = grid_moments(*case)
+    assert mean == pytest.approx(grid_mean, abs=2e-5)
+    assert sigma == pytest.approx(grid_sigma, rel=2e-3)
+
+
+def test_margin_three_sigma():
+    # one lobe far away: the margin is the other lobe, 100 - 3 x 10 mV
+    average, low, _ = margins.margin([0.1, 5.0], [0.01, 0.01], 0.0)
+    assert (average, low) == pytest.approx((0.1, 0.07), abs=1e-9)
+
+
+# ---- lobes from sensitivities -------------------------------------------------------------
+
+def test_gradients_give_sigma_and_correlation():
+    k = margins.STEP_SIGMAS
+    nominal = (0.100, 0.100)
+    shifted = [(0.100 + 0.004 * k, 0.100), (0.100, 0.100 - 0.003 * k), (0.100 + 0.002 * k, 0.100 - 0.002 * k)]
+    lobes = margins.lobes_from_gradients(nominal, shifted)
+    assert lobes.sigma == pytest.approx([math.sqrt(0.004 ** 2 + 0.002 ** 2), math.sqrt(0.003 ** 2 + 0.002 ** 2)])
+    assert lobes.covariance[0, 1] == pytest.approx(-0.002 * 0.002)
+    assert lobes.rho < 0
+
+
+def step_half(up, down, supply=1.0):
+    """Ideal step inverter with its rising and falling thresholds: (up, down) of (vin, vout)."""
+    rising = (np.array([0.0, up, up, supply]), np.array([supply, supply, 0.0, 0.0]))
+    falling = (np.array([supply, down, down, 0.0]), np.array([0.0, 0.0, supply, supply]))
+    return rising, falling
+
+
+def test_cell_lobes_pair_the_branches():
+    # lobe 1 = min(half 1 rising, 1 - half 2 falling), lobe 2 = min(1 - half 1 falling, half 2 rising)
+    first, second = step_half(0.35, 0.25), step_half(0.45, 0.30)
+    assert margins.cell_lobes(first, second) == pytest.approx((0.35, 0.45), abs=1e-9)
+    assert margins.cell_lobes(second, first) == pytest.approx((0.45, 0.35), abs=1e-9)
+
+
+def write_sweep(path, supply, trip_volts, points=400):
+    """A write sweep file: br rises, then bl falls and q flips at trip_volts."""
+    s = np.linspace(0, 1.1 * supply, points)
+    vbr = np.minimum(10 * s, supply)
+    vbl = supply - np.clip(s - 0.1 * supply, 0, supply)
+    high = vbl > trip_volts
+    vq, vqb = np.where(high, supply, 0.0), np.where(high, 0.0, supply)
+    np.savetxt(path, np.column_stack([s, vbl, vbr, vq, vqb]), header="s v(bl) v(br) v(q) v(qb)", comments="")
+
+
+def test_write_lobes_mirror_the_halves(tmp_path):
+    supply, k = 0.6, margins.STEP_SIGMAS
+    runs = [Run(supply, "", "", "", 0.0, "nominal.txt"),
+            Run(supply, "xl", "xax", "delvto", 0.01, "xl.txt"),
+            Run(supply, "xr", "xax", "delvto", 0.01, "xr.txt")]
+    write_sweep(tmp_path / "nominal.txt", supply, 0.200)
+    write_sweep(tmp_path / "xl.txt", supply, 0.200 - 0.010 * k)
+    write_sweep(tmp_path / "xr.txt", supply, 0.200 + 0.004 * k)
+    found, dropped = margins.write_lobes(runs, tmp_path)
+    assert not dropped
+    lobes = found[supply]
+    step = 1.1 * supply / 399
+    assert lobes.mean == pytest.approx([0.2, 0.2], abs=step)
+    # each lobe gets 10 mV from one half and 4 mV from the other, in opposite directions
+    assert lobes.sigma == pytest.approx([math.hypot(0.010, 0.004)] * 2, abs=step)
+    assert lobes.covariance[0, 1] == pytest.approx(-2 * 0.010 * 0.004, rel=0.2)
+
+
+# ---- the fit ------------------------------------------------------------------------------
+
+def test_fit_predicts_a_left_out_supply():
+    supplies = np.array(margins.SUPPLIES)
+    values = 0.02 + 0.4 * supplies - 0.1 * supplies ** 2 + 0.03 * supplies ** 3
+    polynomial, residual = margins.fit(supplies, values)
+    assert residual < 1e-9
+    assert polynomial(0.7) == pytest.approx(0.02 + 0.28 - 0.049 + 0.03 * 0.343, rel=1e-9)
+
+
+def test_fit_refuses_bad_input():
+    with pytest.raises(margins.ModelError):
+        margins.fit([0.3, 0.4, 0.5], [0.1, 0.2, 0.3])
+    with pytest.raises(margins.ModelError):
+        margins.fit(margins.SUPPLIES, [0.1] * 8 + [float("nan")])
+
+
+def test_tags():
+    assert [margins.tag(v) for v in (0.7, 0.665, 0.4, 1.2)] == ["0v7", "0v665", "0v4", "1v2"]
+
+
+# ---- the PDK's mismatch and the netlist ---------------------------------------------------
+
+def test_devices_and_sigmas():
+    devices = {device.name: device for device in half_devices(ROOT / "spice" / "st_cell.spice")}
+    assert sorted(devices) == ["xax", "xnf", "xnl1", "xnl2", "xpl"]
+    assert devices["xnf"].sigma("delvto") == pytest.approx(3.9e-3 / math.sqrt(0.15 * 0.13), rel=1e-9)
+    assert devices["xpl"].sigma("delvto") == pytest.approx(2.2e-3 / math.sqrt(0.15 * 0.80), rel=1e-9)
+    assert devices["xpl"].sigma("factuo") == pytest.approx(3.3e-3 / math.sqrt(0.15 * 0.80), rel=1e-9)
+    assert devices["xax"].sigma("w") == 4e-9 and devices["xax"].sigma("l") == 2e-9
+    assert devices["xax"].nominal("w") == pytest.approx(0.40e-6) and devices["xax"].nominal("factuo") == 1.0
+    assert Device("xnf", "nmos", 0.15e-6, 0.13e-6).psp == "nsg13_lv_nmos"
+
+
+def test_netlist_refused(tmp_path):
+    with pytest.raises(NetlistError):
+        half_devices(CASES / "st_cell_garbled.spice")
+    with pytest.raises(NetlistError):
+        half_devices(tmp_path / "missing.spice")
+    (tmp_path / "empty.spice").write_text(".subckt st_half q qb bl wl vdda vss\n.ends\n")
+    with pytest.raises(NetlistError):
+        half_devices(tmp_path / "empty.spice")
+
+
+# ---- missing or damaged simulation output -------------------------------------------------
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(CurveError):
+        margins.half_curves(tmp_path / "read_0v665_nominal.txt")
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(CurveError):
+        margins.half_curves(CASES / "model_half_garbled.txt")
+
+
+def test_truncated_sweep_fails(tmp_path):
+    shutil.copy(CASES / "model_half_truncated.txt", tmp_path / "nominal.txt")
+    runs = [Run(0.665, "", "", "", 0.0, "nominal.txt")]
+    with pytest.raises(CurveError):
+        margins.butterfly_lobes(runs, tmp_path)
+
+
+def test_write_sweep_of_another_supply_fails(tmp_path):
+    write_sweep(tmp_path / "nominal.txt", 0.6, 0.2)
+    with pytest.raises(CurveError):
+        margins.write_sweep(tmp_path / "nominal.txt", 0.8)
+
+
+def test_a_cell_that_never_writes_is_dropped(tmp_path):
+    # q never flips: the supply is left out and counted, not fitted
+    write_sweep(tmp_path / "nominal.txt", 0.6, -0.1)
+    found, dropped = margins.write_lobes([Run(0.6, "", "", "", 0.0, "nominal.txt")], tmp_path)
+    assert not found and list(dropped) == [0.6]
+
+
+def test_curve_needs_supplies_and_stays_inside_them():
+    lobe = margins.Lobes(np.array([0.1, 0.1]), np.diag([1e-4, 1e-4]))
+    with pytest.raises(margins.ModelError):
+        margins.Curve.from_lobes({0.3: lobe, 0.4: lobe, 0.5: lobe})
+    curve = margins.Curve.from_lobes({v: lobe for v in (0.4, 0.5, 0.6, 0.8)})
+    assert curve.lobes(0.665)[0] == pytest.approx([0.1, 0.1])
+    with pytest.raises(margins.ModelError):
+        curve.lobes(0.3)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_failed_simulation_fails(tmp_path):
+    good = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrdata out.txt v(b)\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        run_deck(good, "no_end", tmp_path)
+    done = good.replace(".endc", "echo mystram-model-deck-done\n.endc")
+    run_deck(done, "divider", tmp_path)
+    assert (tmp_path / "out.txt").is_file()
+    broken = done.replace("wrdata out.txt v(b)", "wrdata out.txt v(nowhere)")
+    with pytest.raises(SimulationError):
+        run_deck(broken, "broken", tmp_path)
+    assert not (tmp_path / "out.txt").exists()
+
+
+def test_main_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert margins.main([]) == 1
