@@ -68,9 +68,9 @@ pattern: ctrl layout
 crossings: ctrl layout
 	scripts/crossings.sh | tee build/crossings.txt
 
-# The model's worst corner (lowest read and write margins and highest P_fail at 0.665 V)
-PFAIL_CORNER ?= fs_hot
-PFAIL_TEMP   ?= 85
+# The model's worst corner: the highest P_fail of a margin at its own supply (write at 0.665 V)
+PFAIL_CORNER ?= ss_cold
+PFAIL_TEMP   ?= -20
 PFAIL_MODEL  := $(BUILD)/signoff/pfail_model
 PFAIL_SEEDS  := $(BUILD)/signoff/pfail_seeds
 

@@ -15,8 +15,8 @@ from mystram.snm import CurveError, branches, lobes, read_columns, trip
 
 # Supplies of the block runs. 0.7 V is left out: the model's 0.7 V figures are a prediction.
 SUPPLIES = (0.3, 0.4, 0.5, 0.6, 0.8, 0.9, 1.0, 1.1, 1.2)
-# Each parameter is moved by this many of its own sigmas. One sigma of w or l moves a lobe by
-# less than the write sweep's 1 mV step, so a larger move keeps the slopes out of that noise.
+# Each parameter is moved by this many of its own sigmas. One sigma of w or l moves a write trip
+# by 2 mV at most, near the write sweep's 1 mV step, so a larger move keeps the slopes clear of it.
 STEP_SIGMAS = 2.0
 FIT_DEGREE = 4
 # A margin needs this many supplies with a butterfly (or a clean write); the fit's degree drops
@@ -137,7 +137,13 @@ def write_lobes(runs, directory):
         sweeps = {(run.half, run.device, run.parameter): write_sweep(Path(directory) / run.output, supply)
                   for run in here}
         try:
-            trips = {key: trip(*sweep) for key, sweep in sweeps.items()}
+            trips = {}
+            for run in here:
+                key = (run.half, run.device, run.parameter)
+                try:
+                    trips[key] = trip(*sweeps[key])
+                except CurveError as error:
+                    raise CurveError(f"{run.output}: {error}") from None
         except CurveError as error:
             dropped[supply] = str(error)
             continue

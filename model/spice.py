@@ -5,8 +5,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-# A failed analysis leaves no new plot: the decks destroy every plot after writing it, so a
-# wrdata after a failed run finds no vector and writes nothing, instead of the last run's data.
+# The decks destroy every plot once written, so that an analysis that makes no plot leaves its
+# wrdata with no vector instead of the last run's data. A transient that stops early keeps its
+# partial plot: the error in the log, and the sweep checks, catch that.
 FAILURES = re.compile(r"error|timestep too small|singular matrix|iteration limit|no such vector|"
                       r"not converge|aborted|fatal", re.IGNORECASE)
 DONE = "mystram-model-deck-done"
@@ -67,14 +68,21 @@ def _control(runs, devices, set_supply, analysis, vectors):
 
 def butterfly_deck(mode, header, netlist, supplies, devices, steps):
     """One open-loop st_half swept up and down by a slow triangle, each perturbation in turn."""
-    # Read: wordline and bitline at the cell supply. Hold: both at 0 V.
-    access = "vdda vdda" if mode == "read" else "0 0"
+    # Read: wordline and bitline at the cell supply, settings of the read_snm bench. Hold: both
+    # at 0 V, settings of the hold_snm bench. The read settings stopped one hold run at the snap
+    # ('timestep too small', fs_hot, 0.8 V, PL's delvto up two sigma).
+    if mode == "read":
+        load, options, largest = "cq q 0 1f", "method=gear reltol=1e-4 chgtol=1e-16", "20m"
+        access = "vdda vdda"
+    else:
+        load, options, largest = "", "method=gear reltol=1e-4", "10m"
+        access = "0 0"
     lines = [f"* mystram model: {mode} butterflies of st_half", f".include {header}", f".include {netlist}",
              f"xh q in {access} vdda 0 st_half",
-             "cq q 0 1f",
+             load,
              f"vsup vdda 0 {supplies[0]}",
              f"vin in 0 pwl(0 0 10 {supplies[0]} 20 0)",
-             ".option method=gear reltol=1e-4 chgtol=1e-16"]
+             f".option {options}"]
     runs = _plan(mode, supplies, devices, steps, ["xh"])
 
     # The half's input rises and falls back, as in the read_snm bench: a DC sweep of a Schmitt
@@ -83,7 +91,7 @@ def butterfly_deck(mode, header, netlist, supplies, devices, steps):
         return [f"alter vsup dc = {volts}", f"alter @vin[pwl] = [ 0 0 10 {volts} 20 0 ]"]
 
     def analysis(volts):
-        return "tran 1m 20 0 20m"
+        return f"tran 1m 20 0 {largest}"
 
     lines += _control(runs, devices, set_supply, analysis, "v(in) v(q)")
     return "\n".join(lines) + "\n", runs
@@ -124,9 +132,13 @@ def run_deck(text, name, directory):
         if line.startswith("wrdata "):
             (directory / line.split()[1]).unlink(missing_ok=True)
     print(f"model: running {deck.name}", flush=True)
+    before = os.times()
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=stream,
                                 stderr=subprocess.STDOUT, env=os.environ.copy())
+    after = os.times()
+    seconds = after.children_user + after.children_system - before.children_user - before.children_system
+    print(f"model: {deck.name} took {seconds:.0f} CPU-s", flush=True)
     output = log.read_text(errors="replace")
     bad = [line for line in output.splitlines() if FAILURES.search(line)]
     if result.returncode != 0 or bad or DONE not in output:
