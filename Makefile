@@ -46,6 +46,7 @@ FLOW_SOURCES := rtl/mystram_ctrl.sv flow/config.mk flow/constraint.sdc flow/make
 	flow/fastroute.tcl flow/report.tcl flow/run.sh scripts/flow_report.py
 
 $(FLOW_WORK)/figures.txt: $(FLOW_SOURCES)
+	@mkdir -p $(FLOW_WORK)
 	flow/run.sh $(FLOW_WORK) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@cat $@.tmp
 	@mv $@.tmp $@
