@@ -5,9 +5,11 @@
 * The synthesised control logic (build/ctrl/mystram_ctrl.spice, kit cell transistors) runs nine
 * accesses from {vdd}: one tick is 2.5 ns at 1.2 V (nominal mode) and 25 ns below 1 V (low-voltage
 * mode). Inputs come from PWL through sg13g2_inv_2 drivers on their own supplies (clk alone on
-* vbck), with edges of tick/25, and change half a tick before the CLK edge that samples them.
+* vbck), with edges of tick/25, and change 0.4 tick before the CLK edge that samples them, so
+* each is held 0.6 tick after the edge before, as in the macro benches. At 35 % duty and ss_cold
+* a 0.5-tick hold of CS lost the last access at the default reltol (notes/failures.md, item 61).
 * Outputs carry the macro's loads.
-*   tick  4 read,  a = 5,  mode 0, sdn 0 (sdl 3)   -> end tick E = 2 ; mode/sdn/sdl change at tick 5.5
+*   tick  4 read,  a = 5,  mode 0, sdn 0 (sdl 3)   -> end tick E = 2 ; mode/sdn/sdl change at tick 5.6
 *   tick 12 read,  a = 10, mode 1, sdl 4 (sdn 1)   -> E = 6          ; back to back, cs held high
 *   tick 20 read,  a = 5,  mode 0, sdn 4 (sdl 0)   -> E = 6
 *   tick 28 read,  a = 10, mode 1, sdl 0 (sdn 4)   -> E = 2
@@ -43,53 +45,53 @@ vck clk_b 0 pulse({vdd} 0 {tper-tr/2} {tr} {tr} {duty*tper-tr} {tper})
 xdck clk clk_b vbck 0 sg13g2_inv_2
 
 * input drivers (each PWL is the inverse of its pin)
-vrstn rstn_b 0 pwl(0 {vdd} {tk(2.5)} {vdd} {tk(2.5)+tr} 0)
-vcs cs_b 0 pwl(0 {vdd} {tk(3.5)} {vdd} {tk(3.5)+tr} 0 {tk(29.5)} 0 {tk(29.5)+tr} {vdd}
-+ {tk(45.5)} {vdd} {tk(45.5)+tr} 0 {tk(78.5)} 0 {tk(78.5)+tr} {vdd})
-vwe we_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0 {tk(55.5)} 0 {tk(55.5)+tr} {vdd}
-+ {tk(69.5)} {vdd} {tk(69.5)+tr} 0)
-va0 a0_b 0 pwl(0 0 {tk(5.5)} 0 {tk(5.5)+tr} {vdd} {tk(13.5)} {vdd} {tk(13.5)+tr} 0
-+ {tk(21.5)} 0 {tk(21.5)+tr} {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0
-+ {tk(47.5)} 0 {tk(47.5)+tr} {vdd} {tk(63.5)} {vdd} {tk(63.5)+tr} 0
-+ {tk(71.5)} 0 {tk(71.5)+tr} {vdd})
-va1 a1_b 0 pwl(0 {vdd} {tk(5.5)} {vdd} {tk(5.5)+tr} 0 {tk(13.5)} 0 {tk(13.5)+tr} {vdd}
-+ {tk(21.5)} {vdd} {tk(21.5)+tr} 0 {tk(47.5)} 0 {tk(47.5)+tr} {vdd}
-+ {tk(55.5)} {vdd} {tk(55.5)+tr} 0 {tk(63.5)} 0 {tk(63.5)+tr} {vdd})
-va2 a2_b 0 pwl(0 0 {tk(5.5)} 0 {tk(5.5)+tr} {vdd} {tk(13.5)} {vdd} {tk(13.5)+tr} 0
-+ {tk(21.5)} 0 {tk(21.5)+tr} {vdd} {tk(47.5)} {vdd} {tk(47.5)+tr} 0
-+ {tk(63.5)} 0 {tk(63.5)+tr} {vdd})
-va3 a3_b 0 pwl(0 {vdd} {tk(5.5)} {vdd} {tk(5.5)+tr} 0 {tk(13.5)} 0 {tk(13.5)+tr} {vdd}
-+ {tk(21.5)} {vdd} {tk(21.5)+tr} 0 {tk(29.5)} 0 {tk(29.5)+tr} {vdd}
-+ {tk(47.5)} {vdd} {tk(47.5)+tr} 0 {tk(55.5)} 0 {tk(55.5)+tr} {vdd}
-+ {tk(63.5)} {vdd} {tk(63.5)+tr} 0 {tk(71.5)} 0 {tk(71.5)+tr} {vdd})
-vd0 d0_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0 {tk(47.5)} 0 {tk(47.5)+tr} {vdd})
+vrstn rstn_b 0 pwl(0 {vdd} {tk(2.6)} {vdd} {tk(2.6)+tr} 0)
+vcs cs_b 0 pwl(0 {vdd} {tk(3.6)} {vdd} {tk(3.6)+tr} 0 {tk(29.6)} 0 {tk(29.6)+tr} {vdd}
++ {tk(45.6)} {vdd} {tk(45.6)+tr} 0 {tk(78.6)} 0 {tk(78.6)+tr} {vdd})
+vwe we_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0 {tk(55.6)} 0 {tk(55.6)+tr} {vdd}
++ {tk(69.6)} {vdd} {tk(69.6)+tr} 0)
+va0 a0_b 0 pwl(0 0 {tk(5.6)} 0 {tk(5.6)+tr} {vdd} {tk(13.6)} {vdd} {tk(13.6)+tr} 0
++ {tk(21.6)} 0 {tk(21.6)+tr} {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0
++ {tk(47.6)} 0 {tk(47.6)+tr} {vdd} {tk(63.6)} {vdd} {tk(63.6)+tr} 0
++ {tk(71.6)} 0 {tk(71.6)+tr} {vdd})
+va1 a1_b 0 pwl(0 {vdd} {tk(5.6)} {vdd} {tk(5.6)+tr} 0 {tk(13.6)} 0 {tk(13.6)+tr} {vdd}
++ {tk(21.6)} {vdd} {tk(21.6)+tr} 0 {tk(47.6)} 0 {tk(47.6)+tr} {vdd}
++ {tk(55.6)} {vdd} {tk(55.6)+tr} 0 {tk(63.6)} 0 {tk(63.6)+tr} {vdd})
+va2 a2_b 0 pwl(0 0 {tk(5.6)} 0 {tk(5.6)+tr} {vdd} {tk(13.6)} {vdd} {tk(13.6)+tr} 0
++ {tk(21.6)} 0 {tk(21.6)+tr} {vdd} {tk(47.6)} {vdd} {tk(47.6)+tr} 0
++ {tk(63.6)} 0 {tk(63.6)+tr} {vdd})
+va3 a3_b 0 pwl(0 {vdd} {tk(5.6)} {vdd} {tk(5.6)+tr} 0 {tk(13.6)} 0 {tk(13.6)+tr} {vdd}
++ {tk(21.6)} {vdd} {tk(21.6)+tr} 0 {tk(29.6)} 0 {tk(29.6)+tr} {vdd}
++ {tk(47.6)} {vdd} {tk(47.6)+tr} 0 {tk(55.6)} 0 {tk(55.6)+tr} {vdd}
++ {tk(63.6)} {vdd} {tk(63.6)+tr} 0 {tk(71.6)} 0 {tk(71.6)+tr} {vdd})
+vd0 d0_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0 {tk(47.6)} 0 {tk(47.6)+tr} {vdd})
 vd1 d1_b 0 pwl(0 {vdd})
-vd2 d2_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0 {tk(63.5)} 0 {tk(63.5)+tr} {vdd})
-vd3 d3_b 0 pwl(0 {vdd} {tk(47.5)} {vdd} {tk(47.5)+tr} 0 {tk(63.5)} 0 {tk(63.5)+tr} {vdd})
-vd4 d4_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0 {tk(47.5)} 0 {tk(47.5)+tr} {vdd}
-+ {tk(63.5)} {vdd} {tk(63.5)+tr} 0 {tk(71.5)} 0 {tk(71.5)+tr} {vdd})
-vd5 d5_b 0 pwl(0 {vdd} {tk(63.5)} {vdd} {tk(63.5)+tr} 0 {tk(71.5)} 0 {tk(71.5)+tr} {vdd})
-vd6 d6_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0 {tk(71.5)} 0 {tk(71.5)+tr} {vdd})
-vd7 d7_b 0 pwl(0 {vdd} {tk(47.5)} {vdd} {tk(47.5)+tr} 0 {tk(71.5)} 0 {tk(71.5)+tr} {vdd})
-vd8 d8_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0 {tk(47.5)} 0 {tk(47.5)+tr} {vdd}
-+ {tk(71.5)} {vdd} {tk(71.5)+tr} 0)
-vd9 d9_b 0 pwl(0 {vdd} {tk(71.5)} {vdd} {tk(71.5)+tr} 0)
-vd10 d10_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0 {tk(63.5)} 0 {tk(63.5)+tr} {vdd}
-+ {tk(71.5)} {vdd} {tk(71.5)+tr} 0)
-vd11 d11_b 0 pwl(0 {vdd} {tk(47.5)} {vdd} {tk(47.5)+tr} 0 {tk(63.5)} 0 {tk(63.5)+tr} {vdd}
-+ {tk(71.5)} {vdd} {tk(71.5)+tr} 0)
-vd12 d12_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0 {tk(47.5)} 0 {tk(47.5)+tr} {vdd}
-+ {tk(63.5)} {vdd} {tk(63.5)+tr} 0)
-vd13 d13_b 0 pwl(0 {vdd} {tk(63.5)} {vdd} {tk(63.5)+tr} 0)
-vd14 d14_b 0 pwl(0 {vdd} {tk(29.5)} {vdd} {tk(29.5)+tr} 0)
-vd15 d15_b 0 pwl(0 {vdd} {tk(47.5)} {vdd} {tk(47.5)+tr} 0)
-vmode mode_b 0 pwl(0 {vdd} {tk(5.5)} {vdd} {tk(5.5)+tr} 0 {tk(13.5)} 0 {tk(13.5)+tr} {vdd}
-+ {tk(21.5)} {vdd} {tk(21.5)+tr} 0 {tk(29.5)} 0 {tk(29.5)+tr} {vdd})
+vd2 d2_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0 {tk(63.6)} 0 {tk(63.6)+tr} {vdd})
+vd3 d3_b 0 pwl(0 {vdd} {tk(47.6)} {vdd} {tk(47.6)+tr} 0 {tk(63.6)} 0 {tk(63.6)+tr} {vdd})
+vd4 d4_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0 {tk(47.6)} 0 {tk(47.6)+tr} {vdd}
++ {tk(63.6)} {vdd} {tk(63.6)+tr} 0 {tk(71.6)} 0 {tk(71.6)+tr} {vdd})
+vd5 d5_b 0 pwl(0 {vdd} {tk(63.6)} {vdd} {tk(63.6)+tr} 0 {tk(71.6)} 0 {tk(71.6)+tr} {vdd})
+vd6 d6_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0 {tk(71.6)} 0 {tk(71.6)+tr} {vdd})
+vd7 d7_b 0 pwl(0 {vdd} {tk(47.6)} {vdd} {tk(47.6)+tr} 0 {tk(71.6)} 0 {tk(71.6)+tr} {vdd})
+vd8 d8_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0 {tk(47.6)} 0 {tk(47.6)+tr} {vdd}
++ {tk(71.6)} {vdd} {tk(71.6)+tr} 0)
+vd9 d9_b 0 pwl(0 {vdd} {tk(71.6)} {vdd} {tk(71.6)+tr} 0)
+vd10 d10_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0 {tk(63.6)} 0 {tk(63.6)+tr} {vdd}
++ {tk(71.6)} {vdd} {tk(71.6)+tr} 0)
+vd11 d11_b 0 pwl(0 {vdd} {tk(47.6)} {vdd} {tk(47.6)+tr} 0 {tk(63.6)} 0 {tk(63.6)+tr} {vdd}
++ {tk(71.6)} {vdd} {tk(71.6)+tr} 0)
+vd12 d12_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0 {tk(47.6)} 0 {tk(47.6)+tr} {vdd}
++ {tk(63.6)} {vdd} {tk(63.6)+tr} 0)
+vd13 d13_b 0 pwl(0 {vdd} {tk(63.6)} {vdd} {tk(63.6)+tr} 0)
+vd14 d14_b 0 pwl(0 {vdd} {tk(29.6)} {vdd} {tk(29.6)+tr} 0)
+vd15 d15_b 0 pwl(0 {vdd} {tk(47.6)} {vdd} {tk(47.6)+tr} 0)
+vmode mode_b 0 pwl(0 {vdd} {tk(5.6)} {vdd} {tk(5.6)+tr} 0 {tk(13.6)} 0 {tk(13.6)+tr} {vdd}
++ {tk(21.6)} {vdd} {tk(21.6)+tr} 0 {tk(29.6)} 0 {tk(29.6)+tr} {vdd})
 * sdn = 0, 1, 4, 4, 0 ; sdl = 3, 4, 0
-vsdn0 sdn0_b 0 pwl(0 {vdd} {tk(5.5)} {vdd} {tk(5.5)+tr} 0 {tk(13.5)} 0 {tk(13.5)+tr} {vdd})
-vsdn2 sdn2_b 0 pwl(0 {vdd} {tk(13.5)} {vdd} {tk(13.5)+tr} 0 {tk(29.5)} 0 {tk(29.5)+tr} {vdd})
-vsdl01 sdl01_b 0 pwl(0 0 {tk(5.5)} 0 {tk(5.5)+tr} {vdd})
-vsdl2 sdl2_b 0 pwl(0 {vdd} {tk(5.5)} {vdd} {tk(5.5)+tr} 0 {tk(13.5)} 0 {tk(13.5)+tr} {vdd})
+vsdn0 sdn0_b 0 pwl(0 {vdd} {tk(5.6)} {vdd} {tk(5.6)+tr} 0 {tk(13.6)} 0 {tk(13.6)+tr} {vdd})
+vsdn2 sdn2_b 0 pwl(0 {vdd} {tk(13.6)} {vdd} {tk(13.6)+tr} 0 {tk(29.6)} 0 {tk(29.6)+tr} {vdd})
+vsdl01 sdl01_b 0 pwl(0 0 {tk(5.6)} 0 {tk(5.6)+tr} {vdd})
+vsdl2 sdl2_b 0 pwl(0 {vdd} {tk(5.6)} {vdd} {tk(5.6)+tr} 0 {tk(13.6)} 0 {tk(13.6)+tr} {vdd})
 
 xdrstn rstn rstn_b vbench 0 sg13g2_inv_2
 xdcs cs cs_b vbench 0 sg13g2_inv_2

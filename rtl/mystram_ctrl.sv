@@ -13,7 +13,7 @@
 // Input timing: cs, we, a, d, mode, sdn, sdl set up before tick 0 and held for a hold time
 // after it (two gate delays); mode, sdn and sdl have no effect from tick 0 to the next access.
 //
-// Structure, chosen for energy (the macro reads a word for 2 pJ, this logic has 0.8 pJ of it):
+// Structure, chosen for energy (budget 0.8 pJ of a 2 pJ read; it takes 1.41 pJ, table below):
 // * Sequencer: a 4-bit Johnson count j (idle 0000, S0 0001, S1 0011, S2 0111, S3 1111,
 //   S4 1110, S5 1100, S6 1000, back to 0000 at tick 7). Each bit changes twice an access and
 //   its flop is clocked only at those two ticks: clk OR (j[i-1] XNOR j[i]) holds its clock high

@@ -318,3 +318,11 @@ def test_hold_exit_orders():
     assert restart > 405.625
     with pytest.raises(ValueError):
         gen.hold_cycle_deck("vdda_first")
+
+
+@pytest.mark.parametrize("order", list(gen.HOLD_ORDERS))
+def test_hold_decks_take_the_nominal_decks_largest_step(order):
+    deck = gen.hold_cycle_deck(order)
+    tran = next(l for l in deck.splitlines() if l.startswith(".tran "))
+    # tick/20 = 0.125 ns, not tick/2
+    assert tran.split()[4] == "0.1250n"

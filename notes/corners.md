@@ -41,7 +41,8 @@ The extracted array's wire load against the estimate (bitline 8.1 against 6 fF, 
 against 8 fF, README) is what the macro benches now carry at every corner.
 
 Hold cycle (project rows at tt in CI), run once at the other ends on the extracted array
-(`signoff sim signoff/mystram.toml hold_cycle --corner C`): ff_hot 32 of 32 bits read after the
-hold, 256 of 256 cells held, highest wordline 36 mV while VDD was down. ss_cold (run of
+(`signoff sim signoff/mystram.toml hold_cycle --corner C`): ff_hot (`--corner ff_hot`; the run's
+date is not recorded, its figures were committed on 2026-12-23 in a6d02d3) 32 of 32 bits read
+after the hold, 256 of 256 cells held, highest wordline 36 mV while VDD was down. ss_cold (run of
 2026-12-23, `--corner ss_cold`, under 10 minutes): 32 of 32 bits, 256 of 256 cells held, highest
 wordline 18.6 mV while VDD was down.
