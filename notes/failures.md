@@ -359,3 +359,27 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     changes: 293 CPU-min (17,243 s user, 313 s sys), 45.6 min wall, figures as before (read SNM
     rows within 0.03 mV; the planted fault read 0 of 4 bits in all 100 column samples). Not met:
     ci_cpu_time stays pending.
+
+## Repairs of the second review
+
+60. **The hold decks stopped in the step trap once the nets across the columns carried wire
+    loads** (`signoff sim signoff/mystram.toml hold_vdd_first --corner tt`, 2026-12-24, extracted
+    array): 'timestep too small' at 6.02 ns, in the reset ticks, with the decks' largest step of
+    tick/2 (1.25 ns). The 8.1 fF loads of spice/mystram.spice were the only change from the hold
+    cycle that CI had run through. Fix: the three hold decks take tick/20 (0.125 ns), the nominal
+    pattern decks' step; hold_vdd_first then ran through (32 of 32 bits, 256 cells held) at
+    14.8 CPU-min against 1.5 before the stop.
+61. **At 35 % CLK duty the start gate reopens after every CLK edge, so a CS hold of 0.5 tick is
+    lost** (`ctrl_duty_lo`, ss_cold, 1.08 V, a copy of the deck at the default reltol with the
+    logic's clk_idle, gclk and ld_en saved, 2026-12-24). CLK falls 0.92 ns after its edge, but
+    pre_n (busy) rises only 1.19 to 1.21 ns after it, so clk_idle = clk OR busy dips to 0.13 to
+    0.36 V in every one of the nine accesses, lowest 1.34 ns after the edge. While it is low the
+    sg13g2_lgcp_1 start gate is open and samples CS again. In the back-to-back accesses CS is still
+    high, but in the last one the deck lowered CS at 0.5 tick (1.25 ns), inside that window: the
+    gate took CS low, the Johnson count was not clocked at tick 4, and pre_n, wlen and wen never
+    fell (strobe_errors 3, the figures withheld). At reltol 1e-4 the same deck passed by a few tens
+    of picoseconds. Fix in the bench: the logic benches now change their inputs 0.4 tick before
+    the edge and hold them 0.6 tick, as the macro benches and the README state; the same copy then
+    met all three rows at the default reltol. Not fixed in the logic: clk to pre_n at ss_cold
+    (1.2 ns) is about the whole high phase even at 50 % duty (1.25 ns), so CS must be held until
+    busy has risen, about 0.55 tick at 35 % duty.
