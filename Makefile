@@ -73,10 +73,12 @@ PFAIL_CORNER ?= ss_cold
 PFAIL_TEMP   ?= -20
 PFAIL_MODEL  := $(BUILD)/signoff/pfail_model
 PFAIL_SEEDS  := $(BUILD)/signoff/pfail_seeds
+PFAIL_JOBS   ?= 2
 
 pfail:
-	signoff sim signoff/mystram.toml model --corner $(PFAIL_CORNER) --out $(PFAIL_MODEL)
-	signoff sim signoff/mystram.toml read_snm write_trip hold_snm --corner $(PFAIL_CORNER) --out $(PFAIL_SEEDS)
+	signoff sim signoff/mystram.toml model --corner $(PFAIL_CORNER) -j $(PFAIL_JOBS) --out $(PFAIL_MODEL)
+	signoff sim signoff/mystram.toml read_snm write_trip hold_snm --corner $(PFAIL_CORNER) -j $(PFAIL_JOBS) \
+		--out $(PFAIL_SEEDS)
 	$(PYTHON) scripts/plot_pfail.py --model $(PFAIL_MODEL)/spec/model/$(PFAIL_CORNER)/model_curve.csv \
 		--samples $(PFAIL_SEEDS)/spec/values.csv --corner $(PFAIL_CORNER) --temp $(PFAIL_TEMP) -o doc/pfail.png \
 		--source "Made by make pfail on $$(date -u +%Y-%m-%d): signoff sim signoff/mystram.toml model, and read_snm write_trip hold_snm with their 40-seed rows, --corner $(PFAIL_CORNER), schematic, commit $$(git rev-parse --short HEAD)"

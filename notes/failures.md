@@ -359,3 +359,27 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     changes: 293 CPU-min (17,243 s user, 313 s sys), 45.6 min wall, figures as before (read SNM
     rows within 0.03 mV; the planted fault read 0 of 4 bits in all 100 column samples). Not met:
     ci_cpu_time stays pending.
+
+## Margin model (`model/`, bench `model`)
+
+40. **Write sweeps of the model started in the wrong state** (model, tt, 0.5 to 0.9 V). With WL
+    high and both bitlines at the supply, a `.nodeset` of q at the deck's first supply left some
+    read-disturbed cells on their metastable point (q and qb about 0.316 V at 0.6 V), and a
+    nodeset at 1.2 V put one cell (0.9 V, NF's `delvto` up) in q = 0. Cause: from a nodeset the
+    operating point of a bistable cell is the Newton solver's choice. Fix: every sweep starts
+    with br at 0 V, where q = 1 is the only state, raises br to the supply over the first tenth
+    of the sweep and then lowers bl; a sweep that does not start in q = 1 is refused.
+41. **A hold run of the model stopped at the snap** (model, fs_hot, 85 C, 0.8 V, PL's `delvto` up
+    two sigma): 'timestep too small' at 5.8 s with the read deck's settings (1 fF on q, chgtol
+    0.1 fC, 20 ms largest step). The stopped transient kept its partial plot, which was written
+    out, and the log's error failed the run. Fix: the hold deck takes the `hold_snm` bench's
+    settings (no load, default chgtol, 10 ms), which ran all 189 hold runs of that corner (47
+    CPU-s in the model run).
+42. **The planted NF fault gave the model no figure** (model on a copy with
+    `tests/faults/nf_gate.patch`, tt and fs_hot). With NF gated by qb the half's low output
+    follows its input up (52 to 81 mV over the sweep at 0.6 V and above in hold), so the
+    extractor refused those curves, the model exited 1, and signoff reported the row as an
+    error at every corner, which is no catch. Fix: a supply whose curves make no butterfly, or
+    whose cell is not written with bl at 0 V, is left out of that margin's fit, named in the log
+    and counted in `supplies_dropped`; ngspice errors and missing, garbled or stopped outputs
+    still fail the run. On the clean cell this drops the write at 0.3 and 0.4 V at sf_cold only.

@@ -1,0 +1,132 @@
+# Margin model
+
+The margin model (`model/`, command bench `model`) estimates the read, write and hold margins of
+one bitcell over mismatch, and their failure probability against supply, from a few nominal
+ngspice runs of `st_half` at the bench's corner. It stands in for Monte Carlo runs far out in the
+tails, where 40 seeds say nothing.
+
+Each margin has two lobes. For the read and hold SNM they are the two lobes of the butterfly
+(Seevinck's largest squares, found by `mystram/snm.py`), and for the write trip they are the bl
+and br sides. Each lobe L is taken as a normal variable. Its mean is the nominal lobe, fitted
+across supply. Its variance is
+
+    sigma_L^2 = sum over devices i and parameters p of (dL/dp_i)^2 sigma_p,i^2
+
+over the ten devices of the cell and their `delvto`, `factuo`, `w` and `l`. The cell's margin is
+the smaller lobe, min(L1, L2). The two lobes share every device, so they are correlated, with
+covariance sum (dL1/dp_i)(dL2/dp_i) sigma_p,i^2. Read and hold lobes come out anti-correlated
+(rho about -0.35 at 0.665 V), write sides correlated (about +0.5).
+
+## Running it
+
+signoff runs the model at every corner as bench `model`:
+
+    signoff sim signoff/mystram.toml model --corner tt
+
+It works in the run folder, prints its figures as `name = number` and exits non-zero when ngspice
+reports an error, an output file is missing, garbled or cut short, or a fit cannot be made.
+`make pfail` draws `doc/pfail.png` at the worst corner, with the transistors' 40-seed rows on it.
+
+## Block runs
+
+Three ngspice decks are run, one process each, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+Every deck loops over the supplies 0.3, 0.4, 0.5, 0.6, 0.8, 0.9, 1.0, 1.1 and 1.2 V. 0.7 V is left
+out, so the 0.7 V figures are predictions. At each supply the nominal circuit is run once, then
+once for each device parameter moved up by two of its sigmas with `alter` on the PSP instance
+inside the PDK's MOS subcircuit (for example `@n.xh.xnl2.nsg13_lv_nmos[delvto]`). All four
+parameters can be altered there, and an altered `w` gives the same curve as a netlist width.
+
+| deck | circuit | sweep | runs a supply |
+|---|---|---|---|
+| `model_read.sp` | one open-loop `st_half`, WL and BL at the supply, 1 fF on q | input 0 to supply and back, 10 s each way | 21 |
+| `model_hold.sp` | one open-loop `st_half`, WL and BL at 0 V | as read | 21 |
+| `model_write.sp` | two `st_half` cross-coupled, WL at the supply | br from 0 V to the supply, then bl down to 0 V, DC steps of 1 mV | 41 |
+
+The butterflies are slow transients, as in the `read_snm` and `hold_snm` benches, because a DC
+sweep of a Schmitt half can land on its unstable middle branch. The second half of the cell is
+the same subcircuit on the same input, so a moved device in half 2 gives the curve that the same
+device gives in half 1, paired the other way round. The write sweep starts with br at 0 V, where
+q = 1 is the only state, and by the cell's mirror symmetry a device of `xr` moves the br side as
+its twin in `xl` moves the bl side.
+
+A supply at which the curves make no butterfly, or at which a cell is not written with bl at 0 V,
+is left out of that margin's fit, named in the log and counted in `supplies_dropped`. A margin
+needs four supplies, and it is never extrapolated beyond them.
+
+## Mismatch
+
+The one-sigma figures are typed in from the IHP SG13G2 ngspice model library, section "ngspice
+mismatch parameters" of its low-voltage MOS mismatch file. `delvto` and `factuo` scale with
+1/sqrt(W L), W and L in um.
+
+| parameter | sg13_lv_nmos | sg13_lv_pmos |
+|---|---|---|
+| `delvto` | 3.9 mV um | 2.2 mV um |
+| `factuo` | 0.005 um | 0.0033 um |
+| `w` | 4 nm | 4 nm |
+| `l` | 2 nm | 2 nm |
+
+## Statistics
+
+The lobes' means, sigmas and correlation are each fitted across supply by a least-squares
+polynomial of degree 4. The mean and sigma of min(L1, L2) follow Clark's closed forms for the
+smaller of two correlated normal variables, and the printed mean - 3 sigma is taken from them,
+as the locked rows take it from 40 seeds. The failure probability is
+
+    P_fail = P(min(L1, L2) < 0) = Phi(-a1) + Phi(-a2) - Phi2(-a1, -a2; rho),  a = mu / sigma
+
+with the bivariate normal Phi2 integrated by Gauss-Legendre quadrature, all in log space. A
+P_fail below 1e-99 prints as 1e-99.
+
+## Printed figures
+
+| figure | meaning |
+|---|---|
+| `read_snm_mean_0v7_mv`, `read_snm_mean_0v665_mv` | mean read SNM of the cell |
+| `read_snm_3s_0v665_mv`, `read_snm_3s_0v7_mv` | read SNM, mean - 3 sigma |
+| `pfail_read_0v665`, `pfail_read_0v7` | P(read SNM < 0) |
+| `write_trip_*`, `pfail_write_*` | the same for the write trip, at 0.7 and 0.665 V |
+| `hold_snm_*`, `pfail_hold_*` | the same for the hold SNM, at 0.4 and 0.3 V |
+| `*_lobe_sigma_*_mv`, `*_lobe_rho_*` | the larger lobe sigma and the lobes' correlation |
+| `*_fit_rms_mv` | RMS residual of the lobe means' fit |
+| `supplies_dropped` | supplies left out of the fits |
+
+## Results
+
+Model figures, from `signoff sim signoff/mystram.toml model --corner C` on 2026-12-24 (model,
+schematic `st_half`, each corner at its own temperature). CPU time is that of the whole command.
+
+| corner | read mean 0.7 V | read -3 sigma 0.665 V | P_fail read 0.665 V | write -3 sigma 0.665 V | P_fail write 0.665 V | hold -3 sigma 0.4 V | hold -3 sigma 0.3 V | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 186.6 mV | 146.9 mV | 6.4e-47 | 175.7 mV | 3.2e-45 | 171.2 mV | 115.9 mV | 139 s |
+| ss_cold | 197.3 mV | 156.1 mV | 6.1e-49 | 103.6 mV | 3.0e-20 | 163.4 mV | 112.9 mV | 163 s |
+| ff_hot | 173.2 mV | 134.6 mV | 2.7e-39 | 247.6 mV | 4.2e-85 | 162.1 mV | 108.7 mV | 151 s |
+| sf_cold | 210.8 mV | 170.2 mV | 1.1e-57 | 103.4 mV | 3.5e-22 | 132.0 mV | 82.5 mV | 151 s |
+| fs_hot | 161.6 mV | 122.8 mV | 5.0e-36 | 254.9 mV | 1.4e-82 | 163.5 mV | 92.4 mV | 151 s |
+
+The hold P_fail at 0.4 V prints the 1e-99 floor at every corner but sf_cold (1.2e-75). At sf_cold
+the write at 0.3 and 0.4 V is left out (`supplies_dropped = 2`) because the cell with AX's
+threshold two sigmas up is not written with bl at 0 V there. Writes happen only at 0.665 V and
+above.
+
+Against the transistors (schematic, 40 seeds):
+
+| figure | model | transistors | transistor run |
+|---|---|---|---|
+| mean read SNM, tt, 0.7 V | 186.57 mV | 185.54 mV | `signoff sim signoff/mystram.toml read_snm --corner tt --samples 40 --at vdd=0.7`, 2026-12-24 |
+| read SNM - 3 sigma, 0.665 V, fs_hot 85 C | 122.8 mV | 127.7 mV | row `read_snm_0v665`, CI run in the README |
+| write trip - 3 sigma, 0.665 V, sf_cold -20 C | 103.4 mV | 98.2 mV | row `write_trip_0v665`, CI run in the README |
+| hold SNM - 3 sigma, 0.4 V, sf_cold -20 C | 132.0 mV | 130.9 mV | row `hold_snm_0v4`, CI run in the README |
+| hold SNM - 3 sigma, 0.3 V, sf_cold -20 C | 82.5 mV | 82.6 mV | row `hold_snm_0v3`, CI run in the README |
+
+The mean read SNM at 0.7 V is 0.56 % off the transistors' (goal `model_read_snm_error_pct`, at
+most 10 %). The model's minimum is some 10 mV below the nominal lobe (195.0 mV at tt, 0.7 V)
+because the two lobes are anti-correlated.
+
+## Limits
+
+The sensitivities are one-sided differences over two sigmas, so a lobe that bends over that
+range is linearised along its secant, and the lobe means are the nominal lobes, with no
+second-order shift. The write sweep's 1 mV step leaves up to 0.5 mV/sigma of noise on the small
+`w`, `l` and `factuo` slopes of the write trip, which adds about 1 % to its variance. The normal
+tails are the model's assumption, and no run checks them beyond 40 seeds.
