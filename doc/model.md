@@ -14,8 +14,8 @@ across supply. Its variance is
 
 over the ten devices of the cell and their `delvto`, `factuo`, `w` and `l`. The cell's margin is
 the smaller lobe, min(L1, L2). The two lobes share every device, so they are correlated, with
-covariance sum (dL1/dp_i)(dL2/dp_i) sigma_p,i^2. Read and hold lobes come out anti-correlated
-(rho about -0.35 at 0.665 V), write sides correlated (about +0.5).
+covariance sum (dL1/dp_i)(dL2/dp_i) sigma_p,i^2. The read lobes come out anti-correlated (rho
+about -0.35 at 0.665 V), as do the hold lobes, and the write sides correlated (about +0.5).
 
 ## Running it
 
@@ -122,6 +122,24 @@ Against the transistors (schematic, 40 seeds):
 The mean read SNM at 0.7 V is 0.56 % off the transistors' (goal `model_read_snm_error_pct`, at
 most 10 %). The model's minimum is some 10 mV below the nominal lobe (195.0 mV at tt, 0.7 V)
 because the two lobes are anti-correlated.
+
+## Planted fault 2
+
+`tests/faults/nf_gate.patch` gates NF by the half's input qb instead of its output q. The low
+output then rises with the input, the hold curves stop being an inverter's at 0.6 V and above
+(those supplies are dropped), and the read SNM falls. Figures from `signoff sim
+signoff/mystram.toml model --corner C` on a copy of commit 4e1a22d with the patch applied
+(model, schematic, 2026-12-24):
+
+| corner | read -3 sigma 0.665 V, fault | without the fault | supplies dropped |
+|---|---|---|---|
+| tt | 79.3 mV | 146.9 mV | 5 |
+| ss_cold | 105.7 mV | 156.1 mV | 5 |
+| ff_hot | 38.1 mV | 134.6 mV | 7 |
+| sf_cold | 120.8 mV | 170.2 mV | 7 |
+| fs_hot | 32.6 mV | 122.8 mV | 10 |
+
+Row `model_read_snm_0v665` (at least 45 mV) fails at ff_hot and fs_hot.
 
 ## Limits
 
