@@ -286,13 +286,15 @@ def main(argv):
         run_deck(text, "model_write", directory)
         decks["write"] = runs
 
-        # Extract the lobes and fit them across supply
+        # Extract the lobes at each supply
         by_mode, dropped = {}, 0
         for mode in MODES:
             by_mode[mode], refused = (write_lobes if mode == "write" else butterfly_lobes)(decks[mode], directory)
             for supply, reason in refused.items():
                 print(f"model: {mode} at {supply:g} V left out, {reason.replace('=', 'is')}", file=sys.stderr)
             dropped += len(refused)
+
+        # Fit them across supply
         curves = {}
         for mode in MODES:
             if len(by_mode[mode]) < MIN_SUPPLIES:

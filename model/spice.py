@@ -28,7 +28,7 @@ class Run:
     output: str
 
 
-def millivolts(volts):
+def supply_tag(volts):
     return f"{volts:.3f}".replace(".", "v")
 
 
@@ -39,11 +39,11 @@ def alter(instance, device, parameter, value):
 def _plan(mode, supplies, devices, steps, halves):
     runs = []
     for supply in supplies:
-        runs.append(Run(supply, "", "", "", 0.0, f"{mode}_{millivolts(supply)}_nominal.txt"))
+        runs.append(Run(supply, "", "", "", 0.0, f"{mode}_{supply_tag(supply)}_nominal.txt"))
         for half in halves:
             for device in devices:
                 for parameter, step in steps(device):
-                    name = f"{mode}_{millivolts(supply)}_{half}_{device.name}_{parameter}_{'up' if step > 0 else 'down'}.txt"
+                    name = f"{mode}_{supply_tag(supply)}_{half}_{device.name}_{parameter}_{'up' if step > 0 else 'down'}.txt"
                     runs.append(Run(supply, half, device.name, parameter, step, name))
     return runs
 

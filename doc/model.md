@@ -120,8 +120,24 @@ Against the transistors (schematic, 40 seeds):
 | hold SNM - 3 sigma, 0.3 V, sf_cold -20 C | 82.5 mV | 82.6 mV | row `hold_snm_0v3`, CI run in the README |
 
 The mean read SNM at 0.7 V is 0.56 % off the transistors' (goal `model_read_snm_error_pct`, at
-most 10 %). The model's minimum is some 10 mV below the nominal lobe (195.0 mV at tt, 0.7 V)
-because the two lobes are anti-correlated.
+most 10 %). The model's minimum lies about 8 mV below the nominal lobe (195.0 mV at tt, 0.7 V)
+because the two lobes are anti-correlated. The 40 seeds of that run give lobe sigmas of 12.9 and
+11.9 mV and a correlation of -0.35, against the model's 12.8 mV and -0.35, but a sigma of the
+minimum of 7.7 mV against the model's 9.7 mV, so the model's mean - 3 sigma of the read SNM is
+about 6 mV lower than the seeds'.
+
+The fits were checked against nominal runs at the left-out supplies (`signoff sim
+signoff/mystram.toml write_trip read_snm hold_snm --corner ss_cold --samples 0 --at
+vdd=0.665,0.7`, schematic, 2026-12-24):
+
+| nominal lobe, ss_cold | fit at 0.665 V | run at 0.665 V | fit at 0.7 V | run at 0.7 V |
+|---|---|---|---|---|
+| read SNM | 194.7 mV | 195.0 mV | 206.0 mV | 206.5 mV |
+| write trip | 157.6 mV | 157.6 mV | 177.9 mV | 179.6 mV |
+| hold SNM | 319.6 mV | 320.2 mV | 336.7 mV | 337.4 mV |
+
+The write trip rises by 15 mV from 0.3 to 0.5 V and by 125 mV from 0.6 to 0.8 V at ss_cold, and
+the fit of that bend leaves an RMS residual of 3.1 mV there (0.5 mV at tt).
 
 ## Planted fault 2
 
