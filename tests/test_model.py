@@ -150,6 +150,28 @@ def test_cell_lobes_pair_the_branches():
     assert margins.cell_lobes(second, first) == pytest.approx((0.45, 0.35), abs=1e-9)
 
 
+def triangle(path, rising, falling, supply=1.0, points=2001):
+    """A half's triangle sweep with sharp rising and falling thresholds."""
+    time_axis = np.linspace(0, 20, points)
+    vin = supply * np.where(time_axis <= 10, time_axis / 10, (20 - time_axis) / 10)
+    threshold = np.where(time_axis <= 10, rising, falling)
+    vout = supply / (1 + np.exp(np.clip((vin - threshold) / 1e-3, -50, 50)))
+    np.savetxt(path, np.column_stack([time_axis, vin, vout]), header="time v(in) v(q)", comments="")
+
+
+def test_butterfly_lobes_use_both_halves(tmp_path):
+    # a device that raises the rising threshold by 50 mV widens lobe 1 in half 1, lobe 2 in half 2
+    k = margins.STEP_SIGMAS
+    triangle(tmp_path / "nominal.txt", 0.40, 0.30)
+    triangle(tmp_path / "shifted.txt", 0.40 + 0.050 * k, 0.30)
+    runs = [Run(1.0, "", "", "", 0.0, "nominal.txt"), Run(1.0, "xh", "xnf", "delvto", 0.01, "shifted.txt")]
+    found, dropped = margins.butterfly_lobes(runs, tmp_path)
+    assert not dropped
+    assert found[1.0].mean == pytest.approx([0.40, 0.40], abs=2e-3)
+    assert found[1.0].sigma == pytest.approx([0.050, 0.050], abs=2e-3)
+    assert found[1.0].covariance[0, 1] == pytest.approx(0.0, abs=1e-5)
+
+
 def write_sweep(path, supply, trip_volts, points=400):
     """A write sweep file: br rises, then bl falls and q flips at trip_volts."""
     s = np.linspace(0, 1.1 * supply, points)
