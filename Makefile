@@ -74,6 +74,7 @@ PFAIL_TEMP   ?= -20
 PFAIL_MODEL  := $(BUILD)/signoff/pfail_model
 PFAIL_SEEDS  := $(BUILD)/signoff/pfail_seeds
 PFAIL_JOBS   ?= 2
+PFAIL_COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
 
 pfail:
 	signoff sim signoff/mystram.toml model --corner $(PFAIL_CORNER) -j $(PFAIL_JOBS) --out $(PFAIL_MODEL)
@@ -81,7 +82,7 @@ pfail:
 		--out $(PFAIL_SEEDS)
 	$(PYTHON) scripts/plot_pfail.py --model $(PFAIL_MODEL)/spec/model/$(PFAIL_CORNER)/model_curve.csv \
 		--samples $(PFAIL_SEEDS)/spec/values.csv --corner $(PFAIL_CORNER) --temp $(PFAIL_TEMP) -o doc/pfail.png \
-		--source "Made by make pfail on $$(date -u +%Y-%m-%d): signoff sim signoff/mystram.toml model, and read_snm write_trip hold_snm with their 40-seed rows, --corner $(PFAIL_CORNER), schematic, commit $$(git rev-parse --short HEAD)"
+		--source "Made by make pfail on $$(date -u +%Y-%m-%d): signoff sim signoff/mystram.toml model, and read_snm write_trip hold_snm with their 40-seed rows, --corner $(PFAIL_CORNER), schematic, commit $(PFAIL_COMMIT)"
 
 pytest:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m pytest -q tests

@@ -139,6 +139,30 @@ vdd=0.665,0.7`, schematic, 2026-12-24):
 The write trip rises by 15 mV from 0.3 to 0.5 V and by 125 mV from 0.6 to 0.8 V at ss_cold, and
 the fit of that bend leaves an RMS residual of 3.1 mV there (0.5 mV at tt).
 
+## P_fail against supply
+
+`make pfail` runs the model and the three margin benches with their 40-seed rows at one corner
+and draws `doc/pfail.png` with `scripts/plot_pfail.py`. Set `PFAIL_CORNER` and `PFAIL_TEMP` to
+draw another corner, and `PFAIL_JOBS` for the cores (2 by default). It takes about 19 CPU-minutes.
+The default corner, ss_cold, is the model's worst: its write P_fail at 0.665 V (3.0e-20) is the
+highest of any margin at its own supply over the five corners.
+
+The committed plot was made by `make pfail PFAIL_JOBS=1` on 2026-12-24 at commit 4e1a22d (model
+and schematic, ss_cold, -20 C). Its figures:
+
+| margin | P_fail at 0.3 V | 0.4 V | 0.5 V | 0.665 V | 0.7 V | P_fail above 1e-6 |
+|---|---|---|---|---|---|---|
+| read | 5.8e-9 | 8.2e-17 | 5.0e-27 | 6.1e-49 | 2.0e-54 | nowhere from 0.3 V |
+| write | 1.9e-3 | 3.2e-3 | 3.4e-5 | 3.0e-20 | 5.1e-27 | up to 0.535 V |
+| hold | 6.3e-70 | below 1e-99 | below 1e-99 | below 1e-99 | below 1e-99 | nowhere from 0.3 V |
+
+The write's figures below 0.5 V carry the fit's bend (its mean - 3 sigma dips to -8 mV near
+0.35 V, between block runs at 66.5 and 71.5 mV). The seeds of that run (-20 C) give,
+with the model's figure in parentheses, a mean - 3 sigma of 161.2 mV (156.1 mV) for the read SNM
+at 0.665 V, 100.9 mV (103.6 mV) for the write trip at 0.665 V, 162.6 mV (163.4 mV) for the hold
+SNM at 0.4 V and 111.7 mV (112.9 mV) at 0.3 V, and a mean read SNM at 0.7 V of 196.7 mV
+(197.3 mV).
+
 ## Planted fault 2
 
 `tests/faults/nf_gate.patch` gates NF by the half's input qb instead of its output q. The low
