@@ -24,7 +24,8 @@ signoff runs the model at every corner as bench `model`:
     signoff sim signoff/mystram.toml model --corner tt
 
 It works in the run folder, prints its figures as `name = number` and exits non-zero when ngspice
-reports an error, an output file is missing, garbled or cut short, or a fit cannot be made.
+reports an error or an output file is missing, garbled or cut short. It takes 2.3 to 2.8
+CPU-minutes a corner, in three ngspice processes of one thread each.
 `make pfail` draws `doc/pfail.png` at the worst corner, with the transistors' 40-seed rows on it.
 
 ## Block runs
@@ -51,7 +52,8 @@ its twin in `xl` moves the bl side.
 
 A supply at which the curves make no butterfly, or at which a cell is not written with bl at 0 V,
 is left out of that margin's fit, named in the log and counted in `supplies_dropped`. A margin
-needs four supplies, and it is never extrapolated beyond them.
+needs four supplies, and it is never extrapolated beyond them: a margin or a supply outside its
+fit prints no figures, so a row on them fails for want of a value.
 
 ## Mismatch
 
@@ -94,7 +96,8 @@ P_fail below 1e-99 prints as 1e-99.
 ## Results
 
 Model figures, from `signoff sim signoff/mystram.toml model --corner C` on 2026-12-24 (model,
-schematic `st_half`, each corner at its own temperature). CPU time is that of the whole command.
+schematic `st_half`, each corner at its own temperature). CPU time is that of the whole command
+on a shared machine; a rerun at tt took 166 s.
 
 | corner | read mean 0.7 V | read -3 sigma 0.665 V | P_fail read 0.665 V | write -3 sigma 0.665 V | P_fail write 0.665 V | hold -3 sigma 0.4 V | hold -3 sigma 0.3 V | CPU |
 |---|---|---|---|---|---|---|---|---|
