@@ -400,3 +400,13 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     another order than the macro's instance, and a CTS dummy load has no output pin in the
     netlist. Fix: v2spice takes the expected port order when the names match exactly, and an
     output pin may be left out (an input pin still may not).
+57. **The routed logic raised the read energy from 2.18 to 2.46 pJ** (`signoff sim
+    signoff/mystram.toml pattern_nom --corner tt`, 2026-12-24: 128 bits, 2.748 ns, 2.464 pJ;
+    ctrl_check at tt: the logic's read frame 1.60 pJ against 1.41). The extracted wire
+    capacitance is most of it: about 82 fF on the sequencer and strobe nets that switch in every
+    read, 9.1 fF on `clk`, 5 to 10 fF on most ports, because the platform's power grid needs a
+    core about 67 um wide (item 51) and the ports sit on its edge. Not fixed: a smaller block
+    needs a power grid of its own and pins placed next to the periphery. The same run took 48.6
+    CPU-minutes against 18 to 22 with the Yosys netlist, on a machine running 10 jobs on 8 cores,
+    so how much of that is the netlist is not known.
+
