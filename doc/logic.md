@@ -89,7 +89,8 @@ on `rstn` and one hold buffer (`sg13g2_dlygate4sd3_1` on `j[3]`). The 110 net ca
 up to 0.40 pF.
 
 The macro with the routed netlist, against the Yosys netlist it replaces (schematic periphery,
-extracted array, tt, 1.2 V, runs of 2026-12-24):
+extracted array, tt, 1.2 V). The Yosys column comes from the CI runs named in the README, the
+routed one from the runs of 2026-12-24 named below.
 
 | figure | Yosys netlist | routed netlist |
 |---|---|---|
