@@ -46,3 +46,19 @@ date is not recorded, its figures were committed on 2026-12-23 in a6d02d3) 32 of
 after the hold, 256 of 256 cells held, highest wordline 36 mV while VDD was down. ss_cold (run of
 2026-12-23, `--corner ss_cold`, under 10 minutes): 32 of 32 bits, 256 of 256 cells held, highest
 wordline 18.6 mV while VDD was down.
+
+## Supply skew and hold exit orders in the macro
+
+Each run once, on 2026-12-24, extracted array with the 8.1 fF wire loads of the nets across the
+columns, on a machine loaded beyond its 8 cores (so the CPU times are high by about a fifth).
+
+| run | figures | CPU |
+|---|---|---|
+| `signoff sim signoff/mystram.toml pattern_lv --corner sf_cold --at vdda=0.735` (VDD 0.665 V, VDDA 0.735 V, row pattern_lv_skew) | 128 of 128 bits, wl_wrong 0, no missing edge, access 27.7 ns, read 0.690 pJ (VDDA 0.3 fJ of it) | 45.8 min |
+| `signoff sim signoff/mystram.toml hold_vdd_first --corner tt` (VDDA back after VDD) | 32 of 32 bits, 256 cells held, highest wordline 18.1 mV while VDD was down | 14.8 min |
+| `signoff sim signoff/mystram.toml hold_vdda_late --corner tt` (VDDA back after RSTN rises) | 32 of 32 bits, 256 cells held, highest wordline 18.1 mV | 20.9 min |
+| `signoff sim signoff/mystram.toml hold_cycle --corner tt` (both together, 0.125 ns step) | 32 of 32 bits, 256 cells held, highest wordline 48.5 mV | 18.2 min |
+
+The hold_vdd_first figures come from a copy of the project whose deck differed from the committed
+one in two comment lines only. In both new orders the array sits at 0.4 V for up to 60 ns with
+VDD, the wordline drivers and the precharge up, and no cell lost its state.

@@ -382,4 +382,7 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     the edge and hold them 0.6 tick, as the macro benches and the README state; the same copy then
     met all three rows at the default reltol. Not fixed in the logic: clk to pre_n at ss_cold
     (1.2 ns) is about the whole high phase even at 50 % duty (1.25 ns), so CS must be held until
-    busy has risen, about 0.55 tick at 35 % duty.
+    busy has risen, about 0.55 tick at 35 % duty. The committed decks (reltol 1e-4, 0.6-tick
+    hold) met every row: `signoff sim signoff/mystram.toml ctrl_duty_lo --corner ss_cold` and
+    `ctrl_duty_hi` at ss_cold, 0 strobe errors, glitches and value errors each (10.1 and 9.3
+    CPU-min on a loaded machine, 2026-12-24).
