@@ -55,10 +55,9 @@ columns, on a machine loaded beyond its 8 cores (so the CPU times are high by ab
 | run | figures | CPU |
 |---|---|---|
 | `signoff sim signoff/mystram.toml pattern_lv --corner sf_cold --at vdda=0.735` (VDD 0.665 V, VDDA 0.735 V, row pattern_lv_skew) | 128 of 128 bits, wl_wrong 0, no missing edge, access 27.7 ns, read 0.690 pJ (VDDA 0.3 fJ of it) | 45.8 min |
-| `signoff sim signoff/mystram.toml hold_vdd_first --corner tt` (VDDA back after VDD) | 32 of 32 bits, 256 cells held, highest wordline 18.1 mV while VDD was down | 14.8 min |
+| `signoff sim signoff/mystram.toml hold_vdd_first --corner tt` (VDDA back after VDD) | 32 of 32 bits, 256 cells held, highest wordline 18.1 mV while VDD was down | 18.1 min |
 | `signoff sim signoff/mystram.toml hold_vdda_late --corner tt` (VDDA back after RSTN rises) | 32 of 32 bits, 256 cells held, highest wordline 18.1 mV | 20.9 min |
 | `signoff sim signoff/mystram.toml hold_cycle --corner tt` (both together, 0.125 ns step) | 32 of 32 bits, 256 cells held, highest wordline 48.5 mV | 18.2 min |
 
-The hold_vdd_first figures come from a copy of the project whose deck differed from the committed
-one in two comment lines only. In both new orders the array sits at 0.4 V for up to 60 ns with
+In both new orders the array sits at 0.4 V for up to 60 ns with
 VDD, the wordline drivers and the precharge up, and no cell lost its state.
