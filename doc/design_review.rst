@@ -2,7 +2,8 @@ Design review table
 ===================
 
 The project's one table of design-review findings: the review of the plan (DR1 to DR7), the second
-review of the plan (S1, S2) and the review of the first phase (R1 to R9). Each row gives the failing
+review of the plan (S1, S2), the review of the first phase (R1 to R9) and the review of the second
+phase (P1 to P10, and its small items). Each row gives the failing
 case, its severity (high: a wrong read or write or a missed limit; medium: a check that could pass
 a wrong circuit; low: wording, claims, tests), the fix or the reason for none, the test or run that
 covers it, and its status. Figures are schematic unless marked extracted, each from the run named
@@ -154,3 +155,100 @@ README).
        so their ``plan_*`` rows left ``signoff/pending``
      - this file
      - closed
+   * - P1
+     - R2 not closed at the top level: ``ra1``/``ra3`` swapped on ``xdec`` and ``wd2``/``wd4`` on
+       ``xcol2``/``xcol4`` left ``pattern_nom`` at 128 bits, word 16, ``wl_wrong`` 0
+     - medium
+     - Deck ``wiring_nom`` (generated): rows 1, 2, 4 and 8 written with 00FFh, 0F0Fh, 3333h and
+       5555h, so every column has its own 4-bit code, read back and scored by level, with every
+       wordline checked in every access
+     - rows ``wiring_nom_bits`` and ``wiring_nom_wl_wrong`` (tt); both swaps run once on copies
+       (notes/review_runs.md)
+     - met: 64 of 64 bits, ``wl_wrong`` 0 (tt, extracted, 2026-12-24); the address swap gives
+       ``wl_wrong`` 4 and 4 missing wordline edges, the data swap 60 of 64 bits, so both rows fail
+   * - P2
+     - The macro's retention count passed an unpowered array (``vvdda vdda 0 0``: 256 cells held),
+       since its threshold was a fifth of v(vdda)
+     - medium
+     - Threshold from a reference source of its own (``vref``, the bench's ``{vdd}``) in
+       ``standby`` and the three hold decks, as in ``array_standby``
+     - row ``standby_retention`` (ff_hot, 0.4 V); the unpowered case run once on a copy
+       (notes/review_runs.md)
+     - met: 256 cells, 0.213 uA (ff_hot, 0.4 V, extracted, 2026-12-24); with VDDA at 0 V, 0 cells
+       held and no current printed, so ``standby_retention`` and ``standby_0v4`` fail
+   * - P3
+     - ``pattern_lv`` at sf_cold stopped at 0.518 us with 'timestep too small'
+     - high
+     - Largest step 0.35 ns in ``pattern_lv`` (commit 985603a)
+     - row ``pattern_lv`` at every corner
+     - fixed: all five corners ran through with 128 bits each in the review's reruns; at sf_cold
+       with VDDA at 0.735 V the deck also ran through (P4); the CI run with the 0.35 ns deck is to come
+   * - P4
+     - Every macro deck tied VDDA to VDD, and the hold cycle brought both back together
+     - high
+     - ``pattern_lv`` takes VDDA as its own parameter (default ``{vlv}``); decks
+       ``hold_vdd_first`` (VDDA ramps back after VDD is up, then CLK and RSTN) and
+       ``hold_vdda_late`` (VDD back, CLK running, RSTN released, then VDDA, up at least two ticks
+       before the first read)
+     - rows ``pattern_lv_skew`` (sf_cold, VDD 0.665 V, VDDA 0.735 V), ``hold_vdd_first_bits``,
+       ``hold_vdd_first_cells``, ``hold_vdda_late_bits``, ``hold_vdda_late_cells`` (tt)
+     - met at the first attempt (extracted, 2026-12-24): the skewed pattern 128 of 128 bits,
+       ``wl_wrong`` 0, access 27.7 ns at sf_cold; VDD first and VDDA late each 32 of 32 bits and 256
+       cells held at tt (notes/corners.md)
+   * - P5
+     - ``pre_n``, ``sae``, ``wen``, ``wlen``, ``ra`` and the buffered clock cross the 16 columns
+       with no wire load, so the read energy is optimistic
+     - medium
+     - 8.1 fF on each of the nine nets in ``spice/mystram.spice``: Metal3 at 0.20 um, 92 aF/um from
+       the kit's tech LEF, over the array's 87.84 um; the logic's own nets take the flow's
+       extracted values with its routed netlist (S1)
+     - row ``read_energy_nom``; every macro deck
+     - built; the read energy with these loads has no figure yet: ``pattern_nom`` at tt ran past 48
+       CPU-min on 2026-12-24 without an end, against 17 to 22 before (the hold decks, also
+       slower with them, needed a smaller step: notes/failures.md item 60)
+   * - P6
+     - The wordline is unstrapped poly (about 4.7 kOhm over 87.8 um) and no netlist carries its
+       resistance; the far column's wordline lags the near one by 60 to 70 ps at 0.7 V
+     - medium
+     - Strap the wordline in metal, poly only to the gates
+     - drc, lvs and pex of the array; the macro benches
+     - open: comes with the next layout work
+   * - P7
+     - No edge dummies: the 32 cells of the edge columns face empty field on one side
+       (extracted q/qb asymmetry 6.1 % there against 7.5 % inside)
+     - medium
+     - Dummy columns (and rows where the tiling needs them), shorted or kept in the schematic
+     - drc and lvs of the array
+     - open: comes with the next layout work
+   * - P8
+     - The storage nodes' wiring is not matched (q on Metal1, qb through Metal2: 1,395 against
+       1,500 aF in an interior cell)
+     - medium
+     - Match q and qb, or show the asymmetry's effect on a dynamic read and write at low voltage
+     - column or macro bench on the extracted array
+     - open: comes with the next layout work
+   * - P9
+     - Three quarters of the bitline capacitance (5.96 of 8.10 fF) is the vss shield 0.24 um away
+     - low
+     - Choose the bitline spacing for energy, speed and coupling, and record the choice
+     - extracted bitline capacitance, ``read_energy_nom``
+     - open: comes with the next layout work
+   * - P10
+     - Diffusion steps 0.07 um from the gates of NF, PL and NL2's drain
+     - low
+     - Keep the steps 0.23 um from these gates, or record why not
+     - drc; the margin rows unchanged
+     - open: comes with the next layout work
+   * - small
+     - Wording and small slips: the pending list's header, the logic benches' 0.5-tick hold of CS,
+       ``column_lv``'s claim that every read flips Q, ``make pattern``'s time, a redefined
+       ``sg13g2_inv_1`` in every macro run, an undated hold-cycle run, energy measures without a
+       sentinel, the logic's energy share in ``rtl/mystram_ctrl.sv``, the duty-limit deck at the
+       default reltol
+     - low
+     - Logic benches hold 0.6 tick (the default-reltol stop was the start gate reopening while
+       CS fell, notes/failures.md item 61); comments, Makefile and notes corrected; ``e_vdda`` and
+       ``q_pins`` start from a sentinel; the redefinition comes from the sign-off command's cell
+       list, not from the project
+     - rows ``ctrl_duty_lo_*`` and ``ctrl_duty_hi_*`` (ss_cold); pytest
+     - closed, except the logic's start-gate margin and the redefinition (``signoff/pending``)
