@@ -7,7 +7,7 @@
 * mode). Inputs come from PWL through sg13g2_inv_2 drivers on their own supplies (clk alone on
 * vbck), with edges of tick/25, and change 0.4 tick before the CLK edge that samples them, so
 * each is held 0.6 tick after the edge before, as in the macro benches. At 35 % duty and ss_cold
-* a 0.5-tick hold of CS lost the last access at the default reltol (notes/failures.md, item 61).
+* a 0.5-tick hold of CS lost the last access at the default reltol (notes/failures.md, item 44).
 * Outputs carry the macro's loads.
 *   tick  4 read,  a = 5,  mode 0, sdn 0 (sdl 3)   -> end tick E = 2 ; mode/sdn/sdl change at tick 5.6
 *   tick 12 read,  a = 10, mode 1, sdl 4 (sdn 1)   -> E = 6          ; back to back, cs held high

@@ -761,7 +761,7 @@ def hold_cycle_deck(order="together"):
     L += [
         ".options method=gear klu",
         "* Largest step tick/20, as in pattern_nom: with tick/2 and the wire loads of the nets across",
-        "* the columns, the run stopped with 'timestep too small' at 6 ns (notes/failures.md, item 60)",
+        "* the columns, the run stopped with 'timestep too small' at 6 ns (notes/failures.md, item 43)",
         f".tran {fmt(tick / 20)} {fmt(t_end)} 0 {fmt(tick / 20)} uic",
         ".control",
         "save vdd vdda vref " + " ".join(f"q{i}" for i in range(N_BITS)) + " "

@@ -205,7 +205,7 @@ README).
      - row ``read_energy_nom``; every macro deck
      - built; the read energy with these loads has no figure yet: ``pattern_nom`` at tt ran past 48
        CPU-min on 2026-12-24 without an end, against 17 to 22 before (the hold decks, also
-       slower with them, needed a smaller step: notes/failures.md item 60)
+       slower with them, needed a smaller step: notes/failures.md item 43)
    * - P6
      - The wordline is unstrapped poly (about 4.7 kOhm over 87.8 um) and no netlist carries its
        resistance; the far column's wordline lags the near one by 60 to 70 ps at 0.7 V
@@ -247,7 +247,7 @@ README).
        default reltol
      - low
      - Logic benches hold 0.6 tick (the default-reltol stop was the start gate reopening while
-       CS fell, notes/failures.md item 61); comments, Makefile and notes corrected; ``e_vdda`` and
+       CS fell, notes/failures.md item 44); comments, Makefile and notes corrected; ``e_vdda`` and
        ``q_pins`` start from a sentinel; the redefinition comes from the sign-off command's cell
        list, not from the project
      - rows ``ctrl_duty_lo_*`` and ``ctrl_duty_hi_*`` (ss_cold); pytest

@@ -9,12 +9,12 @@ macro serves two speeds, picked by the MODE pin: nominal mode at 1.08 to 1.32 V 
 low-voltage mode at 0.665 to 0.735 V and 5 MHz. In hold mode only the array supply VDDA stays up,
 down to 0.4 V, with the wordlines low and the periphery off.
 
-This is the second phase: every block as schematic transistors, the control logic synthesised to
-the kit's standard cells and simulated as their transistors, the bitcell and its 16 x 16 array
-drawn (gdstk), DRC-clean and LVS-matched, and the macro benches run on the extracted array; the
-corners, mismatch and the design review's cases (R1 to R9, `doc/design_review.rst`) closed or
-listed in `signoff/pending`. The margin model, the logic's own bench and flow, and the datasheet
-come next.
+Every block is built: the schematic transistors of the periphery, the drawn, DRC-clean and
+LVS-matched 16 x 16 array simulated as its extracted netlist, the control logic placed and routed
+by the kit's stock OpenROAD flow and simulated as its routed netlist with extracted wire
+capacitance, the statistical margin model of the bitcell (`model/`), the logic's Icarus testbench
+(`tb/`) and the datasheet (`doc/datasheet.md`). The design reviews' cases (DR1 to DR7, S1, S2, R1
+to R9, P1 to P10) are in `doc/design_review.rst`; what is not met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -44,8 +44,8 @@ come next.
 | `mystram_pre` | `spice/mystram_pre.spice` | PMOS precharge and equaliser |
 | `mystram_wd` | `spice/mystram_wd.spice` | NMOS write driver |
 | `mystram_sa` | `spice/mystram_sa.spice` | NMOS-input StrongARM latch, NAND SR latch, Q buffer |
-| `mystram_ctrl` | `rtl/mystram_ctrl.sv` -> `build/ctrl/mystram_ctrl.spice` | the 8-tick access sequencer, synthesised by Yosys to `sg13g2_*` cells |
-| `mystram` | `spice/mystram.spice` | the top: wiring and the CLK input buffer |
+| `mystram_ctrl` | `rtl/mystram_ctrl.sv` -> `flow/run.sh` (ORFS) -> `build/ctrl/mystram_ctrl.spice` | the 8-tick access sequencer, placed and routed by the kit's stock OpenROAD flow; the macro simulates its routed netlist with extracted wire capacitance |
+| `mystram` | `spice/mystram.spice` | the top: wiring, the CLK input buffer, and the estimated wire loads of the nets across the columns |
 
 ## Results
 
@@ -125,12 +125,18 @@ Other figures:
   missed, 0.2 and 0.25 taken), and below 0.4 tick at ss_cold, 0.665 V (0.2 tick missed, 0.4 taken)
   (`signoff sim signoff/mystram.toml ctrl_setup --corner ss_cold --at su=... --at duty=0.5`, with
   `--at vdd=0.665` for low voltage; schematic).
-- **Hold.** The inputs stay for 0.6 tick after the sampling edge in every bench (1.5 ns nominal,
-  15 ns low voltage); a shorter hold was not run.
+- **Hold.** The inputs stay for 0.6 tick after the sampling edge in every bench, the logic's
+  own benches included (1.5 ns nominal, 15 ns low voltage). It is needed: at ss_cold, 1.08 V and
+  35 % duty the start gate samples CS again until the logic's busy signal has risen, about 1.2 ns
+  after the edge, and a CS that fell at 0.5 tick ended the access early (notes/failures.md, item
+  44).
 - **CLK duty cycle.** 35 % to 65 % high: rows `ctrl_duty_lo_*` and `ctrl_duty_hi_*` run the whole
   `ctrl_check` sequence at both limits at ss_cold, 1.08 V (schematic). The one-write bench takes the
   write at 20, 30 and 70 % and misses it at 80 % (ss_cold, 1.08 V, 0.4 tick of set-up): with CLK
   high for most of the tick, the low phase in which the input latches open is too short.
+- **Hold exit.** VDDA may come back from 0.4 V together with VDD, after it, or after RSTN is
+  released, before the first access (rows `hold_cycle_*`, `hold_vdd_first_*`,
+  `hold_vdda_late_*`, tt, extracted).
 - **MODE, SDN and SDL** change only between accesses. **Q** is undefined until the first read
   after power-up or hold.
 
@@ -192,24 +198,28 @@ sf_cold through costs more or stops another corner.
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`); it is
 not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off:
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is not a
-sign-off. It also needs ngspice 45, Yosys, python3 and the IHP SG13G2 kit under `$PDK_ROOT`.
+sign-off. It also needs ngspice 45, OpenROAD-flow-scripts in `$FLOW_HOME` (with its Yosys and
+OpenROAD), Icarus Verilog, python3 and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 On a fresh machine two commands do all set-up:
 
     make pattern    # the main job: the macro writes and reads its pattern at 0.7 V, 5 MHz, tt
-    make test       # installs pytest, numpy and gdstk, builds the logic and the array's GDS, runs
-                    # pytest, `signoff run` whole on each configuration in signoff/, then prints
-                    # signoff/pending (what .ci/run calls)
+    make test       # installs pytest, numpy, gdstk and matplotlib, runs the logic's flow and
+                    # the array's GDS, runs pytest, `signoff run` whole on each configuration in
+                    # signoff/, then prints signoff/pending (what .ci/run calls)
 
 While designing, one bench at one corner: `signoff sim signoff/mystram.toml BENCH --corner tt`.
 `python3 benches/gen_benches.py` rewrites the generated macro benches (`pattern_lv`, `pattern_nom`,
-`pattern_nom_blocks`, `standby`, `hold_cycle`); `make benches` fails if a committed one differs
-from what it writes.
+`pattern_nom_blocks`, `wiring_nom`, `standby`, `hold_cycle`, `hold_vdd_first`, `hold_vdda_late`);
+`make benches` fails if a committed one differs from what it writes. Outside CI, `make pfail`
+draws the model's P_fail against supply and `make plots` the datasheet's other curves.
 
 ## Files
 
 - `spice/`: the blocks, one file each, sizes with their reasons beside the devices.
-- `rtl/mystram_ctrl.sv`, `rtl/synth.tcl`, `scripts/v2spice.py`: the logic and its netlist to SPICE.
+- `rtl/mystram_ctrl.sv`, `tb/`, `flow/`, `scripts/v2spice.py`, `scripts/flow_report.py`: the
+  logic, its Icarus testbench, its OpenROAD flow and its routed netlist to SPICE (`doc/logic.md`).
+- `model/`: the bitcell's statistical margin model, bench `model` (`doc/model.md`).
 - `benches/`: plain ngspice decks named by the lock's rows; `gen_benches.py` writes the macro decks.
 - `mystram/snm.py`: the SNM extractor (largest square per lobe, E. Seevinck, F. List, J. Lohstroh,
   "Static noise margin analysis of MOS SRAM cells", IEEE JSSC, 1987), tested in `tests/`.
@@ -217,7 +227,9 @@ from what it writes.
 - `signoff/`: the locked limits (copied unchanged), the project's configuration, and `pending`.
 - `layout/mystram_array.py`: the bitcell and the 16 x 16 array in gdstk (`make layout`);
   `layout/plot_layout.py` draws the two pictures in `doc/` (`make layout-png`).
-- `doc/design_review.rst`: the one review table (DR1 to DR7, S1, S2, R1 to R9) with the test or run
+- `doc/datasheet.md`: the user's datasheet; `doc/plots.py` and `scripts/plot_pfail.py` draw its
+  plots.
+- `doc/design_review.rst`: the one review table (DR1 to DR7, S1, S2, R1 to R9, P1 to P10) with the test or run
   that covers each case; `notes/failures.md`: design failures with cause and fix;
   `notes/corners.md`: the crossings of corners (`make crossings`, outside CI).
 - `tests/faults/`: the planted faults, each a patch that says in its first lines that it is a

@@ -36,7 +36,7 @@ every sampled tick). Run of 2026-12-24 (`make logic-tb`): 416 accesses, 17,178 c
 `failures = 0`, `x_outputs = 0`, 0.6 s.
 
 Note that RSTN must not fall inside an access. The reset clears `ra` while `wlen` is still high,
-which opens a second row for a gate delay (notes/failures.md, item 50).
+which opens a second row for a gate delay (notes/failures.md, item 35).
 
 ## Flow
 
