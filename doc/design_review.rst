@@ -203,9 +203,9 @@ README).
        the kit's tech LEF, over the array's 87.84 um; the logic's own nets take the flow's
        extracted values with its routed netlist (S1)
      - row ``read_energy_nom``; every macro deck
-     - built; the read energy with these loads has no figure yet: ``pattern_nom`` at tt ran past 48
-       CPU-min on 2026-12-24 without an end, against 17 to 22 before (the hold decks, also
-       slower with them, needed a smaller step: notes/failures.md item 60)
+     - open: with the loads the read takes 2.32 pJ against 2.18 (``pattern_nom``, tt, extracted,
+       2026-12-24: 128 bits, word 16, access 2.68 ns), so ``read_energy_nom`` misses by more
+       (notes/failures.md item 62); the hold decks needed a smaller step (item 60)
    * - P6
      - The wordline is unstrapped poly (about 4.7 kOhm over 87.8 um) and no netlist carries its
        resistance; the far column's wordline lags the near one by 60 to 70 ps at 0.7 V

@@ -386,3 +386,11 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     hold) met every row: `signoff sim signoff/mystram.toml ctrl_duty_lo --corner ss_cold` and
     `ctrl_duty_hi` at ss_cold, 0 strobe errors, glitches and value errors each (10.1 and 9.3
     CPU-min on a loaded machine, 2026-12-24).
+62. **With wire loads on the nets across the columns the read takes 2.32 pJ** (`signoff sim
+    signoff/mystram.toml pattern_nom --corner tt`, 2026-12-24, extracted array; 2.18 pJ without
+    them). Cause: 8.1 fF on each of clki, pre_n, sae, wen, wlen and ra0 to ra3 (a Metal3 line over
+    the array's width), charged at 1.2 V: clki eight times an access, pre_n, sae and wlen once
+    each, about 0.14 pJ in all. The other figures held: 128 of 128 bits, word 16 of 16, wl_wrong
+    0, access 2.68 ns (2.72 before). Not fixed: read_energy_nom stays missed. The run took 51
+    CPU-min against 17 to 22 before, on a machine loaded beyond its 8 cores throughout, so the
+    loads' own share of that is not known.
