@@ -467,23 +467,31 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     hold) met every row: `signoff sim signoff/mystram.toml ctrl_duty_lo --corner ss_cold` and
     `ctrl_duty_hi` at ss_cold, 0 strobe errors, glitches and value errors each (10.1 and 9.3
     CPU-min on a loaded machine, 2026-12-24).
+45. **With wire loads on the nets across the columns the read takes 2.32 pJ** (`signoff sim
+    signoff/mystram.toml pattern_nom --corner tt`, 2026-12-24, extracted array; 2.18 pJ without
+    them). Cause: 8.1 fF on each of clki, pre_n, sae, wen, wlen and ra0 to ra3 (a Metal3 line over
+    the array's width), charged at 1.2 V: clki eight times an access, pre_n, sae and wlen once
+    each, about 0.14 pJ in all. The other figures held: 128 of 128 bits, word 16 of 16, wl_wrong
+    0, access 2.68 ns (2.72 before). Not fixed: read_energy_nom stays missed. The run took 51
+    CPU-min against 17 to 22 before, on a machine loaded beyond its 8 cores throughout, so the
+    loads' own share of that is not known.
 
 ## Margin model (`model/`, bench `model`)
 
-45. **Write sweeps of the model started in the wrong state** (model, tt, 0.5 to 0.9 V). With WL
+46. **Write sweeps of the model started in the wrong state** (model, tt, 0.5 to 0.9 V). With WL
     high and both bitlines at the supply, a `.nodeset` of q at the deck's first supply left some
     read-disturbed cells on their metastable point (q and qb about 0.316 V at 0.6 V), and a
     nodeset at 1.2 V put one cell (0.9 V, NF's `delvto` up) in q = 0. Cause: from a nodeset the
     operating point of a bistable cell is the Newton solver's choice. Fix: every sweep starts
     with br at 0 V, where q = 1 is the only state, raises br to the supply over the first tenth
     of the sweep and then lowers bl; a sweep that does not start in q = 1 is refused.
-46. **A hold run of the model stopped at the snap** (model, fs_hot, 85 C, 0.8 V, PL's `delvto` up
+47. **A hold run of the model stopped at the snap** (model, fs_hot, 85 C, 0.8 V, PL's `delvto` up
     two sigma): 'timestep too small' at 5.8 s with the read deck's settings (1 fF on q, chgtol
     0.1 fC, 20 ms largest step). The stopped transient kept its partial plot, which was written
     out, and the log's error failed the run. Fix: the hold deck takes the `hold_snm` bench's
     settings (no load, default chgtol, 10 ms), which ran all 189 hold runs of that corner (47
     CPU-s in the model run).
-47. **The planted NF fault gave the model no figure** (model on a copy with
+48. **The planted NF fault gave the model no figure** (model on a copy with
     `tests/faults/nf_gate.patch`, tt and fs_hot). With NF gated by qb the half's low output
     follows its input up (52 to 81 mV over the sweep at 0.6 V and above in hold), so the
     extractor refused those curves, the model exited 1, and signoff reported the row as an
