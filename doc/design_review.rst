@@ -40,16 +40,19 @@ README).
    * - DR3
      - A model linearising the minimum of two lobes has no spread
      - high
-     - Extractor returns both lobes; the model (per-lobe sensitivities) comes with the next part
-     - pytest ``tests/test_snm.py``; rows ``model_*``
-     - extractor closed; model not built (``signoff/pending``)
+     - Extractor returns both lobes; the model (``model/``) takes each lobe's sensitivities and the
+       minimum of the two correlated lobes
+     - pytest ``tests/test_snm.py`` and ``tests/test_model.py``; rows ``model_*``; fault ``nf_gate``
+     - closed: ``model_read_snm_0v665`` met at every corner (122.8 mV at fs_hot), the mean at 0.7 V
+       within 0.6 % of the 40 seeds (doc/model.md)
    * - DR4
      - The sense code read live can skip the end tick
      - high
      - Selected code latched at tick 0; strobes cleared at tick 7 whatever the code
      - ``ctrl_check`` (codes changing mid-access), rows ``ctrl_duty_*``; the Icarus bench case and
        fault 4 come with the logic bench
-     - logic closed; bench and fault not built (``signoff/pending``)
+     - closed: the Icarus testbench (``tb/``) changes MODE, SDN and SDL inside accesses (rows
+       ``logic_failures``, ``logic_reset_x``), and fault ``code_mode`` fails ``logic_failures``
    * - DR5
      - CI time does not add up (17 macro runs, 200 column runs)
      - medium
@@ -79,7 +82,9 @@ README).
      - medium
      - Take the flow's final netlist into the macro benches once the flow exists
      - the flow's netlist in ``pattern_lv`` and ``read_energy_nom``
-     - not built (``signoff/pending``: ``ctrl_netlist_from_flow``)
+     - closed: the macro simulates the flow's routed netlist with its extracted capacitance
+       (doc/logic.md); ``pattern_lv`` at every corner with it (notes/failures.md item 34); the read
+       energy rose 0.28 pJ with it (item 42)
    * - S2
      - The control structure exceeds the read energy by the plan's own flop figures
      - high
@@ -181,8 +186,9 @@ README).
      - high
      - Largest step 0.35 ns in ``pattern_lv`` (commit 985603a)
      - row ``pattern_lv`` at every corner
-     - fixed: all five corners ran through with 128 bits each in the review's reruns; at sf_cold
-       with VDDA at 0.735 V the deck also ran through (P4); the CI run with the 0.35 ns deck is to come
+     - fixed: all five corners ran through with 128 bits each, with the routed logic and the wire
+       loads (``signoff sim``, 2026-12-24, notes/failures.md item 34) and in the CI run named in the
+       README; at sf_cold with VDDA at 0.735 V the deck also ran through (P4)
    * - P4
      - Every macro deck tied VDDA to VDD, and the hold cycle brought both back together
      - high
