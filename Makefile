@@ -59,9 +59,10 @@ layout-png: $(BUILD)/gds/mystram_array.gds layout/plot_layout.py
 benches:
 	$(PYTHON) benches/gen_benches.py --check
 
+# VDDA is set to tt's vlv: otherwise row pattern_lv_skew's VDDA of 0.735 V adds a second run
 pattern: ctrl layout
 	@echo "pattern_lv at tt, 0.7 V, on one core: about 23 minutes, silent until ngspice ends"
-	signoff sim signoff/mystram.toml pattern_lv --corner tt
+	signoff sim signoff/mystram.toml pattern_lv --corner tt --at vdda=0.7
 
 # each block's shortest bench at the crossings the five corners leave out (outside CI)
 crossings: ctrl layout
