@@ -422,9 +422,10 @@ def scoring_loop(tick, blocks=False):
         "          end",
         "        end",
         "      end",
+        "      * -1 marks a failed measure; a low Q can settle a few nV below 0 V",
         "      let v_q = -1",
         "      meas tran v_q find v(q$b) at=$&t_sample",
-        "      if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ge 0 and v_q lt vlo)",
+        "      if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ne -1 and v_q lt vlo)",
         "        if kind eq 2",
         "          let bits_ok = bits_ok + 1",
         "        end",
@@ -784,9 +785,10 @@ def hold_cycle_deck(order="together"):
         L.append(f"let w = {word}")
         L.append(f"foreach b {' '.join(str(i) for i in range(N_BITS))}")
         L.append("  let bit = floor(w / pw[$b]) - 2 * floor(w / (2 * pw[$b]))")
+        L.append("  * -1 marks a failed measure; a low Q can settle a few nV below 0 V")
         L.append("  let v_q = -1")
         L.append(f"  meas tran v_q find v(q$b) at={fmt(t_sample)}")
-        L.append("  if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ge 0 and v_q lt vlo)")
+        L.append("  if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ne -1 and v_q lt vlo)")
         L.append("    let hold_bits_ok = hold_bits_ok + 1")
         L.append("  end")
         L.append("end")

@@ -113,7 +113,7 @@ def test_every_wordline_is_saved_and_checked(mode):
 
 def test_low_level_must_be_a_valid_zero_not_mid_rail():
     deck = gen.pattern_deck("nom")
-    assert "(bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ge 0 and v_q lt vlo)" in deck
+    assert "(bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ne -1 and v_q lt vlo)" in deck
     assert "let vhi = 0.8 * vs" in deck and "let vlo = 0.2 * vs" in deck
 
 

@@ -380,8 +380,8 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     | sf_cold | 128 | 0 | 27.693 | 0.765 | about 53 |
     | ff_hot | 128 | 0 | 25.465 | 1.126 | about 46 |
     | fs_hot | 128 | 0 | 26.000 | 0.792 | about 46 |
-    | tt | PLV_TT |
-    | ss_cold | PLV_SS |
+    | tt | 128 | 0 | 26.184 | 0.849 | 54.5 |
+    | ss_cold | 128 (64 as first scored, below) | 0 | 31.334 | 0.750 | 58.8 |
 
     No corner stopped, so 0.25 ns was not needed. The runs took about twice the CPU of the same
     decks in the CI run of 2026-12-24 (22 to 26 min). The cause is not the routed netlist or the
@@ -390,6 +390,14 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     routed logic alone, 344 s with the wire loads alone and 317 s with neither (the Yosys netlist
     of commit 985603a), while the CI run of 2026-12-24 took 22 to 26 CPU-min for all 3,550 ns of
     the old deck. Runs on this machine cost more whatever the netlist.
+
+    At ss_cold the run read 64 of 128 bits at first (`signoff sim signoff/mystram.toml pattern_lv
+    --corner ss_cold --at vdda=0.665`, 2026-12-24, 58.8 CPU-min): every zero read as wrong,
+    though each Q fell on time. Cause: the score took a low Q as right only from 0 V up, to tell a
+    failed measure (-1) apart, and a low Q settled at -9 to -19 nV in this run (every one read
+    right by its level, the ones at 0.665 V). Fix:
+    the decks take a low Q as right unless its measure failed (`v_q ne -1`), in the pattern decks
+    and the hold decks alike; the scoring is otherwise unchanged.
 
 ## Logic bench and flow (third phase)
 
