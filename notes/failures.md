@@ -381,7 +381,7 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     | ff_hot | 128 | 0 | 25.465 | 1.126 | about 46 |
     | fs_hot | 128 | 0 | 26.000 | 0.792 | about 46 |
     | tt | 128 | 0 | 26.184 | 0.849 | 54.5 |
-    | ss_cold | 128 (64 as first scored, below) | 0 | 31.334 | 0.750 | 58.8 |
+    | ss_cold | 64 as scored, 128 by the Q levels (below) | 0 | 31.334 | 0.750 | 58.8 |
 
     No corner stopped, so 0.25 ns was not needed. The runs took about twice the CPU of the same
     decks in the CI run of 2026-12-24 (22 to 26 min). The cause is not the routed netlist or the
