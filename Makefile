@@ -8,7 +8,7 @@
 #   make plots     the datasheet's margin plots from 40-seed runs, and its supply plot from the
 #                  pattern runs that `make test` left in build/signoff/mystram (needs matplotlib)
 #   make logic-tb  the control logic's Icarus testbench (tb/), into $SIGNOFF_DIR or build/tb
-#   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (about 23 min)
+#   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (23 to 55 min)
 #   make pfail     doc/pfail.png: the margin model's P_fail against supply at its worst corner, with
 #                  the transistors' 40-seed rows there (outside CI; needs matplotlib)
 #   make pytest    pytest cases of the project's scripts
@@ -107,7 +107,7 @@ benches:
 
 # VDDA is set to tt's vlv: otherwise row pattern_lv_skew's VDDA of 0.735 V adds a second run
 pattern: ctrl layout
-	@echo "pattern_lv at tt, 0.7 V, on one core: about 23 minutes, silent until ngspice ends"
+	@echo "pattern_lv at tt, 0.7 V, on one core: 23 to 55 CPU-minutes by machine, silent until ngspice ends"
 	signoff sim signoff/mystram.toml pattern_lv --corner tt --at vdda=0.7
 
 # each block's shortest bench at the crossings the five corners leave out (outside CI)

@@ -211,7 +211,8 @@ README).
      - row ``read_energy_nom``; every macro deck
      - open: with the loads the read takes 2.32 pJ against 2.18 (``pattern_nom``, tt, extracted,
        2026-12-24: 128 bits, word 16, access 2.68 ns), so ``read_energy_nom`` misses by more
-       (notes/failures.md item 45); the hold decks needed a smaller step (item 43)
+       (notes/failures.md item 45); with the routed logic as well, 2.61 pJ in the CI run of commit
+       277f64a (README); the hold decks needed a smaller step (item 43)
    * - P6
      - The wordline is unstrapped poly (about 4.7 kOhm over 87.8 um) and no netlist carries its
        resistance; the far column's wordline lags the near one by 60 to 70 ps at 0.7 V

@@ -50,39 +50,46 @@ to R9, P1 to P10) are in `doc/design_review.rst`; what is not met stands in `sig
 ## Results
 
 Limits are the specification's (the locked rows) or the project's own rows for the design
-review's cases (doc/design_review.rst). Source: "extracted" where the run simulated the drawn
-array's extracted netlist (the macro benches, with the logic as the kit's standard-cell
-transistors and every other block as schematic transistors; signoff's own table calls such a run
-"schematic" because some of its cells are, while its netlist folder holds the extracted
-`mystram_array.spice` with 8,445 wire capacitors), "schematic" otherwise. The runs:
-**[A]** `signoff run signoff/mystram_array.toml` and **[B]** `signoff run signoff/mystram.toml`, as
-`make test` runs them from `.ci/run` on a fresh clone with an empty HOME: the run of commit 7b3da9d,
-2026-12-24, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, every miss in
-`signoff/pending` (its CPU time is under "Cost of the sign-off"); **[C]** the margin rows of the
-same run [B], schematic, PL 0.15/0.80.
+reviews' cases (doc/design_review.rst). Source: "extracted" where the run simulated the drawn
+array's extracted netlist (the macro benches, with the logic as the flow's routed netlist of the
+kit's cells with its extracted wire capacitance, and every other block as schematic
+transistors; signoff's own table calls such a run "schematic" because some of its cells are),
+"schematic" otherwise. The runs: **[A]** `signoff run signoff/mystram_array.toml` and **[B]**
+`signoff run signoff/mystram.toml`, as `make test` runs them from `.ci/run` on a fresh clone with
+an empty HOME: the run of commit 277f64a, 2026-12-24, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, exit 0, with every miss in `signoff/pending` (its time is under "Cost of
+the sign-off"). The datasheet (`doc/datasheet.md`) gives every row with its corner.
 
 | row | limit | figure | where | source | run | status |
 |---|---|---|---|---|---|---|
-| pattern_lv_tt: low-voltage pattern, 0.7 V, 5 MHz | 128 bits | 128 | tt | extracted | B | met |
-| pattern_lv: low-voltage pattern at every corner | 128 bits | 128 at tt, ss_cold, ff_hot, fs_hot; sf_cold: ngspice stops ('timestep too small') at 0.52 us | 5 corners | extracted | B | pending |
+| pattern_lv_tt, pattern_lv: low-voltage pattern, 5 MHz | 128 bits | 128 at every corner | 5 corners | extracted | B | met |
 | pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at every corner | 5 corners | extracted | B | met |
 | pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at every corner | 5 corners | extracted | B | met |
-| pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 in every run that finished | 5 corners | extracted | B | met (pattern_lv at sf_cold: pending) |
-| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.95 ns (tt 2.72, ff_hot 2.70, sf_cold 2.79, fs_hot 2.76) | ss_cold | extracted | B | met |
-| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.18 pJ (best of three attempts: 2.137 pJ, taken back, notes/failures.md 31) | tt | extracted | B | pending |
+| pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 in every run | 5 corners | extracted | B | met |
+| wiring_nom_bits, wiring_nom_wl_wrong: rows 1, 2, 4, 8, each column its own code (P1) | 64 bits; 0 | 64 bits; 0 | tt | extracted | B | met |
+| pattern_lv_skew: VDD 0.665 V, VDDA 0.735 V (P4) | 128 bits | 128 bits | sf_cold | extracted | B | met |
+| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.84 ns | ss_cold | extracted | B | met |
+| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.611 pJ (best of three earlier attempts 2.137 pJ, notes/failures.md 31, 42, 45) | tt | extracted | B | pending |
 | column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in all 100 samples | 5 corners | schematic | B | met |
-| standby_0v4, standby_retention: macro in hold, VDD off, 0.4 V | <= 1 uA; 256 cells | 0.213 uA, 256 cells held, highest WL 78.5 mV | ff_hot | extracted | B | met |
-| array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA, 256 cells held (tt 0.040, ss_cold 0.010) | ff_hot | extracted | A | met |
+| standby_0v4, standby_retention: macro in hold, VDD off, 0.4 V (P2) | <= 1 uA; 256 cells | 0.213 uA; 256 cells | ff_hot | extracted | B | met |
+| array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA (tt 0.040, ss_cold 0.010) | ff_hot | extracted | A | met |
 | dec_one_hot, dec_one_hot_lv: decoder over 16 codes | 0 codes | 0 at every corner, at vdd and at 0.665 V | 5 corners | schematic | B | met |
-| hold_cycle_bits, hold_cycle_cells: write, hold at 0.4 V with VDD off, wake, read | 32 bits; 256 cells | 32, 256; highest WL 23.5 mV while VDD was down | tt | extracted | B | met |
-| ctrl_duty_lo_*, ctrl_duty_hi_*: the logic at 35 % and 65 % CLK duty | 0 errors | 0 strobe, glitch and value errors | ss_cold | schematic | B | met |
+| hold_cycle_*, hold_vdd_first_*, hold_vdda_late_*: hold at 0.4 V, three exit orders (P4) | 32 bits; 256 cells | 32 bits; 256 cells; 32 bits; 256 cells; 32 bits; 256 cells | tt | extracted | B | met |
+| ctrl_duty_lo_*, ctrl_duty_hi_*: the logic at 35 % and 65 % CLK duty | 0 errors | 0 in all six rows | ss_cold | schematic | B | met |
+| logic_failures, logic_reset_x: Icarus testbench | 0; 0 | 0; 0 | (RTL) | RTL | B | met |
+| flow_period, flow_derate | <= 2.5 ns; >= 5 % | 2.5 ns; 5 % | (Liberty) | routed | B | met |
+| flow_setup/hold_slow, flow_setup/hold_fast | >= 0 ns | slow: setup 0.000 ns, hold 0.351 ns; fast: setup 0.000 ns, hold 0.110 ns | (Liberty) | routed | B | met |
+| flow_violations | 0 | 0 | | routed | B | met |
+| model_read_snm_0v7, goal model_read_snm_error_pct | <= 10 % | 186.6 mV against 185.5 mV (0.55 %) | tt | model | B | met |
+| model_read_snm_0v665: mean - 3 sigma | >= 45 mV | 122.8 mV | fs_hot | model | B | met |
+| model_pfail_read_0v665 (stretch) | <= 1e-6 | 5.0e-36 | fs_hot | model | B | met |
 
-The planted faults: the tiling offset is caught by [A]'s lvs, the sense amplifier's crossed inputs
-by row column_lv_mismatch in [B] (0 of 4 bits in each of the 100 samples). The hold cycle, run
-once at ff_hot and once at ss_cold (extracted): 32 of 32 bits, 256 cells held at each
-(notes/corners.md). Model, logic bench and flow rows: not built yet (signoff/pending).
+The planted faults, each caught in [A] or [B]: the tiling offset by [A]'s lvs, the sense
+amplifier's crossed inputs by `column_lv_mismatch`, NF gated by its input by
+`model_read_snm_0v665`, and the sense code taken from the wrong mode pins by `logic_failures`.
+The P1 swaps (`ra1`/`ra3` on the decoder, `wd2`/`wd4` on two columns) fail the wiring rows, and an
+unpowered array fails `standby_retention`: runs on copies, recorded in notes/review_runs.md.
 
-Bitcell margins [C], schematic, 40 seeds, mean - 3 sigma at the worst corner and temperature:
+Bitcell margins, schematic, 40 seeds, mean - 3 sigma at the worst corner and temperature ([B]):
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -97,20 +104,21 @@ Bitcell margins [C], schematic, 40 seeds, mean - 3 sigma at the worst corner and
 | read_snm_skew_nom (VDD 1.32 V, VDDA 1.08 V) | >= 45 mV | 88.2 mV | ff_hot, 85 C |
 
 Other figures:
+- Low-voltage access, WL rise to the last Q ([B], extracted): 31.3 ns (tt 26.2, ss_cold 31.3, ff_hot 25.5, sf_cold 27.7, fs_hot 26.0); read energy at low
+  voltage: tt 0.849 pJ, ss_cold 0.750 pJ, ff_hot 1.126 pJ, sf_cold 0.765 pJ, fs_hot 0.792 pJ.
 - Read energy by block: bench `pattern_nom_blocks` (one ammeter per group of blocks). Its run
-  at tt (`signoff sim signoff/mystram.toml pattern_nom_blocks --corner tt`, 2026-12-23, design
-  before the lighter precharge and sense amplifier) did not finish within its 120-minute
-  time-out, so there is no figure by block (signoff/pending: energy_breakdown). The logic alone
-  takes 1.37 and 1.45 pJ in ctrl_check's two read frames (tt, with 48 fF on pre_n and sae; run of
-  2026-12-23), about two thirds of the macro's read; notes/failures.md item 31.
-- The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V):
-  WL rise 0.226 ns, WL fall 0.362 ns, unselected WL 3.8 mV, precharge recovery 0.258 ns, sae to Q
-  0.255 and 0.278 ns, sense amplifier 10.9 and 23.7 fJ a column, decoder 70.7 fJ a read.
-- column_lv [B], 100 samples: the lower bitline at the sae edges -7.9 to 0.8 mV, the higher 686 to
-  754 mV, so the split can exceed the supply by coupling from pre_n and the wordline
-  (notes/failures.md item 32).
-- Standby [B]: the highest wordline with VDD off is 78.5 mV on the extracted array (4.2 mV on the
-  first phase's schematic with its estimated 8 fF wordline loads); every cell held.
+  at tt (`signoff sim signoff/mystram.toml pattern_nom_blocks --corner tt`, 2026-12-23) did not
+  finish within its 120-minute time-out, so there is no figure by block (signoff/pending:
+  energy_breakdown). The routed logic alone takes 1.56 and 1.63 pJ in ctrl_check's two read
+  frames (tt, `signoff sim signoff/mystram.toml ctrl_check --corner tt`, 2026-12-24), about two
+  thirds of the macro's read (notes/failures.md items 31 and 42).
+- The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V,
+  2026-12-23): WL rise 0.226 ns, WL fall 0.362 ns, unselected WL 3.8 mV, precharge recovery
+  0.258 ns, sae to Q 0.255 and 0.278 ns, sense amplifier 10.9 and 23.7 fJ a column, decoder
+  70.7 fJ a read.
+- column_lv, 100 samples (CI run of commit 7b3da9d): the lower bitline at the sae edges -7.9 to
+  0.8 mV, the higher 686 to 754 mV, so the split can exceed the supply by coupling from pre_n and
+  the wordline (notes/failures.md item 32).
 - The corners' crossings, each block's shortest bench: notes/corners.md (no block failed).
 
 ## Operating conditions the design needs
@@ -151,7 +159,8 @@ of the first phase, one wordline 9.4 fF against 8 fF. `signoff run signoff/mystr
 (in CI): drc 0, lvs match, pex, and the array alone in hold at 0.4 V, 85 C, every cell keeping its
 state: 0.040 uA at tt, 0.010 uA at ss_cold, 0.249 uA at ff_hot (limit 1 uA, extracted).
 
-In the macro [B] the extracted array left the nominal access at tt at 2.72 ns, against 2.75 ns on
+In the macro the extracted array left the nominal access at tt at 2.72 ns (CI run of commit
+7b3da9d, with the Yosys netlist of the logic), against 2.75 ns on
 the schematic array with the estimated wire loads (`signoff sim ... pattern_nom --corner tt`, same
 80 % valid level, before the array was drawn; that run also had PL 0.15/0.50 and the logic before
 its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the first phase (2.18 pJ).
@@ -161,37 +170,39 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 
 ## Cost of the sign-off (DR5)
 
-The whole `.ci/run` of commit 7b3da9d on a fresh clone with an empty HOME (run [B] above, 8 cores,
-2026-12-24, `/usr/bin/time -v`): **293 CPU-minutes** (17,243 s user + 313 s sys), 45.6 min of wall
-time, against the 160 CPU-minutes aimed at: unmet, in `signoff/pending` (`ci_cpu_time`). On 2
-cores it would take about 2.5 hours, beyond CI's 120 minutes. A second fresh-clone run, of commit
-b0c3d5f (same decks; only notes and pending changed), took 281 CPU-minutes and 45.9 min of wall
-time, SIGNOFF OPEN as [B]. The run before (commit 41f638c, same circuit) took 354 CPU-minutes:
-column_lv and read_snm now let the truncation-error test watch the cells' charges and take larger
-steps (notes/failures.md items 27 and 30), and the planted fault is
-caught by the column instead of a second low-voltage pattern run.
+The whole `.ci/run` of commit 277f64a on a fresh clone with an empty HOME (runs [A] and [B]
+above, 8 cores, 2026-12-24, `/usr/bin/time -v`): **683 CPU-minutes** (40,472 s user +
+501 s sys) and **113.0 min of wall time**, against the 80 minutes of wall time this phase
+aimed at and the specification's 30 minutes: over the 80 minutes, so unmet and in `signoff/pending` (`ci_cpu_time`). The second phase's run (commit
+7b3da9d) took 293 CPU-minutes and 45.6 min. Two causes add up. This phase adds the wiring row,
+the skewed low-voltage pattern, two hold decks, the model at five corners and under its planted
+fault, and the logic's flow and testbench. And each macro run now costs about twice its earlier
+CPU on this machine, whatever the netlist: the first 300 ns of the low-voltage deck at ff_hot took
+317 CPU-s with the second phase's netlists and 293 s with the routed logic and the wire loads,
+run side by side (notes/failures.md item 34). 
 
-One thread an ngspice run; each macro run's CPU from the process table every 10 s, run [B]; the
-column samples from a `signoff sim` of the same deck (schematic, 2026-12-23), as a 10 s sample
-misses most of these 8 s runs:
+One thread an ngspice run; each macro run's CPU from the process table every 10 s during [B]:
 
 | run | CPU min |
 |---|---|
-| pattern_lv tt, ss_cold, ff_hot, fs_hot | 23.9, 22.2, 21.9, 22.2 |
-| pattern_lv sf_cold (stops at 0.52 us) | 4.2 |
-| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 22.5, 21.0, 24.7, 23.5, 21.2 |
-| hold_cycle tt; standby ff_hot | 4.8; 1.4 |
-| ctrl_duty_lo, ctrl_duty_hi (the logic alone) | 4.3, 4.3 |
-| column_lv, 100 samples; the planted fault sa_inputs_crossed (column_lv again) | about 14; about 14 |
-| margins (3,240 samples), decoder, array configuration [A], build and pytest | about 41 |
+| pattern_lv tt, ss_cold, ff_hot, sf_cold, fs_hot | 40.8, 48.8, 41.1, 43.2, 39.1 |
+| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 39.4, 32.1, 40.5, 43.0, 41.1 |
+| pattern_lv_skew (sf_cold, VDDA 0.735 V) | 36.4 |
+| wiring_nom tt | 15.8 |
+| hold_cycle tt | 13.7 |
+| hold_vdd_first tt | 14.1 |
+| hold_vdda_late tt | 16.4 |
+| standby ff_hot | 2.5 |
+| ctrl_duty_lo, ctrl_duty_hi (ss_cold) | 9.4, 8.3 |
+| column_lv, 100 samples (a 10 s sample misses the shortest runs) | about 30 |
+| faults (their reruns) | about 6 |
 
-The macro runs are seven tenths of it. What was tried to cut them is in notes/failures.md (items
-18, 29, 33): a run spends about 70 % of its time in the kit's PSP model (psp103.osdi and the libm
-calls it makes) for its 4,334 transistors, about 5 Newton iterations a timepoint, and the Newton
-work of the switching, not the count of timepoints, sets the cost (a 4 times larger largest step,
-37 % fewer timepoints or looser tolerances moved a nominal run by 0 to 9 %); the low-voltage deck's
-0.5 ns largest step holds off the step trap at four corners, and every setting that carries
-sf_cold through costs more or stops another corner.
+A run spends about 70 % of its time in the kit's PSP model (psp103.osdi and the libm calls it
+makes) for its 4,334 transistors, about 5 Newton iterations a timepoint, and the Newton work of
+the switching, not the count of timepoints, sets the cost (a 4 times larger largest step, 37 %
+fewer timepoints or looser tolerances moved a nominal run by 0 to 9 %, notes/failures.md items
+18, 29 and 33). The low-voltage deck's largest step is 0.35 ns, which carries every corner through
+ngspice's step trap (item 34).
 
 ## Set-up and use
 

@@ -1,0 +1,210 @@
+# mystram datasheet
+
+mystram is a 256-bit SRAM hard macro, 16 words of 16 bits, on IHP SG13G2 with `sg13_lv` devices.
+It is built for an always-on image sensor, where the same memory must serve a fast frame-start burst
+and a slow near-threshold background, and must keep its contents while everything else sleeps. The
+array uses differential 10-transistor Schmitt-trigger bitcells (J. P. Kulkarni, K. Kim, K. Roy,
+"A 160 mV Robust Schmitt Trigger Based Subthreshold SRAM", IEEE JSSC, vol. 42, no. 10, 2007). Each
+access takes eight cycles of CLK, and the macro runs in one of two modes:
+
+| mode | MODE pin | VDD and VDDA | CLK | access rate |
+|---|---|---|---|---|
+| nominal | 0 | 1.08 to 1.32 V | 400 MHz | 50 MHz |
+| low voltage | 1 | 0.665 to 0.735 V | 40 MHz | 5 MHz |
+| hold | (all inputs at 0 V) | VDD at 0 V, VDDA 0.4 V or more | stopped | none |
+
+The macro has two supplies. VDD feeds the periphery, the control logic, the wordlines and the
+bitline precharge. VDDA feeds the bitcells only, so that the array can keep its data at 0.4 V in
+hold while VDD is switched off outside the macro. The junction temperature range is -20 to 85 C.
+
+## Pins
+
+| pin | direction | width | function |
+|---|---|---|---|
+| VDD | supply | 1 | periphery and logic supply |
+| VDDA | supply | 1 | bitcell array supply |
+| VSS | ground | 1 | common ground |
+| CLK | input | 1 | tick clock, eight rising edges an access |
+| RSTN | input | 1 | asynchronous reset, active low |
+| CS | input | 1 | chip select: a high level at a rising CLK edge starts an access |
+| WE | input | 1 | 1 writes, 0 reads |
+| A[3:0] | input | 4 | word address |
+| D[15:0] | input | 16 | write data |
+| MODE | input | 1 | 0 nominal timing, 1 low-voltage timing |
+| SDN[2:0] | input | 3 | sense delay code used in nominal mode |
+| SDL[2:0] | input | 3 | sense delay code used in low-voltage mode |
+| Q[15:0] | output | 16 | read data, held until the next read |
+
+Every input is a CMOS level referred to VDD. Q drives one `sg13g2_inv_1` and 5 fF in every
+bench, and its buffer can drive somewhat more at the cost of access time.
+
+## Access
+
+An access starts at the rising CLK edge (tick 0) at which CS is high. At that edge A, WE, the
+sense code selected by MODE (SDL when MODE is 1, SDN otherwise) and, on a write, D are captured.
+CS, A, WE, D, MODE, SDN and SDL then have no effect until tick 7. A new access may start at the
+tick after tick 7, so back-to-back accesses run at CLK / 8.
+
+| tick | read | write |
+|---|---|---|
+| 0 | precharge off, row address driven | precharge off, row address driven |
+| 1 | wordline rises | wordline rises, write drivers on |
+| E = 1 + k | sense amplifiers fire, wordline falls | |
+| 5 | | write drivers off, wordline falls |
+| 7 | precharge on | precharge on |
+
+For a read, k = code + 1 capped at 5, where code is the selected SDN or SDL value. The wordline is
+therefore high for k ticks before the sense amplifiers fire. Code 0 (k = 1) is the setting
+characterised below in both modes. A larger code gives the bitlines more time to split, which you
+can use to trade access time for read margin at low voltage.
+
+```
+tick       0       1       2       3       4       5       6       7       0'
+CLK     ___/^^\___/^^\___/^^\___/^^\___/^^\___/^^\___/^^\___/^^\___/^^\___
+CS      ==X^^^^X=====================================================X^^^X==
+A, WE   ==X====X==================== (ignored) =========================X===X==
+pre_n   ___/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\________
+WL      ___________/^^^^^^^\__________________________________________ (read, k = 1)
+sae     ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\____
+Q       ===================X====== new word, held until the next read ====
+```
+
+Q changes a short time after the sense amplifier fires at tick E (the access time below is taken
+from the wordline's rise to the last Q bit at its valid level), and holds that word until the next
+read. Writes do not change Q.
+
+### Input timing
+
+| parameter | nominal | low voltage |
+|---|---|---|
+| set-up of CS, WE, A, D before the CLK edge | 0.4 tick (1 ns) | 0.4 tick (10 ns) |
+| hold after the CLK edge | 0.6 tick (1.5 ns) | 0.6 tick (15 ns) |
+| CLK high time | 35 to 65 % of the tick | 35 to 65 % of the tick |
+
+Every macro bench applies the set-up and hold above, at every corner. The hold is a requirement,
+not a margin: at ss_cold, 1.08 V and 35 % duty the logic's start gate stays open until its busy
+signal has risen, about 1.2 ns after the edge, and it samples CS again in that window, so a CS
+that falls after 0.5 tick can end the access early. MODE, SDN and SDL must change only between
+accesses.
+
+## Supplies, power-up and hold
+
+VDD and VDDA may each lie anywhere in the active mode's range, independently of one another. The
+worst pairs are VDD low against VDDA high for a write and VDD high against VDDA low for a read, and
+the bitcell's margins are given at both.
+
+After power-up, hold RSTN low while VDD rises and for at least two ticks after it. Reset turns
+the precharge on and the wordlines, write drivers and sense amplifiers off. Q is undefined until
+the first read after power-up or after a hold.
+
+To enter hold, finish the access, pull RSTN low, then switch VDD off with every input at 0 V.
+VDDA may then fall to 0.4 V. In hold the wordline drivers are unpowered and the wordlines are held
+near 0 V only by junction leakage. To leave hold, raise VDD with RSTN low, keep RSTN low for two
+ticks with CLK running, then release it. VDDA may come back from 0.4 V together with VDD,
+after it, or as late as after RSTN is released, as long as it is in its active range before the first
+access: these three orders keep every cell at tt (rows `hold_cycle_*`, `hold_vdd_first_*` and
+`hold_vdda_late_*`).
+
+## Results
+
+Every figure below comes from the fresh-clone CI run of commit 277f64a (2026-12-24: `.ci/run`,
+which runs `signoff run signoff/mystram.toml` and `signoff run signoff/mystram_array.toml`),
+unless another run is named. "Extracted" means the macro benches simulated the drawn array's
+extracted netlist with the periphery as schematic transistors and the logic as the routed
+netlist of the kit's cells with extracted wire capacitance. "Schematic" means the bitcell or
+column alone as schematic transistors. Each figure is the worst over the corners the row names
+(tt 1.2 V / 0.7 V 27 C, ss_cold 1.08 V / 0.665 V -20 C, ff_hot 1.32 V / 0.735 V 85 C, sf_cold
+and fs_hot 1.08 V / 0.665 V at -20 and 85 C), and a margin row takes both -20 and 85 C at each
+corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`.
+
+### Function and timing of the macro (extracted)
+
+| row | what is checked | limit | figure | corner |
+|---|---|---|---|---|
+| `pattern_lv`, `pattern_lv_tt` | checkerboard and inverse written and read, low-voltage mode, 5 MHz | 128 bits | 128 at every corner | every corner |
+| `pattern_nom` | the same at 50 MHz, nominal mode | 128 bits | 128 at every corner | every corner |
+| `pattern_nom_word` | word 36C9h at row 10, its complement at row 5 | 16 bits | 16 at every corner | every corner |
+| `pattern_lv_wl_wrong`, `pattern_nom_wl_wrong` | a wordline other than the addressed one above VDD/2 | 0 | 0 in every run | every corner |
+| `wiring_nom_bits`, `wiring_nom_wl_wrong` | rows 1, 2, 4, 8 with 00FFh, 0F0Fh, 3333h, 5555h | 64 bits; 0 | 64 bits; 0 | tt |
+| `pattern_lv_skew` | the low-voltage pattern with VDD 0.665 V and VDDA 0.735 V | 128 bits | 128 bits | sf_cold |
+| `access_nom` | WL rise to the last Q at 80 % / 20 % of VDD, nominal | <= 6 ns | 2.84 ns | ss_cold |
+| (no row) | the same at low voltage | none | 31.3 ns (tt 26.2, ss_cold 31.3, ff_hot 25.5, sf_cold 27.7, fs_hot 26.0) | ss_cold |
+| `dec_one_hot`, `dec_one_hot_lv` | decoder over all 16 codes, at VDD and at 0.665 V (schematic) | 0 codes | 0 | every corner |
+| `column_lv_mismatch` | one column, 4 reads at low-voltage timing, 20 seeds a corner (schematic) | 4 bits | 4 in all 100 samples | every corner |
+
+### Energy, standby and hold (extracted)
+
+| row | what is checked | limit | figure | corner |
+|---|---|---|---|---|
+| `read_energy_nom` | VDD plus VDDA energy of a read, logic included | <= 2 pJ | 2.611 pJ (missed) | tt |
+| (no row) | the same at low voltage | none | tt 0.849 pJ, ss_cold 0.750 pJ, ff_hot 1.126 pJ, sf_cold 0.765 pJ, fs_hot 0.792 pJ | every corner |
+| `standby_0v4`, `standby_retention` | VDDA current in hold at 0.4 V, VDD off; cells kept | <= 1 uA; 256 cells | 0.213 uA; 256 cells | ff_hot |
+| `array_standby_0v4` | the array alone at 0.4 V, 85 C | <= 1 uA | 0.249 uA (tt 0.040, ss_cold 0.010) | ff_hot |
+| `hold_cycle_*` | write, hold at 0.4 V with VDD off, both back together, read | 32 bits; 256 cells | 32 bits; 256 cells | tt |
+| `hold_vdd_first_*` | the same, VDDA back after VDD | 32 bits; 256 cells | 32 bits; 256 cells | tt |
+| `hold_vdda_late_*` | the same, VDDA back after RSTN is released | 32 bits; 256 cells | 32 bits; 256 cells | tt |
+
+### Bitcell margins (schematic, 40 mismatch seeds, mean - 3 sigma)
+
+| row | supplies | limit | figure | corner |
+|---|---|---|---|---|
+| `read_snm_0v665` | 0.665 V | >= 45 mV | 127.7 mV | fs_hot, 85 C |
+| `write_trip_0v665` (worse side) | 0.665 V | >= 60 mV | 98.2 mV | sf_cold, -20 C |
+| `hold_snm_0v4` | VDDA 0.4 V | >= 40 mV | 130.9 mV | sf_cold, -20 C |
+| `hold_snm_0v3` (stretch) | VDDA 0.3 V | >= 20 mV | 82.6 mV | sf_cold, -20 C |
+| `write_trip_skew_lv` | VDD 0.665 V, VDDA 0.735 V | >= 60 mV | 68.7 mV | ss_cold, -20 C |
+| `write_trip_skew_nom` | VDD 1.08 V, VDDA 1.32 V | >= 60 mV | 329.6 mV | ss_cold, -20 C |
+| `read_snm_skew_lv` | VDD 0.735 V, VDDA 0.665 V | >= 45 mV | 91.7 mV | fs_hot, 85 C |
+| `read_snm_skew_nom` | VDD 1.32 V, VDDA 1.08 V | >= 45 mV | 88.2 mV | ff_hot, 85 C |
+| `read_snm_mean_0v7` (mean) | 0.7 V | none | 185.5 mV | tt |
+
+### Margin model (schematic `st_half`, fitted at 0.3 to 1.2 V without 0.7 V)
+
+| row | limit | figure | corner |
+|---|---|---|---|
+| `model_read_snm_0v7` and goal `model_read_snm_error_pct` | within 10 % of the seeds' mean | 186.6 mV against 185.5 mV (0.55 %) | tt |
+| `model_read_snm_0v665` (mean - 3 sigma) | >= 45 mV | 122.8 mV | fs_hot |
+| `model_pfail_read_0v665` (stretch) | <= 1e-6 | 5.0e-36 | fs_hot |
+
+### Control logic
+
+| row | limit | figure |
+|---|---|---|
+| `logic_failures`, `logic_reset_x` (Icarus testbench, 416 accesses) | 0; 0 | 0; 0 |
+| `flow_period`, `flow_derate` | <= 2.5 ns; >= 5 % | 2.5 ns; 5 % |
+| `flow_setup_slow`, `flow_hold_slow` (1.08 V, 125 C Liberty) | >= 0 ns | setup 0.000 ns, hold 0.351 ns |
+| `flow_setup_fast`, `flow_hold_fast` (1.32 V, -40 C Liberty) | >= 0 ns | setup 0.000 ns, hold 0.110 ns |
+| `flow_violations` (routing DRC, antenna, slew, capacitance, fanout) | 0 | 0 |
+| `ctrl_duty_lo_*`, `ctrl_duty_hi_*` (35 % and 65 % CLK duty, ss_cold, schematic cells) | 0 errors | 0 in all six rows |
+
+The four planted faults are each caught in the same CI run: the sense amplifier's crossed inputs
+by `column_lv_mismatch`, NF gated by its input by `model_read_snm_0v665`, the sense code from
+the wrong mode pins by `logic_failures`, and the tiling offset of the array by its LVS.
+
+## Plots
+
+The margin plots come from `make plots` (`signoff sim` of `read_snm` at fs_hot, 85 C and of
+`write_trip` at sf_cold, -20 C, both at 0.665 V with 40 mismatch seeds, schematic bitcell,
+2026-12-24). These are the worst corner and temperature of each locked row. The butterfly shows
+seed 1 with the largest square in each lobe.
+
+![read butterfly](read_butterfly.png)
+
+![margins over 40 seeds](margins.png)
+
+The failure probability of one bitcell against supply comes from the margin model (`model/`,
+`make pfail`, ss_cold, schematic `st_half`, 2026-12-24), with the 40-seed transistor rows at the
+same corner marked on it. The model's read and write figures at 0.665 V lie within a few mV of the
+seeds' (doc/model.md).
+
+![P_fail against supply](pfail.png)
+
+Read access and energy at the supplies of the five corners, from the pattern runs of the CI run
+named under Results (`make plots`, extracted array):
+
+![access and energy against supply](supply.png)
+
+The bitcell and a corner of the drawn array (`make layout-png`):
+
+![bitcell](layout_cell.png)
+![array corner](layout_array_corner.png)
