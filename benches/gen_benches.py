@@ -364,6 +364,10 @@ def access_table(sequence, t_acc):
     ]
 
 
+# A Q bit read right at its sample time; -1 is the sentinel of a failed measure
+Q_RIGHT = "(bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ne -1 and v_q lt vlo)"
+
+
 def scoring_loop(tick, blocks=False):
     """One loop over the accesses: the addressed wordline must rise and no other pass half the
     supply; a read's 16 Q bits must reach the valid level (80 % rising, 20 % falling) in the
@@ -425,7 +429,7 @@ def scoring_loop(tick, blocks=False):
         "      * -1 marks a failed measure; a low Q can settle a few nV below 0 V",
         "      let v_q = -1",
         "      meas tran v_q find v(q$b) at=$&t_sample",
-        "      if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ne -1 and v_q lt vlo)",
+        f"      if {Q_RIGHT}",
         "        if kind eq 2",
         "          let bits_ok = bits_ok + 1",
         "        end",
@@ -788,7 +792,7 @@ def hold_cycle_deck(order="together"):
         L.append("  * -1 marks a failed measure; a low Q can settle a few nV below 0 V")
         L.append("  let v_q = -1")
         L.append(f"  meas tran v_q find v(q$b) at={fmt(t_sample)}")
-        L.append("  if (bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ne -1 and v_q lt vlo)")
+        L.append(f"  if {Q_RIGHT}")
         L.append("    let hold_bits_ok = hold_bits_ok + 1")
         L.append("  end")
         L.append("end")
