@@ -24,6 +24,12 @@ PYTHON   ?= python3
 # the Python that has KLayout's module (for the layout pictures)
 PYTHON_EXE ?= python3
 
+# Every ngspice run of the whole macro holds about 370 MB, which the eight runs of the sign-off
+# read through on each Newton iteration: glibc's malloc on transparent huge pages (madvise, for
+# the processes started here only) cut such a run's time by 7 % with eight at once (the same
+# iterations and timepoints; pattern_nom at tt, first 30 ns, 193 s against 180 s, 2026-12-24).
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
+
 BUILD     := build
 CTRL      := $(BUILD)/ctrl
 STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
