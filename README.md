@@ -57,7 +57,9 @@ transistors; signoff's own table calls such a run "schematic" because some of it
 "schematic" otherwise. The runs: **[A]** `signoff run signoff/mystram_array.toml` and **[B]**
 `signoff run signoff/mystram.toml`, as `make test` runs them from `.ci/run` on a fresh clone with
 an empty HOME: the run of commit 277f64a, 2026-12-24, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, exit 0, with every miss in `signoff/pending` (its time is under "Cost of
-the sign-off"). The datasheet (`doc/datasheet.md`) gives every row with its corner.
+the sign-off"). The run of commit c53c504 (same day, the rows only reordered and the
+simulator's memory on huge pages) wrote the same `values.csv` for both configurations, figure for
+figure. The datasheet (`doc/datasheet.md`) gives every row with its corner.
 
 | row | limit | figure | where | source | run | status |
 |---|---|---|---|---|---|---|
@@ -170,32 +172,40 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 
 ## Cost of the sign-off (DR5)
 
-The whole `.ci/run` of commit 277f64a on a fresh clone with an empty HOME (runs [A] and [B]
-above, 8 cores, 2026-12-24, `/usr/bin/time -v`): **683 CPU-minutes** (40,472 s user +
-501 s sys) and **113.0 min of wall time**, against the 80 minutes of wall time this phase
-aimed at and the specification's 30 minutes: over the 80 minutes, so unmet and in `signoff/pending` (`ci_cpu_time`). The second phase's run (commit
-7b3da9d) took 293 CPU-minutes and 45.6 min. Two causes add up. This phase adds the wiring row,
+The whole `.ci/run` of commit c53c504 on a fresh clone with an empty HOME (runs [A] and [B]
+above, 8 cores, 2026-12-24, `/usr/bin/time -v`): **659 CPU-minutes** (39,116 s user + 446 s
+sys) and **107.0 min of wall time**, against the 80 minutes of wall time this phase aimed at and
+the specification's 30 minutes: over the 80 minutes, so unmet and in `signoff/pending`
+(`ci_cpu_time`). The run of commit 277f64a before it took 683 CPU-minutes and 113.0 min; the
+second phase's run (commit 7b3da9d) 293 CPU-minutes and 45.6 min. This phase adds the wiring row,
 the skewed low-voltage pattern, two hold decks, the model at five corners and under its planted
-fault, and the logic's flow and testbench. And each macro run now costs about twice its earlier
-CPU on this machine, whatever the netlist: the first 300 ns of the low-voltage deck at ff_hot took
-317 CPU-s with the second phase's netlists and 293 s with the routed logic and the wire loads,
-run side by side (notes/failures.md item 34). 
+fault, and the logic's flow and testbench; and each macro run costs about twice its second-phase
+CPU on this machine, whatever the netlist (the first 300 ns of the low-voltage deck at ff_hot took
+317 CPU-s with the second phase's netlists and 293 s with the routed logic and the wire loads, run
+side by side; notes/failures.md item 34).
 
-One thread an ngspice run; each macro run's CPU from the process table every 10 s during [B]:
+Where the wall time goes (run [B] of c53c504, minutes from its start): the eight first macro runs
+share the cores until minute 38 to 44; the project's long rows start at minute 55, after the
+locked rows' margin samples, so the skewed pattern runs until minute 93; the three faults' reruns
+then take 11 minutes (686 s, most of it the 100 column samples under `sa_inputs_crossed`). Eight
+macro runs at once slow one another (each holds about 370 MB): a 30 ns excerpt of `pattern_nom`
+took 154 s two at a time and 193 s eight at a time (notes/failures.md item 49).
+
+One thread an ngspice run; each macro run's CPU from the process table every 5 s during [B]:
 
 | run | CPU min |
 |---|---|
-| pattern_lv tt, ss_cold, ff_hot, sf_cold, fs_hot | 40.8, 48.8, 41.1, 43.2, 39.1 |
-| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 39.4, 32.1, 40.5, 43.0, 41.1 |
-| pattern_lv_skew (sf_cold, VDDA 0.735 V) | 36.4 |
-| wiring_nom tt | 15.8 |
-| hold_cycle tt | 13.7 |
-| hold_vdd_first tt | 14.1 |
-| hold_vdda_late tt | 16.4 |
-| standby ff_hot | 2.5 |
-| ctrl_duty_lo, ctrl_duty_hi (ss_cold) | 9.4, 8.3 |
-| column_lv, 100 samples (a 10 s sample misses the shortest runs) | about 30 |
-| faults (their reruns) | about 6 |
+| pattern_lv tt, ss_cold, ff_hot, sf_cold, fs_hot | 41.8, 42.4, 41.0, 41.7, 37.4 |
+| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 38.9, 36.0, 39.5, 36.5, 36.2 |
+| pattern_lv_skew (sf_cold, VDDA 0.735 V) | 38.7 |
+| wiring_nom tt | 15.6 |
+| hold_cycle tt | 13.9 |
+| hold_vdd_first tt | 14.9 |
+| hold_vdda_late tt | 17.9 |
+| standby ff_hot | 2.3 |
+| ctrl_duty_lo, ctrl_duty_hi (ss_cold) | 10.0, 9.4 |
+| column_lv, 100 samples (a 5 s sample misses the shortest runs) | about 22 |
+| faults (their reruns) | about 18 |
 
 A run spends about 70 % of its time in the kit's PSP model (psp103.osdi and the libm calls it
 makes) for its 4,334 transistors, about 5 Newton iterations a timepoint, and the Newton work of

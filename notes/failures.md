@@ -507,3 +507,34 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     whose cell is not written with bl at 0 V, is left out of that margin's fit, named in the log
     and counted in `supplies_dropped`; ngspice errors and missing, garbled or stopped outputs
     still fail the run. On the clean cell this drops the write at 0.3 and 0.4 V at sf_cold only.
+
+## Cost of the sign-off
+
+49. **The whole `.ci/run` took 113.0 min of wall time on 8 cores, over the 80 aimed at**
+    (fresh-clone CI run of commit 277f64a, 2026-12-24). Read from that run's process table and
+    from hand reruns of the first 30 and 60 ns of `pattern_nom` at tt and of the first 450 ns of
+    `pattern_lv` at tt (run folders of that CI run, 2026-12-24):
+    - Dispatch: signoff starts runs in the order of the rows, the locked rows first. The
+      project's long macro rows (the skewed low-voltage pattern, 36 CPU-min, the three hold
+      decks, the wiring deck and the two duty decks) came after the locked rows' margin samples and
+      the 1,600 samples of the project's skew margin rows, and started at minute 66; the skewed pattern ran until minute
+      102, the faults' reruns after it.
+    - The macro runs slow one another: each ngspice process of the whole macro holds about
+      370 MB. The first 60 ns of `pattern_nom` took 256 s alone and 328 s with four at once;
+      the first 30 ns took 154 s with two at once and 193 s with eight.
+    - The nominal decks take about 20 timepoints a ns at a 0.125 ns largest step, about 5.4
+      Newton iterations each. The breakpoints of the 400 MHz clock source are not what costs:
+      the same excerpt with a smooth clock (tanh of a sine into the same `sg13g2_inv_2`, no
+      breakpoints) took 28 % fewer accepted timepoints, 38 % more rejected ones and 7 % fewer
+      Newton iterations; a 0.25 ns largest step changed the iterations by 1 %. A truncation-error
+      factor (trtol) of 20 or 50 in place of 7 cut them by 17 or 23 % (4 % at low voltage); not
+      taken, as it loosens the error bound of every run.
+    Fix: the project's rows are ordered so that its long macro runs are dispatched first among
+    them and its skew margin samples last (`signoff/mystram.toml`), and the Makefile sets glibc's
+    malloc on transparent huge pages for the processes it starts (`GLIBC_TUNABLES`), which cut
+    the eight-at-once excerpt from 193 s to 180 s with the same iterations and timepoints.
+    Result: the fresh-clone CI run of commit c53c504 (2026-12-24) took 107.0 min of wall time
+    and 659 CPU-min, with the same figures (`values.csv` equal for both configurations); the
+    project's long rows started at minute 55, the skewed pattern ended at minute 93 and the
+    faults' reruns took the last 11 minutes. Not fixed: still over the 80 minutes
+    (`ci_cpu_time` in `signoff/pending`).
