@@ -26,8 +26,9 @@ PYTHON_EXE ?= python3
 
 # Every ngspice run of the whole macro holds about 370 MB, which the eight runs of the sign-off
 # read through on each Newton iteration: glibc's malloc on transparent huge pages (madvise, for
-# the processes started here only) cut such a run's time by 7 % with eight at once (the same
-# iterations and timepoints; pattern_nom at tt, first 30 ns, 193 s against 180 s, 2026-12-24).
+# the processes started here only) cut an excerpt's time by 7 % with eight at once (the same
+# iterations and timepoints; pattern_nom at tt, first 30 ns, 193 s against 180 s, 2026-12-24);
+# in the whole CI run of c53c504 the macro runs' CPU showed no gain beyond run-to-run spread.
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 
 BUILD     := build

@@ -185,7 +185,7 @@ CPU on this machine, whatever the netlist (the first 300 ns of the low-voltage d
 side by side; notes/failures.md item 34).
 
 Where the wall time goes (run [B] of c53c504, minutes from its start): the eight first macro runs
-share the cores until minute 38 to 44; the project's long rows start at minute 55, after the
+share the cores until minute 37 to 44; the project's long rows start at minute 55, after the
 locked rows' margin samples, so the skewed pattern runs until minute 93; the three faults' reruns
 then take 11 minutes (686 s, most of it the 100 column samples under `sa_inputs_crossed`). Eight
 macro runs at once slow one another (each holds about 370 MB): a 30 ns excerpt of `pattern_nom`

@@ -110,9 +110,10 @@ access: these three orders keep every cell at tt (rows `hold_cycle_*`, `hold_vdd
 Every figure below comes from the fresh-clone CI run of commit 277f64a (2026-12-24: `.ci/run`,
 which runs `signoff run signoff/mystram.toml` and `signoff run signoff/mystram_array.toml`),
 unless another run is named. The fresh-clone CI run of commit c53c504 (same day; the rows only
-reordered and the simulator's memory on huge pages) wrote the same `values.csv`, figure for figure. "Extracted" means the macro benches simulated the drawn array's
-extracted netlist with the periphery as schematic transistors and the logic as the routed
-netlist of the kit's cells with extracted wire capacitance. "Schematic" means the bitcell or
+reordered and the simulator's memory on huge pages) wrote the same `values.csv`, figure for
+figure. "Extracted" means the macro benches simulated the drawn array's extracted netlist with
+the periphery as schematic transistors and the logic as the routed netlist of the kit's cells
+with extracted wire capacitance. "Schematic" means the bitcell or
 column alone as schematic transistors. Each figure is the worst over the corners the row names
 (tt 1.2 V / 0.7 V 27 C, ss_cold 1.08 V / 0.665 V -20 C, ff_hot 1.32 V / 0.735 V 85 C, sf_cold
 and fs_hot 1.08 V / 0.665 V at -20 and 85 C), and a margin row takes both -20 and 85 C at each

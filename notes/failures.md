@@ -536,5 +536,6 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     Result: the fresh-clone CI run of commit c53c504 (2026-12-24) took 107.0 min of wall time
     and 659 CPU-min, with the same figures (`values.csv` equal for both configurations); the
     project's long rows started at minute 55, the skewed pattern ended at minute 93 and the
-    faults' reruns took the last 11 minutes. Not fixed: still over the 80 minutes
+    faults' reruns took the last 11 minutes. The macro runs' CPU (36 to 42 min each) showed no
+    gain from the huge pages beyond the spread between the two CI runs. Not fixed: still over the 80 minutes
     (`ci_cpu_time` in `signoff/pending`).
