@@ -189,7 +189,16 @@ share the cores until minute 37 to 44; the project's long rows start at minute 5
 locked rows' margin samples, so the skewed pattern runs until minute 93; the three faults' reruns
 then take 11 minutes (686 s, most of it the 100 column samples under `sa_inputs_crossed`). Eight
 macro runs at once slow one another (each holds about 370 MB): a 30 ns excerpt of `pattern_nom`
-took 154 s two at a time and 193 s eight at a time (notes/failures.md item 49).
+took 154 s two at a time and 193 s eight at a time (notes/failures.md item 49), while the
+low-voltage runs are set by their 0.35 ns largest step and cost alone what they cost beside seven
+others (the first 450 ns at tt rerun alone: 315 CPU-s, 41.4 CPU-min scaled to the whole run,
+against 41.8 in [B]).
+
+No order of the runs brings this under 80 minutes: 659 CPU-minutes fill 82 minutes of the 8 cores
+with every core busy throughout, before the set-up and the faults' reruns, and signoff starts the
+locked rows' runs first even when the skewed pattern's row is included ahead of them (tried on a
+copy of the project, 2026-12-24). It would take about a quarter less CPU in the macro runs, which
+the low-voltage deck could give only without ngspice's step trap (notes/failures.md item 50).
 
 One thread an ngspice run; each macro run's CPU from the process table every 5 s during [B]:
 

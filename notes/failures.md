@@ -539,3 +539,32 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     faults' reruns took the last 11 minutes. The macro runs' CPU (36 to 42 min each) showed no
     gain from the huge pages beyond the spread between the two CI runs. Not fixed: still over the 80 minutes
     (`ci_cpu_time` in `signoff/pending`).
+
+50. **No order of the runs brings `.ci/run` under 80 minutes: its CPU alone fills 82 minutes of
+    8 cores** (fresh-clone CI run of commit c53c504, 2026-12-24: 659 CPU-min, 107.0 min). Seen:
+    - 659 CPU-min over 8 cores is 82.4 min even with every core busy from the first second to the
+      last, before the set-up (logic flow, array, pytest: about 5 min, mostly one thread) and the
+      faults' reruns (686 s, which signoff starts after every spec item, at `-j 2` each).
+    - The skewed low-voltage pattern cannot move ahead of the locked rows: with its row in a file
+      of its own included before the locked limits (`include = [own, limits]`, which `signoff
+      validate` accepts), `signoff run --only spec` on a copy of the project (2026-12-24, stopped
+      after one minute) still started the five `pattern_lv` and three `pattern_nom` runs first.
+    - The low-voltage deck is set by its largest step, not by sharing the cores: its first 450 ns
+      at tt, rerun alone from the CI run's folder, took 316 s (315 CPU-s), 1,558 accepted
+      timepoints of which 1,076 at the 0.35 ns cap (84 a 25 ns tick, 71 at the cap alone), 6,262
+      Newton iterations (4.0 a timepoint), 48 ms an iteration, 84 % of it loading the devices;
+      scaled to the whole 3,550 ns that is 41.4 CPU-min against 41.8 in the CI run with seven
+      others beside it. Only a larger step away from the clock edges would shorten it, and any
+      larger step is what ends a run in the step trap (item 34).
+    - A margin sample's extractor (`python3 -m mystram.snm`, one BLAS thread) takes 0.42 s: about
+      0.1 s of it the pyenv `python3` shim and 0.2 s NumPy's import; over the 3,240 samples about
+      23 CPU-min, 3 % of the run. One column sample (`column_lv`, tt) takes 15 s, 2 s of it
+      reading the netlist and the kit's models, with 416 of its 2,214 timepoints rejected.
+    What 80 minutes would need: about a quarter less CPU in the macro runs (the low-voltage deck
+    free of the step trap, which as read in ngspice 45's source needs its retry after a failed
+    Newton solve to start the OSDI devices from the last accepted point, as it does for its
+    built-in models; item 34), and a
+    shorter tail after the spec items. The cheaper steps measured above (NumPy out of the
+    extractor, the nominal decks at trtol 20, fewer rejected column steps) add up to about 10 %
+    and leave the run over 80 minutes, so none was taken on its own. Not fixed: `ci_cpu_time`
+    stays in `signoff/pending`.
