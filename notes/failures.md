@@ -566,5 +566,8 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     built-in models; item 34), and a
     shorter tail after the spec items. The cheaper steps measured above (NumPy out of the
     extractor, the nominal decks at trtol 20, fewer rejected column steps) add up to about 10 %
-    and leave the run over 80 minutes, so none was taken on its own. Not fixed: `ci_cpu_time`
-    stays in `signoff/pending`.
+    and leave the run over 80 minutes, so none was taken on its own. A second fresh-clone run,
+    of commit 4c68d6a (the same decks; notes and README changed), took 117.5 min and 735 CPU-min
+    (2026-12-24) with the same `values.csv`: each macro run 5 to 22 % slower than in the run of
+    c53c504, the skewed pattern from minute 61 to 103, the faults' reruns 773 s; at that speed
+    the run is 2.5 min inside CI's 120. Not fixed: `ci_cpu_time` stays in `signoff/pending`.
