@@ -179,12 +179,12 @@ the specification's 30 minutes: over the 80 minutes, so unmet and in `signoff/pe
 (`ci_cpu_time`). The run of commit 277f64a before it took 683 CPU-minutes and 113.0 min; the
 second phase's run (commit 7b3da9d) 293 CPU-minutes and 45.6 min. A second fresh-clone run, of
 commit 4c68d6a (the same decks and netlists; only notes and this file changed), took **735
-CPU-minutes** (43,591 s user + 530 s sys) and **117.5 min** on 2026-12-24 with a `values.csv` equal to
-that of c53c504 for both configurations: every macro run 5 to 22 % slower (`pattern_lv` 44.7 to
-48.4 CPU-min, `pattern_nom` 38.7 to 44.0), the machine's speed, not the work; that is 2.5 minutes
-inside CI's limit of 120. This phase adds the wiring row,
-the skewed low-voltage pattern, two hold decks, the model at five corners and under its planted
-fault, and the logic's flow and testbench; and each macro run costs about twice its second-phase
+CPU-minutes** (43,592 s user + 530 s sys) and **117.5 min** on 2026-12-24 with a `values.csv`
+equal to that of c53c504 for both configurations: every macro run 5 to 22 % slower (`pattern_lv`
+44.7 to 48.4 CPU-min, `pattern_nom` 38.7 to 44.0), the machine's speed, not the work; that is 2.5
+minutes inside CI's limit of 120. This phase adds the wiring row, the skewed low-voltage pattern,
+two hold decks, the model at five corners and under its planted fault, and the logic's flow and
+testbench; and each macro run costs about twice its second-phase
 CPU on this machine, whatever the netlist (the first 300 ns of the low-voltage deck at ff_hot took
 317 CPU-s with the second phase's netlists and 293 s with the routed logic and the wire loads, run
 side by side; notes/failures.md item 34).

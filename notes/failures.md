@@ -563,8 +563,7 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     What 80 minutes would need: about a quarter less CPU in the macro runs (the low-voltage deck
     free of the step trap, which as read in ngspice 45's source needs its retry after a failed
     Newton solve to start the OSDI devices from the last accepted point, as it does for its
-    built-in models; item 34), and a
-    shorter tail after the spec items. The cheaper steps measured above (NumPy out of the
+    built-in models; item 34), and a shorter tail after the spec items. The cheaper steps measured above (NumPy out of the
     extractor, the nominal decks at trtol 20, fewer rejected column steps) add up to about 10 %
     and leave the run over 80 minutes, so none was taken on its own. A second fresh-clone run,
     of commit 4c68d6a (the same decks; notes and README changed), took 117.5 min and 735 CPU-min
