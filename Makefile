@@ -112,10 +112,9 @@ plots:
 benches:
 	$(PYTHON) benches/gen_benches.py --check
 
-# VDDA is set to tt's vlv: otherwise row pattern_lv_skew's VDDA of 0.735 V adds a second run
 pattern: ctrl layout
 	@echo "pattern_lv at tt, 0.7 V, on one core: 23 to 55 CPU-minutes by machine, silent until ngspice ends"
-	signoff sim signoff/mystram.toml pattern_lv --corner tt --at vdda=0.7
+	signoff sim signoff/mystram.toml pattern_lv --corner tt
 
 # each block's shortest bench at the crossings the five corners leave out (outside CI)
 crossings: ctrl layout

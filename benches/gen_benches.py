@@ -49,6 +49,25 @@ W_ROW, W_WORD = 10, 0x36C9
 SEQUENCE_WORD = [("w", 15 - W_ROW, ~W_WORD & 0xFFFF), ("w", W_ROW, W_WORD),
                  ("u", 15 - W_ROW, ~W_WORD & 0xFFFF), ("x", W_ROW, W_WORD)]
 
+# The supply-skew case (VDD 0.665 V, VDDA 0.735 V) in two decks that split the pattern's rows:
+# rows 0 and 15 in one, rows 1 and 14 in the other, each written with the pattern, read, written
+# with the inverse and read again, so that the two decks read all 128 bits between them. Every
+# address pin flips between the two rows of a deck (0000 and 1111, 0001 and 1110), and every
+# scored read flips all 16 Q bits. Two runs of 9 accesses instead of one of 17: they run side by
+# side, so the skew case adds half the wall time to the sign-off that one long run did.
+SEQUENCE_SKEW_A = (
+    [("w", 0, C_WORD), ("w", 15, ~C_WORD & 0xFFFF), ("u", 15, ~C_WORD & 0xFFFF)]
+    + [("r", 0, C_WORD), ("r", 15, ~C_WORD & 0xFFFF)]
+    + [("w", 0, ~C_WORD & 0xFFFF), ("w", 15, C_WORD)]
+    + [("r", 15, C_WORD), ("r", 0, ~C_WORD & 0xFFFF)]
+)
+SEQUENCE_SKEW_B = (
+    [("w", 1, ~C_WORD & 0xFFFF), ("w", 14, C_WORD), ("u", 14, C_WORD)]
+    + [("r", 1, ~C_WORD & 0xFFFF), ("r", 14, C_WORD)]
+    + [("w", 1, C_WORD), ("w", 14, ~C_WORD & 0xFFFF)]
+    + [("r", 14, ~C_WORD & 0xFFFF), ("r", 1, C_WORD)]
+)
+
 # Rows 1, 2, 4 and 8 (one address line high each) and a word each that gives every column its
 # own 4-bit code across the four rows. A swap of two address lines only exchanges rows, which the
 # data cannot show, so the wiring deck checks the addressed wordline in every access. A swap of
@@ -79,6 +98,10 @@ MODES = {
 # tt: 248 s without them, over 380 s with them), so the signed-off decks carry none.
 MODES["nom_blocks"] = dict(MODES["nom"], blocks=True,
                            title="pattern_nom_blocks: pattern_nom with the read energy broken down by block")
+MODES["lv_skew_a"] = dict(MODES["lv"], sequence=SEQUENCE_SKEW_A,
+                         title="pattern_lv_skew_a: pattern_lv on rows 0 and 15, for the supply-skew row")
+MODES["lv_skew_b"] = dict(MODES["lv"], sequence=SEQUENCE_SKEW_B,
+                         title="pattern_lv_skew_b: pattern_lv on rows 1 and 14, for the supply-skew row")
 MODES["wiring"] = dict(MODES["nom"], sequence=SEQUENCE_WIRING,
                        title="wiring_nom: rows 1, 2, 4 and 8 written with a code for each column and read back, nominal mode")
 
@@ -494,7 +517,7 @@ def pattern_deck(name):
     states = initial_states(set(first), first)
 
     # The low-voltage deck takes VDDA as a parameter of its own, so that a row can skew the supplies
-    cell_supply = "vdda" if name == "lv" else vs
+    cell_supply = "vdda" if vs == "vlv" else vs
 
     L = header(m["title"])
     L += [
@@ -810,6 +833,8 @@ def hold_cycle_deck(order="together"):
 def decks():
     return {
         "pattern_lv.sp": pattern_deck("lv"),
+        "pattern_lv_skew_a.sp": pattern_deck("lv_skew_a"),
+        "pattern_lv_skew_b.sp": pattern_deck("lv_skew_b"),
         "pattern_nom.sp": pattern_deck("nom"),
         "pattern_nom_blocks.sp": pattern_deck("nom_blocks"),
         "wiring_nom.sp": pattern_deck("wiring"),

@@ -196,7 +196,8 @@ README).
        ``hold_vdd_first`` (VDDA ramps back after VDD is up, then CLK and RSTN) and
        ``hold_vdda_late`` (VDD back, CLK running, RSTN released, then VDDA, up at least two ticks
        before the first read)
-     - rows ``pattern_lv_skew`` (sf_cold, VDD 0.665 V, VDDA 0.735 V), ``hold_vdd_first_bits``,
+     - rows ``pattern_lv_skew_a`` and ``pattern_lv_skew_b`` (sf_cold, VDD 0.665 V, VDDA 0.735 V;
+       the pattern's rows 0 and 15 in one deck, 1 and 14 in the other), ``hold_vdd_first_bits``,
        ``hold_vdd_first_cells``, ``hold_vdda_late_bits``, ``hold_vdda_late_cells`` (tt)
      - met at the first attempt (extracted, 2026-12-24): the skewed pattern 128 of 128 bits,
        ``wl_wrong`` 0, access 27.7 ns at sf_cold; VDD first and VDDA late each 32 of 32 bits and 256

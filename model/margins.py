@@ -10,7 +10,7 @@ import numpy as np
 
 from model import gauss
 from model.kit import PARAMETERS, NetlistError, half_devices
-from model.spice import SimulationError, butterfly_deck, run_deck, write_deck
+from model.spice import SimulationError, butterfly_deck, run_decks, write_deck
 from mystram.snm import CurveError, branches, lobes, read_columns, trip
 
 # Supplies of the block runs. 0.7 V is left out: the model's 0.7 V figures are a prediction.
@@ -276,15 +276,14 @@ def main(argv):
         print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {len(devices)} devices a half, "
               f"supplies {', '.join(f'{v:g}' for v in SUPPLIES)} V", flush=True)
 
-        # Simulate the block runs
-        decks = {}
+        # Simulate the three decks side by side
+        decks, texts = {}, []
         for mode in ("read", "hold"):
-            text, runs = butterfly_deck(mode, header, netlist, SUPPLIES, devices, steps)
-            run_deck(text, f"model_{mode}", directory)
-            decks[mode] = runs
-        text, runs = write_deck(header, netlist, SUPPLIES, devices, steps)
-        run_deck(text, "model_write", directory)
-        decks["write"] = runs
+            text, decks[mode] = butterfly_deck(mode, header, netlist, SUPPLIES, devices, steps)
+            texts.append((text, f"model_{mode}"))
+        text, decks["write"] = write_deck(header, netlist, SUPPLIES, devices, steps)
+        texts.append((text, "model_write"))
+        run_decks(texts, directory)
 
         # Extract the lobes at each supply
         by_mode, dropped = {}, 0

@@ -125,23 +125,42 @@ def write_deck(header, netlist, supplies, devices, steps, step_mv=1.0):
 
 def run_deck(text, name, directory):
     """Run a deck in batch mode; fail on any error in its log or a missing end."""
+    return run_decks([(text, name)], directory)[0]
+
+
+def run_decks(decks, directory):
+    """Run decks [(text, name)] side by side, one ngspice process (one thread) each, and wait for
+    all; fail on any error in a log or a missing end. The model's three decks are independent, so
+    a corner takes the time of its longest deck instead of the sum."""
     directory = Path(directory)
-    deck, log = directory / f"{name}.sp", directory / f"{name}.log"
-    deck.write_text(text)
-    for line in text.splitlines():
-        if line.startswith("wrdata "):
-            (directory / line.split()[1]).unlink(missing_ok=True)
-    print(f"model: running {deck.name}", flush=True)
+    started = []
     before = os.times()
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=stream,
-                                stderr=subprocess.STDOUT, env=os.environ.copy())
+    try:
+        for text, name in decks:
+            deck, log = directory / f"{name}.sp", directory / f"{name}.log"
+            deck.write_text(text)
+            for line in text.splitlines():
+                if line.startswith("wrdata "):
+                    (directory / line.split()[1]).unlink(missing_ok=True)
+            print(f"model: running {deck.name}", flush=True)
+            stream = open(log, "w")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory, stdout=stream,
+                                       stderr=subprocess.STDOUT, env=os.environ.copy())
+            started.append((deck, log, stream, process))
+    finally:
+        codes = []
+        for _, _, stream, process in started:
+            codes.append(process.wait())
+            stream.close()
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    print(f"model: {deck.name} took {seconds:.0f} CPU-s", flush=True)
-    output = log.read_text(errors="replace")
-    bad = [line for line in output.splitlines() if FAILURES.search(line)]
-    if result.returncode != 0 or bad or DONE not in output:
-        reason = bad[0] if bad else f"exit {result.returncode}" if result.returncode else "the deck did not reach its end"
-        raise SimulationError(f"{deck.name}: {reason.strip()} (see {log})")
-    return log
+    print(f"model: {', '.join(deck.name for deck, _, _, _ in started)} took {seconds:.0f} CPU-s", flush=True)
+    logs = []
+    for (deck, log, _, _), code in zip(started, codes):
+        output = log.read_text(errors="replace")
+        bad = [line for line in output.splitlines() if FAILURES.search(line)]
+        if code != 0 or bad or DONE not in output:
+            reason = bad[0] if bad else f"exit {code}" if code else "the deck did not reach its end"
+            raise SimulationError(f"{deck.name}: {reason.strip()} (see {log})")
+        logs.append(log)
+    return logs

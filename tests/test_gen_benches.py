@@ -44,6 +44,46 @@ def test_every_scored_read_flips_all_sixteen_bits():
         assert before ^ after == 0xFFFF
 
 
+def test_the_two_skew_decks_read_every_bit_of_the_pattern():
+    # rows 0 and 15 in one, 1 and 14 in the other: between them each row read once with the
+    # pattern and once with its inverse, as in SEQUENCE, 128 scored bits
+    reads = sorted((row, word) for seq in (gen.SEQUENCE_SKEW_A, gen.SEQUENCE_SKEW_B)
+                   for kind, row, word in seq if kind == "r")
+    assert reads == sorted(scored())
+    assert len(reads) * 16 == 128
+    assert {row for _, row, _ in gen.SEQUENCE_SKEW_A} == {0, 15}
+    assert {row for _, row, _ in gen.SEQUENCE_SKEW_B} == {1, 14}
+
+
+@pytest.mark.parametrize("seq", ["SEQUENCE_SKEW_A", "SEQUENCE_SKEW_B"])
+def test_skew_decks_read_what_they_wrote_and_flip_every_bit(seq):
+    seq = getattr(gen, seq)
+    memory = {}
+    for kind, row, word in seq:
+        if kind == "w":
+            memory[row] = word
+        else:
+            assert memory[row] == word, (kind, row)
+    words = [word for kind, _, word in seq if kind in "ur"]
+    for before, after in zip(words, words[1:]):
+        assert before ^ after == 0xFFFF
+    # every address pin flips between the deck's two rows
+    rows = sorted({row for _, row, _ in seq})
+    assert rows[0] ^ rows[1] == 0xF
+    assert [k for k, _, _ in seq].index("u") < [k for k, _, _ in seq].index("r")
+
+
+@pytest.mark.parametrize("mode", ["lv_skew_a", "lv_skew_b"])
+def test_skew_decks_take_vdda_as_a_parameter_and_the_low_voltage_step(mode):
+    deck = gen.pattern_deck(mode)
+    assert ".param vdda = {vlv}" in deck and "vvdda vdda 0 {vdda}" in deck
+    assert "vvdd vdd 0 {vlv}" in deck
+    assert deck == gen.pattern_deck(mode)
+    tran = next(l for l in deck.splitlines() if l.startswith(".tran "))
+    assert tran.split()[4] == "0.3500n"
+    assert table(deck, "acc_row") == [row for _, row, _ in gen.MODES[mode]["sequence"]]
+
+
 def table(deck, name):
     line = next(l for l in deck.splitlines() if l.startswith(f"compose {name} values "))
     return [float(x) for x in line.split()[3:]]

@@ -8,7 +8,7 @@ import pytest
 
 from model import gauss, margins
 from model.kit import Device, NetlistError, half_devices
-from model.spice import Run, SimulationError, run_deck
+from model.spice import Run, SimulationError, run_deck, run_decks
 from mystram.snm import CurveError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -298,6 +298,22 @@ def test_failed_simulation_fails(tmp_path):
     with pytest.raises(SimulationError):
         run_deck(broken, "broken", tmp_path)
     assert not (tmp_path / "out.txt").exists()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_decks_side_by_side_fail_on_any_one(tmp_path):
+    good = ("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nwrdata {out} v(b)\n"
+            "echo mystram-model-deck-done\n.endc\n.end\n")
+    logs = run_decks([(good.format(out="one.txt"), "one"), (good.format(out="two.txt"), "two")], tmp_path)
+    assert [log.name for log in logs] == ["one.log", "two.log"]
+    for name in ("one.txt", "two.txt"):
+        assert float((tmp_path / name).read_text().split()[-1]) == pytest.approx(0.75)
+    # the failing deck is named whichever place it has
+    broken = good.format(out="bad.txt").replace("v(b)", "v(nowhere)")
+    for order in ([(broken, "bad"), (good.format(out="ok.txt"), "ok")],
+                  [(good.format(out="ok.txt"), "ok"), (broken, "bad")]):
+        with pytest.raises(SimulationError, match="bad.sp"):
+            run_decks(order, tmp_path)
 
 
 def test_main_needs_signoff(monkeypatch):

@@ -128,7 +128,7 @@ corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`
 | `pattern_nom_word` | word 36C9h at row 10, its complement at row 5 | 16 bits | 16 at every corner | every corner |
 | `pattern_lv_wl_wrong`, `pattern_nom_wl_wrong` | a wordline other than the addressed one above VDD/2 | 0 | 0 in every run | every corner |
 | `wiring_nom_bits`, `wiring_nom_wl_wrong` | rows 1, 2, 4, 8 with 00FFh, 0F0Fh, 3333h, 5555h | 64 bits; 0 | 64 bits; 0 | tt |
-| `pattern_lv_skew` | the low-voltage pattern with VDD 0.665 V and VDDA 0.735 V | 128 bits | 128 bits | sf_cold |
+| `pattern_lv_skew_a`, `pattern_lv_skew_b` | the low-voltage pattern with VDD 0.665 V and VDDA 0.735 V, rows 0 and 15 in one deck, 1 and 14 in the other | 64 bits each | 64 bits each | sf_cold |
 | `access_nom` | WL rise to the last Q at 80 % / 20 % of VDD, nominal | <= 6 ns | 2.84 ns | ss_cold |
 | (no row) | the same at low voltage | none | 31.3 ns (tt 26.2, ss_cold 31.3, ff_hot 25.5, sf_cold 27.7, fs_hot 26.0) | ss_cold |
 | `dec_one_hot`, `dec_one_hot_lv` | decoder over all 16 codes, at VDD and at 0.665 V (schematic) | 0 codes | 0 | every corner |
