@@ -62,8 +62,11 @@ README).
        column_lv and read_snm with chgtol at 0.1 fC and larger steps, the crossed sense amplifier
        caught by the column (notes/failures.md 27, 30)
      - the whole ``.ci/run``'s CPU time, in the README
-     - open: the whole CI took 293 CPU-minutes against the 160 aimed at (fresh clone of 7b3da9d,
-       README; ``signoff/pending``: ``ci_cpu_time``)
+     - open: the whole CI took 293 CPU-minutes against the 160 aimed at (fresh clone of 7b3da9d);
+       with the third phase's rows 94.8 min and 706 CPU-minutes against 80 minutes of wall time,
+       after the skewed pattern was split into two decks and the crossed sense amplifier moved to
+       ``column_lv_nominal`` (fresh clone of 066c560, README; notes/failures.md 49 to 51;
+       ``signoff/pending``: ``ci_cpu_time``)
    * - DR6
      - Write trip at 0.665 V short with a strong minimum pull-up
      - high
@@ -201,7 +204,9 @@ README).
        ``hold_vdd_first_cells``, ``hold_vdda_late_bits``, ``hold_vdda_late_cells`` (tt)
      - met at the first attempt (extracted, 2026-12-24): the skewed pattern 128 of 128 bits,
        ``wl_wrong`` 0, access 27.7 ns at sf_cold; VDD first and VDDA late each 32 of 32 bits and 256
-       cells held at tt (notes/corners.md)
+       cells held at tt (notes/corners.md). Since 2026-12-25 the skewed pattern runs as two decks,
+       so that it no longer ends the sign-off alone: 64 of 64 bits each, ``wl_wrong`` 0, access
+       27.69 ns (``signoff sim``, sf_cold, VDDA 0.735 V; notes/failures.md item 51)
    * - P5
      - ``pre_n``, ``sae``, ``wen``, ``wlen``, ``ra`` and the buffered clock cross the 16 columns
        with no wire load, so the read energy is optimistic

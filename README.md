@@ -59,7 +59,9 @@ transistors; signoff's own table calls such a run "schematic" because some of it
 an empty HOME: the run of commit 277f64a, 2026-12-24, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, exit 0, with every miss in `signoff/pending` (its time is under "Cost of
 the sign-off"). The run of commit c53c504 (same day, the rows only reordered and the
 simulator's memory on huge pages) wrote the same `values.csv` for both configurations, figure for
-figure. The datasheet (`doc/datasheet.md`) gives every row with its corner.
+figure, and so did the run of commit 066c560 (2026-12-25, the skewed pattern in two decks and
+the column's row without mismatch added) for every row the runs share. The datasheet
+(`doc/datasheet.md`) gives every row with its corner.
 
 | row | limit | figure | where | source | run | status |
 |---|---|---|---|---|---|---|
@@ -68,10 +70,11 @@ figure. The datasheet (`doc/datasheet.md`) gives every row with its corner.
 | pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at every corner | 5 corners | extracted | B | met |
 | pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 in every run | 5 corners | extracted | B | met |
 | wiring_nom_bits, wiring_nom_wl_wrong: rows 1, 2, 4, 8, each column its own code (P1) | 64 bits; 0 | 64 bits; 0 | tt | extracted | B | met |
-| pattern_lv_skew: VDD 0.665 V, VDDA 0.735 V (P4) | 128 bits | 128 bits | sf_cold | extracted | B | met |
+| pattern_lv_skew_a, pattern_lv_skew_b: VDD 0.665 V, VDDA 0.735 V, rows 0 and 15, rows 1 and 14 (P4) | 64 bits each | 64 bits each | sf_cold | extracted | B (066c560) | met |
 | access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.84 ns | ss_cold | extracted | B | met |
 | read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.611 pJ (best of three earlier attempts 2.137 pJ, notes/failures.md 31, 42, 45) | tt | extracted | B | pending |
 | column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in all 100 samples | 5 corners | schematic | B | met |
+| column_lv_nominal: the same column without mismatch | 4 bits | 4 at every corner | 5 corners | schematic | B (066c560) | met |
 | standby_0v4, standby_retention: macro in hold, VDD off, 0.4 V (P2) | <= 1 uA; 256 cells | 0.213 uA; 256 cells | ff_hot | extracted | B | met |
 | array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA (tt 0.040, ss_cold 0.010) | ff_hot | extracted | A | met |
 | dec_one_hot, dec_one_hot_lv: decoder over 16 codes | 0 codes | 0 at every corner, at vdd and at 0.665 V | 5 corners | schematic | B | met |
@@ -86,7 +89,8 @@ figure. The datasheet (`doc/datasheet.md`) gives every row with its corner.
 | model_pfail_read_0v665 (stretch) | <= 1e-6 | 5.0e-36 | fs_hot | model | B | met |
 
 The planted faults, each caught in [A] or [B]: the tiling offset by [A]'s lvs, the sense
-amplifier's crossed inputs by `column_lv_mismatch`, NF gated by its input by
+amplifier's crossed inputs by `column_lv_nominal` (since commit 066c560; `column_lv_mismatch`
+before), NF gated by its input by
 `model_read_snm_0v665`, and the sense code taken from the wrong mode pins by `logic_failures`.
 The P1 swaps (`ra1`/`ra3` on the decoder, `wd2`/`wd4` on two columns) fail the wiring rows, and an
 unpowered array fails `standby_retention`: runs on copies, recorded in notes/review_runs.md.
@@ -172,61 +176,55 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 
 ## Cost of the sign-off (DR5)
 
-The whole `.ci/run` of commit c53c504 on a fresh clone with an empty HOME (runs [A] and [B]
-above, 8 cores, 2026-12-24, `/usr/bin/time -v`): **659 CPU-minutes** (39,116 s user + 446 s
-sys) and **107.0 min of wall time**, against the 80 minutes of wall time this phase aimed at and
-the specification's 30 minutes: over the 80 minutes, so unmet and in `signoff/pending`
-(`ci_cpu_time`). The run of commit 277f64a before it took 683 CPU-minutes and 113.0 min; the
-second phase's run (commit 7b3da9d) 293 CPU-minutes and 45.6 min. A second fresh-clone run, of
-commit 4c68d6a (the same decks and netlists; only notes and this file changed), took **735
-CPU-minutes** (43,592 s user + 530 s sys) and **117.5 min** on 2026-12-24 with a `values.csv`
-equal to that of c53c504 for both configurations: every macro run 5 to 22 % slower (`pattern_lv`
-44.7 to 48.4 CPU-min, `pattern_nom` 38.7 to 44.0), the machine's speed, not the work; that is 2.5
-minutes inside CI's limit of 120. This phase adds the wiring row, the skewed low-voltage pattern,
-two hold decks, the model at five corners and under its planted fault, and the logic's flow and
-testbench; and each macro run costs about twice its second-phase
-CPU on this machine, whatever the netlist (the first 300 ns of the low-voltage deck at ff_hot took
-317 CPU-s with the second phase's netlists and 293 s with the routed logic and the wire loads, run
-side by side; notes/failures.md item 34).
+The whole `.ci/run` of commit 066c560 on a fresh clone with an empty HOME (runs [A] and [B], 8
+cores, 2026-12-25, `/usr/bin/time -v`): **94.8 min of wall time** and **706 CPU-minutes**
+(41,892 s user + 442 s sys), exit 0, against the 80 minutes of wall time this phase aimed at and
+the specification's 30 minutes: over the 80, so unmet and in `signoff/pending` (`ci_cpu_time`).
+CI's limit is 120 minutes. Runs of the same macro decks before the skewed pattern was split took
+107.0 min and 659 CPU-min (commit c53c504, 2026-12-24) and 117.5 min and 735 CPU-min (commit
+4c68d6a, same day, the same `values.csv`), and one on a slower machine did not end within the
+120 minutes. The machine's speed moves a run by a tenth or more: the five `pattern_lv` runs took
+37.4 to 42.4 CPU-min in the run of c53c504, 44.7 to 48.4 in that of 4c68d6a and 45.3 to 50.3 in
+that of 066c560. The second phase's run (commit 7b3da9d) took 293 CPU-minutes and 45.6 min.
 
-Where the wall time goes (run [B] of c53c504, minutes from its start): the eight first macro runs
-share the cores until minute 37 to 44; the project's long rows start at minute 55, after the
-locked rows' margin samples, so the skewed pattern runs until minute 93; the three faults' reruns
-then take 11 minutes (686 s, most of it the 100 column samples under `sa_inputs_crossed`). Eight
-macro runs at once slow one another (each holds about 370 MB): a 30 ns excerpt of `pattern_nom`
-took 154 s two at a time and 193 s eight at a time (notes/failures.md item 49), while the
-low-voltage runs are set by their 0.35 ns largest step and cost alone what they cost beside seven
-others (the first 450 ns at tt rerun alone: 315 CPU-s, 41.4 CPU-min scaled to the whole run,
-against 41.8 in [B]).
+Where the wall time goes (run [B] of 066c560, minutes from the start of `.ci/run`): signoff
+starts the locked rows' runs first, so the five `pattern_lv` and three `pattern_nom` runs share
+the cores to minutes 47.8 to 55.8, the last two `pattern_nom` runs run from 47.9 and 50.6 to
+85.5 and 89.5, and the project's long rows start at minute 66, after the locked rows' margin
+samples; the spec items end at about minute 92 and the three faults' reruns take 176 s. Before
+066c560 two tails set the end: the skewed pattern was one run of about 40 CPU-min that started
+at minute 61 and ran alone for its last 16 minutes, and the faults' reruns took 773 s, most of
+it the 100 column samples under `sa_inputs_crossed`. Now the skewed pattern is two decks of 9
+accesses (rows 0 and 15, rows 1 and 14) that run side by side (minutes 66.1 to 90.0), the
+crossed-sense fault is caught by `column_lv_nominal` (the column without mismatch, five runs of
+about 15 s), and the model runs its three decks side by side (notes/failures.md item 51).
 
-No order of the runs brings this under 80 minutes: 659 CPU-minutes fill 82 minutes of the 8 cores
-with every core busy throughout, before the set-up and the faults' reruns, and signoff starts the
-locked rows' runs first even when the skewed pattern's row is included ahead of them (tried on a
-copy of the project, 2026-12-24). It would take about a quarter less CPU in the macro runs, which
-the low-voltage deck could give only without ngspice's step trap (notes/failures.md item 50).
+What is left is in the runs themselves: 706 CPU-minutes fill 88 minutes of the 8 cores with every
+core busy throughout. A run spends about 70 % of its time in the kit's PSP model (psp103.osdi and
+the libm calls it makes) for its 4,334 transistors, 4 to 5 Newton iterations a timepoint. The
+low-voltage deck's largest step is 0.35 ns, which carries every corner through ngspice's step
+trap (item 34), and most of its timepoints sit at that cap; a larger step away from the CLK edges
+(a grid of temporary breakpoints near each edge) took over three times the CPU, and trtol 20 in
+the nominal deck saved 8 to 11 % of its CPU but moved the access at tt by 2.5 % and the read
+energy at ss_cold by 1.4 %, so neither was taken (items 50 and 51). Eight macro runs at once slow
+one another (each holds about 370 MB; item 49).
 
-One thread an ngspice run; each macro run's CPU from the process table every 5 s during [B]:
+One thread an ngspice run; each macro run's CPU from the process table every 5 s during [B] of
+066c560:
 
 | run | CPU min |
 |---|---|
-| pattern_lv tt, ss_cold, ff_hot, sf_cold, fs_hot | 41.8, 42.4, 41.0, 41.7, 37.4 |
-| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 38.9, 36.0, 39.5, 36.5, 36.2 |
-| pattern_lv_skew (sf_cold, VDDA 0.735 V) | 38.7 |
-| wiring_nom tt | 15.6 |
-| hold_cycle tt | 13.9 |
-| hold_vdd_first tt | 14.9 |
-| hold_vdda_late tt | 17.9 |
-| standby ff_hot | 2.3 |
-| ctrl_duty_lo, ctrl_duty_hi (ss_cold) | 10.0, 9.4 |
-| column_lv, 100 samples (a 5 s sample misses the shortest runs) | about 22 |
-| faults (their reruns) | about 18 |
-
-A run spends about 70 % of its time in the kit's PSP model (psp103.osdi and the libm calls it
-makes) for its 4,334 transistors, about 5 Newton iterations a timepoint, and the Newton work of
-the switching, not the count of timepoints, sets the cost (a 4 times larger largest step, 37 %
-fewer timepoints or looser tolerances moved a nominal run by 0 to 9 %, notes/failures.md items
-18, 29 and 33). The low-voltage deck's largest step is 0.35 ns, which carries every corner through
-ngspice's step trap (item 34).
+| pattern_lv tt, ss_cold, ff_hot, sf_cold, fs_hot | 47.5, 50.3, 48.8, 49.5, 45.3 |
+| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 45.2, 42.1, 45.0, 36.5, 37.9 |
+| pattern_lv_skew_a, pattern_lv_skew_b (sf_cold, VDDA 0.735 V) | 23.9, 22.6 |
+| wiring_nom tt | 17.4 |
+| hold_cycle tt | 14.8 |
+| hold_vdd_first tt | 14.3 |
+| hold_vdda_late tt | 17.4 |
+| standby ff_hot | 2.5 |
+| ctrl_duty_lo, ctrl_duty_hi (ss_cold) | 9.3, 8.4 |
+| column_lv, 100 samples and 5 runs without mismatch (a 5 s sample misses the shortest runs) | about 24 |
+| faults (their reruns) | about 1 |
 
 ## Set-up and use
 
@@ -241,11 +239,13 @@ On a fresh machine two commands do all set-up:
     make pattern    # the main job: the macro writes and reads its pattern at 0.7 V, 5 MHz, tt
     make test       # installs pytest, numpy, gdstk and matplotlib, runs the logic's flow and
                     # the array's GDS, runs pytest, `signoff run` whole on each configuration in
-                    # signoff/, then prints signoff/pending (what .ci/run calls)
+                    # signoff/, then prints signoff/pending (what .ci/run calls; 95 to 118 min
+                    # on 8 cores, see "Cost of the sign-off")
 
 While designing, one bench at one corner: `signoff sim signoff/mystram.toml BENCH --corner tt`.
-`python3 benches/gen_benches.py` rewrites the generated macro benches (`pattern_lv`, `pattern_nom`,
-`pattern_nom_blocks`, `wiring_nom`, `standby`, `hold_cycle`, `hold_vdd_first`, `hold_vdda_late`);
+`python3 benches/gen_benches.py` rewrites the generated macro benches (`pattern_lv`,
+`pattern_lv_skew_a`, `pattern_lv_skew_b`, `pattern_nom`, `pattern_nom_blocks`, `wiring_nom`,
+`standby`, `hold_cycle`, `hold_vdd_first`, `hold_vdda_late`);
 `make benches` fails if a committed one differs from what it writes. Outside CI, `make pfail`
 draws the model's P_fail against supply and `make plots` the datasheet's other curves.
 

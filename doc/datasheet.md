@@ -111,7 +111,8 @@ Every figure below comes from the fresh-clone CI run of commit 277f64a (2026-12-
 which runs `signoff run signoff/mystram.toml` and `signoff run signoff/mystram_array.toml`),
 unless another run is named. The fresh-clone CI run of commit c53c504 (same day; the rows only
 reordered and the simulator's memory on huge pages) wrote the same `values.csv`, figure for
-figure. "Extracted" means the macro benches simulated the drawn array's extracted netlist with
+figure, and so did that of commit 066c560 (2026-12-25) for every row the runs share; the rows it
+adds (`pattern_lv_skew_a`, `pattern_lv_skew_b`, `column_lv_nominal`) name it. "Extracted" means the macro benches simulated the drawn array's extracted netlist with
 the periphery as schematic transistors and the logic as the routed netlist of the kit's cells
 with extracted wire capacitance. "Schematic" means the bitcell or
 column alone as schematic transistors. Each figure is the worst over the corners the row names
@@ -128,11 +129,12 @@ corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`
 | `pattern_nom_word` | word 36C9h at row 10, its complement at row 5 | 16 bits | 16 at every corner | every corner |
 | `pattern_lv_wl_wrong`, `pattern_nom_wl_wrong` | a wordline other than the addressed one above VDD/2 | 0 | 0 in every run | every corner |
 | `wiring_nom_bits`, `wiring_nom_wl_wrong` | rows 1, 2, 4, 8 with 00FFh, 0F0Fh, 3333h, 5555h | 64 bits; 0 | 64 bits; 0 | tt |
-| `pattern_lv_skew_a`, `pattern_lv_skew_b` | the low-voltage pattern with VDD 0.665 V and VDDA 0.735 V, rows 0 and 15 in one deck, 1 and 14 in the other | 64 bits each | 64 bits each | sf_cold |
+| `pattern_lv_skew_a`, `pattern_lv_skew_b` | the low-voltage pattern with VDD 0.665 V and VDDA 0.735 V, rows 0 and 15 in one deck, 1 and 14 in the other (CI run of commit 066c560) | 64 bits each | 64 bits each | sf_cold |
 | `access_nom` | WL rise to the last Q at 80 % / 20 % of VDD, nominal | <= 6 ns | 2.84 ns | ss_cold |
 | (no row) | the same at low voltage | none | 31.3 ns (tt 26.2, ss_cold 31.3, ff_hot 25.5, sf_cold 27.7, fs_hot 26.0) | ss_cold |
 | `dec_one_hot`, `dec_one_hot_lv` | decoder over all 16 codes, at VDD and at 0.665 V (schematic) | 0 codes | 0 | every corner |
 | `column_lv_mismatch` | one column, 4 reads at low-voltage timing, 20 seeds a corner (schematic) | 4 bits | 4 in all 100 samples | every corner |
+| `column_lv_nominal` | the same column without mismatch (schematic; CI run of commit 066c560) | 4 bits | 4 at every corner | every corner |
 
 ### Energy, standby and hold (extracted)
 
@@ -180,7 +182,7 @@ corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`
 | `ctrl_duty_lo_*`, `ctrl_duty_hi_*` (35 % and 65 % CLK duty, ss_cold, schematic cells) | 0 errors | 0 in all six rows |
 
 The four planted faults are each caught in the same CI run: the sense amplifier's crossed inputs
-by `column_lv_mismatch`, NF gated by its input by `model_read_snm_0v665`, the sense code from
+by `column_lv_nominal` (by `column_lv_mismatch` in the runs before commit 066c560), NF gated by its input by `model_read_snm_0v665`, the sense code from
 the wrong mode pins by `logic_failures`, and the tiling offset of the array by its LVS.
 
 ## Plots

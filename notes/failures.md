@@ -570,3 +570,43 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     (2026-12-24) with the same `values.csv`: each macro run 5 to 22 % slower than in the run of
     c53c504, the skewed pattern from minute 61 to 103, the faults' reruns 773 s; at that speed
     the run is 2.5 min inside CI's 120. Not fixed: `ci_cpu_time` stays in `signoff/pending`.
+
+51. **A `.ci/run` on a slower machine did not end within CI's 120 minutes** (the decks of commit
+    4c68d6a, which took 107.0 and 117.5 min here). The end of the run was set by two tails, not
+    by the total: the skewed low-voltage pattern, one run of about 40 CPU-min that signoff
+    dispatches after every locked row's samples (minute 61 to 103 in the run of 4c68d6a, alone
+    for its last 16 minutes), and the faults' reruns after every spec item (773 s, the 100 column
+    samples under `sa_inputs_crossed` at `-j 2`). A list-scheduling sketch of that run (the runs'
+    CPU minutes in signoff's order on 8 cores) ended at 118.8 min against the 117.5 measured.
+    Tried on the way (2026-12-25), not taken:
+    - A larger step away from the CLK edges: a grid of temporary breakpoints every 0.35 ns from
+      0.5 ns before each CLK edge to 8 ns after it and none between (ngspice's `triangle` code
+      model driven by a window, largest step 1.5 ns). The first 450 ns of `pattern_lv` at tt had
+      taken 996 CPU-s when stopped unfinished, against 315 CPU-s for all of it with the plain
+      0.35 ns largest step: each corner of the grid cuts a step short and restarts the order at 1.
+    - trtol 20 in `pattern_nom` (hand reruns of the CI run's decks, whole runs, beside three
+      others): 35.7 CPU-min at tt and 32.2 at ss_cold, 8 and 11 % under the run of c53c504, but
+      the access at tt went from 2.7039 to 2.7723 ns and the read energy at ss_cold from 2.0490 to
+      2.0777 pJ. A looser error bound that moves locked figures by 1.4 to 2.5 %.
+    - abstol 1e-10 A instead of 1e-12 A (the test of the ammeters' branch currents): 1,991 Newton
+      iterations against 1,995 on the first 20 ns of `pattern_nom` at tt.
+    Fix: the skewed pattern runs as two decks, `pattern_lv_skew_a` (rows 0 and 15) and
+    `pattern_lv_skew_b` (rows 1 and 14), 9 accesses each, which run side by side (rows of 64 bits
+    each, all 128 between them; every address pin flips between a deck's two rows and every
+    scored read flips all 16 Q bits): 64 of 64 bits each, access 27.69 ns at sf_cold with VDDA at
+    0.735 V, 24.5 CPU-min each (`signoff sim`, 2026-12-25). Fault `sa_inputs_crossed` is caught
+    by the new row `column_lv_nominal`, the column without mismatch at each corner (five runs of
+    about 15 s; 0 of 4 bits at tt on a patched copy), while `column_lv_mismatch` keeps its 100
+    samples in the main run. The model runs its three decks side by side (`run_decks`): 90 s of
+    wall time for 173 CPU-s at tt beside four other runs, with the same figures, so the NF fault's
+    rerun at five corners, two at a time, is shorter.
+    Result: the fresh-clone CI run of commit 066c560 (empty HOME, 8 cores, 2026-12-25, no other
+    runs started here) took 94.8 min of wall time and 706 CPU-min (41,892 s user + 442 s sys),
+    exit 0, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro (46 of 47 spec items, the
+    open one `read_energy_nom`), faults 3 of 3 in 176 s; `values.csv` equal to that of 4c68d6a
+    for every row both runs have. It was a slow day: the five `pattern_lv` runs took 45.3 to
+    50.3 CPU-min (44.7 to 48.4 in the run of 4c68d6a, 37.4 to 42.4 in that of c53c504). Minutes
+    from the start: the first eight macro runs to 47.8 to 55.8, the last two `pattern_nom` runs
+    47.9 to 85.5 and 50.6 to 89.5, the skew decks 66.1 to 88.9 and 90.0, the hold and wiring decks
+    66 to 85, the spec items done at about 92. Not fixed: still over 80 minutes (`ci_cpu_time` in
+    `signoff/pending`); what is left to gain is in the runs themselves (item 50).
