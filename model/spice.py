@@ -1,4 +1,5 @@
 """ngspice decks of the margin model."""
+import contextlib
 import os
 import re
 import subprocess
@@ -135,28 +136,27 @@ def run_decks(decks, directory):
     directory = Path(directory)
     started = []
     before = os.times()
-    try:
-        for text, name in decks:
-            deck, log = directory / f"{name}.sp", directory / f"{name}.log"
-            deck.write_text(text)
-            for line in text.splitlines():
-                if line.startswith("wrdata "):
-                    (directory / line.split()[1]).unlink(missing_ok=True)
-            print(f"model: running {deck.name}", flush=True)
-            stream = open(log, "w")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory, stdout=stream,
-                                       stderr=subprocess.STDOUT, env=os.environ.copy())
-            started.append((deck, log, stream, process))
-    finally:
-        codes = []
-        for _, _, stream, process in started:
-            codes.append(process.wait())
-            stream.close()
+    # every log is closed, and every process started is waited for, even when a later start fails
+    with contextlib.ExitStack() as logs_open:
+        try:
+            for text, name in decks:
+                deck, log = directory / f"{name}.sp", directory / f"{name}.log"
+                deck.write_text(text)
+                for line in text.splitlines():
+                    if line.startswith("wrdata "):
+                        (directory / line.split()[1]).unlink(missing_ok=True)
+                print(f"model: running {deck.name}", flush=True)
+                stream = logs_open.enter_context(open(log, "w"))
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory, stdout=stream,
+                                           stderr=subprocess.STDOUT, env=os.environ.copy())
+                started.append((deck, log, process))
+        finally:
+            codes = [process.wait() for _, _, process in started]
     after = os.times()
     seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    print(f"model: {', '.join(deck.name for deck, _, _, _ in started)} took {seconds:.0f} CPU-s", flush=True)
+    print(f"model: {', '.join(deck.name for deck, _, _ in started)} took {seconds:.0f} CPU-s", flush=True)
     logs = []
-    for (deck, log, _, _), code in zip(started, codes):
+    for (deck, log, _), code in zip(started, codes):
         output = log.read_text(errors="replace")
         bad = [line for line in output.splitlines() if FAILURES.search(line)]
         if code != 0 or bad or DONE not in output:
