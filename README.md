@@ -180,7 +180,13 @@ The whole `.ci/run` of commit 066c560 on a fresh clone with an empty HOME (runs 
 cores, 2026-12-25, `/usr/bin/time -v`): **94.8 min of wall time** and **706 CPU-minutes**
 (41,892 s user + 442 s sys), exit 0, against the 80 minutes of wall time this phase aimed at and
 the specification's 30 minutes: over the 80, so unmet and in `signoff/pending` (`ci_cpu_time`).
-CI's limit is 120 minutes. Runs of the same macro decks before the skewed pattern was split took
+CI's limit is 120 minutes. A second fresh-clone run, of commit 6ccb03c (the same decks; only
+`model/spice.py` closes its logs otherwise), took **82.6 min** and **622 CPU-minutes** (36,914 s
+user + 424 s sys) on 2026-12-25 with a `values.csv` equal to that of 066c560 for both
+configurations, each run faster with the same work (`pattern_lv` 35.1 to 45.7 CPU-min,
+`pattern_nom` 34.1 to 36.6, the skew decks 19.9 and 20.5; the first eight runs to minutes 38.5
+to 49.3, the last two `pattern_nom` runs to 73.5 and 75.1, the skew decks 57.0 to 77.6, the
+faults' reruns 168 s): 2.6 minutes over the 80. Runs of the same macro decks before the skewed pattern was split took
 107.0 min and 659 CPU-min (commit c53c504, 2026-12-24) and 117.5 min and 735 CPU-min (commit
 4c68d6a, same day, the same `values.csv`), and one on a slower machine did not end within the
 120 minutes. The machine's speed moves a run by a tenth or more: the five `pattern_lv` runs took

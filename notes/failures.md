@@ -609,4 +609,8 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     from the start: the first eight macro runs to 47.8 to 55.8, the last two `pattern_nom` runs
     47.9 to 85.5 and 50.6 to 89.5, the skew decks 66.1 to 88.9 and 90.0, the hold and wiring decks
     66 to 85, the spec items done at about 92. Not fixed: still over 80 minutes (`ci_cpu_time` in
-    `signoff/pending`); what is left to gain is in the runs themselves (item 50).
+    `signoff/pending`); what is left to gain is in the runs themselves (item 50). A second
+    fresh-clone run, of commit 6ccb03c (the same decks; `run_decks` closes its logs through one
+    ExitStack), took 82.6 min and 622 CPU-min (36,914 s user + 424 s sys, 2026-12-25) with the
+    same `values.csv`: `pattern_lv` 35.1 to 45.7 CPU-min, the skew decks from minute 57.0 to 77.6,
+    the faults' reruns 168 s, 2.6 minutes over the 80 on a faster day.
