@@ -245,7 +245,7 @@ On a fresh machine two commands do all set-up:
     make pattern    # the main job: the macro writes and reads its pattern at 0.7 V, 5 MHz, tt
     make test       # installs pytest, numpy, gdstk and matplotlib, runs the logic's flow and
                     # the array's GDS, runs pytest, `signoff run` whole on each configuration in
-                    # signoff/, then prints signoff/pending (what .ci/run calls; 95 to 118 min
+                    # signoff/, then prints signoff/pending (what .ci/run calls; 83 to 95 min
                     # on 8 cores, see "Cost of the sign-off")
 
 While designing, one bench at one corner: `signoff sim signoff/mystram.toml BENCH --corner tt`.
