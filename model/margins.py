@@ -19,8 +19,8 @@ SUPPLIES = (0.3, 0.4, 0.5, 0.6, 0.8, 0.9, 1.0, 1.1, 1.2)
 # by 2 mV at most, near the write sweep's 1 mV step, so a larger move keeps the slopes clear of it.
 STEP_SIGMAS = 2.0
 FIT_DEGREE = 4
-# A margin needs this many supplies with a butterfly (or a clean write); the fit's degree drops
-# to two below the count, and nothing is extrapolated beyond them.
+# A fit needs this many supplies in a row with a butterfly (or a clean write), no failed supply
+# among them; its degree drops to two below the count, and nothing is extrapolated beyond them.
 MIN_SUPPLIES = 4
 # P_fail below this prints as the floor: the normal tails mean nothing so far out.
 PFAIL_FLOOR = 1e-99
@@ -61,15 +61,32 @@ def lobes_from_gradients(nominal, shifted):
     A parameter moved by k sigmas shifts lobe l by dL; its share of the lobe's sigma is dL / k.
     """
     nominal = np.asarray(nominal, dtype=float)
-    shares = (np.asarray(shifted, dtype=float) - nominal[None, :]) / STEP_SIGMAS
+    shares = (np.asarray(shifted, dtype=float).reshape(-1, 2) - nominal[None, :]) / STEP_SIGMAS
     return Lobes(nominal, shares.T @ shares)
 
 
 def half_curves(path):
-    """(up, down) branches of one half, each (vin, vout), from a triangle sweep."""
+    """(up, down) branches of one half, each (vin, vout), from a triangle sweep.
+
+    A file whose input is no triangle, whose output leaves the rails or whose output rises from
+    the low input end to the high one (columns swapped, an inverted curve) is refused: the run
+    fails. What the half does in between is the cell's own, and is judged by the lobes.
+    """
     time_axis, vin, vout = read_columns(path, 3)
     if not (np.all(np.diff(time_axis) >= 0) and time_axis[-1] > time_axis[0]):
         raise CurveError(f"{path}: time does not increase")
+    top = float(np.max(vin))
+    peak = int(np.argmax(vin))
+    rising, falling = np.diff(vin[:peak + 1]), np.diff(vin[peak:])
+    if (peak in (0, len(vin) - 1) or np.any(rising < 0) or np.any(falling > 0)
+            or max(abs(vin[0]), abs(vin[-1])) > 0.01 * top):
+        raise CurveError(f"{path}: the input is not a triangle from 0 V to the supply and back")
+    if np.min(vout) < -0.1 * top or np.max(vout) > 1.1 * top:
+        raise CurveError(f"{path}: the output leaves the rails ({np.min(vout):.3f} to {np.max(vout):.3f} V)")
+    for start, end in ((0, peak), (len(vin) - 1, peak)):
+        if vout[start] <= vout[end]:
+            raise CurveError(f"{path}: the output rises from {vout[start]:.3f} to {vout[end]:.3f} V with the input; "
+                             "columns swapped or the curve inverted")
     up, down = branches(vin, vout, vout)
     return (up[0], up[1]), (down[0], down[1])
 
@@ -81,14 +98,20 @@ def cell_lobes(half1, half2):
 
 
 def write_sweep(path, supply):
-    """(vbl, vq, vqb) of one write sweep; br must be back at the supply before bl leaves it."""
+    """(vbl, vq, vqb) of one write sweep from where bl leaves the supply; br must be back there first."""
     vbl, vbr, vq, vqb = read_columns(path, 5)[1:]
     check_supply(path, vbl, supply)
     falling = np.nonzero(vbl < vbl[0] - 1e-6)[0]
     start = int(falling[0]) if len(falling) else len(vbl)
     if np.any(np.abs(vbr[start:] - supply) > 1e-6 * supply + 1e-6):
         raise CurveError(f"{path}: br is not at the supply while bl falls")
-    return vbl, vq, vqb
+    if np.any(np.diff(vbl) > 0) or start > len(vbl) - 3:
+        raise CurveError(f"{path}: bl does not fall steadily from the supply")
+    # With br at 0 V and the wordline high, q = 1 is forced: anything else is a swapped pair of
+    # columns. Losing q = 1 later, while br rises, is the cell's own failure.
+    if vq[0] - vqb[0] < 0.5 * supply:
+        raise CurveError(f"{path}: q is not 1 with br at 0 V; q and qb swapped?")
+    return vbl[start:], vq[start:], vqb[start:]
 
 
 def check_supply(path, values, supply):
@@ -99,12 +122,12 @@ def check_supply(path, values, supply):
 
 
 def butterfly_lobes(runs, directory):
-    """Lobes of each supply, and the supplies whose curves make no butterfly.
+    """Lobes of each supply, and the supplies where the cell fails: its curves make no butterfly.
 
     Half 2 is the same subcircuit on the same input, so its shifted curves are half 1's, paired
     the other way round.
     """
-    result, dropped = {}, {}
+    result, failed = {}, {}
     for supply in sorted({run.supply for run in runs}):
         here = [run for run in runs if run.supply == supply]
         curves = {}
@@ -121,17 +144,17 @@ def butterfly_lobes(runs, directory):
                     shifted.append(cell_lobes(nominal, curves[run]))
             result[supply] = lobes_from_gradients(cell_lobes(nominal, nominal), shifted)
         except CurveError as error:
-            dropped[supply] = str(error)
-    return result, dropped
+            failed[supply] = str(error)
+    return result, failed
 
 
 def write_lobes(runs, directory):
-    """Lobes of each supply, and the supplies where a sweep found no clean write.
+    """Lobes of each supply, and the supplies where the cell fails: a sweep found no clean write.
 
     Lobe 1 is the bl side, lobe 2 the br side: by the cell's mirror symmetry a device of xr
     moves the br side as its twin in xl moves the bl side.
     """
-    result, dropped = {}, {}
+    result, failed = {}, {}
     for supply in sorted({run.supply for run in runs}):
         here = [run for run in runs if run.supply == supply]
         sweeps = {(run.half, run.device, run.parameter): write_sweep(Path(directory) / run.output, supply)
@@ -145,7 +168,7 @@ def write_lobes(runs, directory):
                 except CurveError as error:
                     raise CurveError(f"{run.output}: {error}") from None
         except CurveError as error:
-            dropped[supply] = str(error)
+            failed[supply] = str(error)
             continue
         nominal = trips[("", "", "")]
         shifted = []
@@ -154,7 +177,7 @@ def write_lobes(runs, directory):
                 twin = trips[("xr" if half == "xl" else "xl", device, parameter)]
                 shifted.append((value, twin))
         result[supply] = lobes_from_gradients((nominal, nominal), shifted)
-    return result, dropped
+    return result, failed
 
 
 def fit(supplies, values, degree=FIT_DEGREE):
@@ -217,30 +240,70 @@ def tag(supply):
     return f"{millivolts // 1000}v{f'{millivolts % 1000:03d}'.rstrip('0') or '0'}"
 
 
-def report(curves):
-    """The printed figures: name = number. A margin without a fit, or a supply outside its fit,
-    prints nothing; the supplies that caused it are counted in supplies_dropped."""
+@dataclass
+class Margin:
+    """One margin across supply: a fit over each run of supplies with lobes, and the supplies
+    where the cell fails. A fit never reaches over a failed supply."""
+    curves: list
+    failed: dict
+    dropped: list
+
+    @classmethod
+    def from_runs(cls, by_supply, failed, supplies=SUPPLIES):
+        segments, current = [], []
+        for supply in sorted(set(supplies) | set(by_supply) | set(failed)):
+            if supply in failed:
+                segments.append(current)
+                current = []
+            elif supply in by_supply:
+                current.append(supply)
+        segments.append(current)
+        curves, dropped = [], []
+        for segment in segments:
+            if len(segment) >= MIN_SUPPLIES:
+                curves.append(Curve.from_lobes({v: by_supply[v] for v in segment}))
+            else:
+                dropped += segment
+        return cls(curves, dict(failed), sorted(dropped))
+
+    def curve_at(self, supply):
+        return next((curve for curve in self.curves if curve.span[0] - 1e-9 <= supply <= curve.span[1] + 1e-9), None)
+
+    def at(self, supply):
+        """Mean, mean - 3 sigma, log10 P_fail and the lobes at a supply; a supply that no fit
+        reaches scores a margin of 0 with P_fail 1, and its lobes are None."""
+        curve = self.curve_at(supply)
+        if curve is None:
+            return 0.0, 0.0, 0.0, None
+        lobes = curve.lobes(supply)
+        return (*margin(*lobes), lobes)
+
+    @property
+    def residual(self):
+        return max((curve.residual for curve in self.curves), default=None)
+
+
+def report(margins):
+    """The printed figures: name = number."""
     lines = []
     for mode, (prefix, supplies) in MODES.items():
-        curve = curves.get(mode)
-        if curve is None:
-            continue
         for supply in supplies:
-            if not curve.span[0] - 1e-9 <= supply <= curve.span[1] + 1e-9:
-                continue
-            mean, sigma, rho = curve.lobes(supply)
-            average, low, log_pfail = margin(mean, sigma, rho)
+            average, low, log_pfail, lobes = margins[mode].at(supply)
             lines += [f"{prefix}_mean_{tag(supply)}_mv = {average * 1e3:.2f}",
                       f"{prefix}_3s_{tag(supply)}_mv = {low * 1e3:.2f}",
-                      f"pfail_{mode}_{tag(supply)} = {pfail_text(log_pfail)}",
-                      f"{prefix}_lobe_sigma_{tag(supply)}_mv = {max(sigma) * 1e3:.2f}",
-                      f"{prefix}_lobe_rho_{tag(supply)} = {rho:.3f}"]
-        lines.append(f"{prefix}_fit_rms_mv = {curve.residual * 1e3:.3f}")
+                      f"pfail_{mode}_{tag(supply)} = {pfail_text(log_pfail)}"]
+            if lobes is not None:
+                _, sigma, rho = lobes
+                lines += [f"{prefix}_lobe_sigma_{tag(supply)}_mv = {max(sigma) * 1e3:.2f}",
+                          f"{prefix}_lobe_rho_{tag(supply)} = {rho:.3f}"]
+        if margins[mode].residual is not None:
+            lines.append(f"{prefix}_fit_rms_mv = {margins[mode].residual * 1e3:.3f}")
     return lines
 
 
-def write_tables(directory, by_mode, curves):
-    """Block-run lobes and the fitted curves, for the P_fail plot."""
+def write_tables(directory, by_mode, margins):
+    """Block-run lobes and the fitted curves, for the P_fail plot. A failed supply is a point
+    with margin 0 and log10 P_fail 0."""
     with open(Path(directory) / "model_points.csv", "w") as stream:
         stream.write("mode,supply_v,lobe1_mv,lobe2_mv,sigma1_mv,sigma2_mv,rho\n")
         for mode, by_supply in by_mode.items():
@@ -249,11 +312,12 @@ def write_tables(directory, by_mode, curves):
                              f"{lobe.sigma[0] * 1e3:.3f},{lobe.sigma[1] * 1e3:.3f},{lobe.rho:.4f}\n")
     with open(Path(directory) / "model_curve.csv", "w") as stream:
         stream.write("mode,supply_v,mean_mv,mean_3s_mv,log10_pfail\n")
-        for mode, curve in curves.items():
-            if curve is None:
-                continue
-            for supply in np.arange(curve.span[0], curve.span[1] + 1e-4, 0.005):
-                average, low, log_pfail = margin(*curve.lobes(supply))
+        for mode, scored in margins.items():
+            points = {round(supply, 3): (0.0, 0.0, 0.0) for supply in scored.failed}
+            for curve in scored.curves:
+                for supply in np.arange(curve.span[0], curve.span[1] + 1e-4, 0.005):
+                    points[round(float(supply), 3)] = margin(*curve.lobes(supply))
+            for supply, (average, low, log_pfail) in sorted(points.items()):
                 stream.write(f"{mode},{supply:.3f},{average * 1e3:.3f},{low * 1e3:.3f},{log_pfail:.4f}\n")
 
 
@@ -286,23 +350,25 @@ def main(argv):
         run_decks(texts, directory)
 
         # Extract the lobes at each supply
-        by_mode, dropped = {}, 0
+        by_mode, failed = {}, {}
         for mode in MODES:
-            by_mode[mode], refused = (write_lobes if mode == "write" else butterfly_lobes)(decks[mode], directory)
-            for supply, reason in refused.items():
-                print(f"model: {mode} at {supply:g} V left out, {reason.replace('=', 'is')}", file=sys.stderr)
-            dropped += len(refused)
+            by_mode[mode], failed[mode] = (write_lobes if mode == "write" else butterfly_lobes)(decks[mode], directory)
+            for supply, reason in failed[mode].items():
+                print(f"model: {mode} fails at {supply:g} V, {reason.replace('=', 'is')}", file=sys.stderr)
 
         # Fit them across supply
-        curves = {}
-        for mode in MODES:
-            if len(by_mode[mode]) < MIN_SUPPLIES:
-                print(f"model: {mode}: lobes at {len(by_mode[mode])} supplies only, no fit", file=sys.stderr)
-                curves[mode] = None
-            else:
-                curves[mode] = Curve.from_lobes(by_mode[mode])
-        write_tables(directory, by_mode, curves)
-        lines = report(curves) + [f"supplies_dropped = {dropped}"]
+        margins = {mode: Margin.from_runs(by_mode[mode], failed[mode]) for mode in MODES}
+        dropped = 0
+        for mode, scored in margins.items():
+            if scored.dropped:
+                print(f"model: {mode} at {', '.join(f'{v:g}' for v in scored.dropped)} V dropped, "
+                      f"fewer than {MIN_SUPPLIES} supplies between failures", file=sys.stderr)
+            for supply in MODES[mode][1]:
+                if scored.curve_at(supply) is None:
+                    print(f"model: {mode} at {supply:g} V scored 0, no fit reaches it", file=sys.stderr)
+            dropped += len(scored.dropped)
+        write_tables(directory, by_mode, margins)
+        lines = report(margins) + [f"supplies_dropped = {dropped}"]
     except (ModelError, NetlistError, SimulationError, CurveError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

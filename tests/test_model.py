@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import gauss, margins
-from model.kit import Device, NetlistError, half_devices
+from model.kit import MISMATCH, Device, NetlistError, half_devices
 from model.spice import Run, SimulationError, run_deck, run_decks
 from mystram.snm import CurveError
 
@@ -269,11 +269,11 @@ def test_write_sweep_of_another_supply_fails(tmp_path):
         margins.write_sweep(tmp_path / "nominal.txt", 0.8)
 
 
-def test_a_cell_that_never_writes_is_dropped(tmp_path):
-    # q never flips: the supply is left out and counted, not fitted
+def test_a_cell_that_never_writes_fails_there(tmp_path):
+    # q never flips: the supply is a failure of the cell, not a fitted point
     write_sweep(tmp_path / "nominal.txt", 0.6, -0.1)
-    found, dropped = margins.write_lobes([Run(0.6, "", "", "", 0.0, "nominal.txt")], tmp_path)
-    assert not found and list(dropped) == [0.6]
+    found, failed = margins.write_lobes([Run(0.6, "", "", "", 0.0, "nominal.txt")], tmp_path)
+    assert not found and list(failed) == [0.6]
 
 
 def test_curve_needs_supplies_and_stays_inside_them():
@@ -320,3 +320,200 @@ def test_main_needs_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert margins.main([]) == 1
+
+
+# ---- the fitted sigma and the parameter steps ---------------------------------------------
+
+def lobes_across(supplies, mean, sigma1, sigma2, rho=-0.35):
+    """Lobes with the given means and sigmas (volts) at every supply."""
+    covariance = np.array([[sigma1 ** 2, rho * sigma1 * sigma2], [rho * sigma1 * sigma2, sigma2 ** 2]])
+    return {v: margins.Lobes(np.array([mean(v), mean(v)]), covariance) for v in supplies}
+
+
+def test_lobe_sigma_is_the_root_of_the_variance():
+    lobe = margins.Lobes(np.array([0.2, 0.2]), np.array([[1.6e-4, -3e-6], [-3e-6, 9e-6]]))
+    assert lobe.sigma == pytest.approx([0.012649, 0.003], rel=1e-4)
+    assert lobe.rho == pytest.approx(-3e-6 / (0.012649 * 0.003), rel=1e-4)
+
+
+def test_fitted_sigma_is_the_lobe_sigma():
+    # 12.8 mV and 9.0 mV at every supply: the fit gives them back at 0.665 V, not their squares
+    print("fitting lobes of 12.8 and 9.0 mV over the model's supplies")
+    curve = margins.Curve.from_lobes(lobes_across(margins.SUPPLIES, lambda v: 0.3 * v, 0.0128, 0.0090))
+    mean, sigma, rho = curve.lobes(0.665)
+    assert sigma == pytest.approx([0.0128, 0.0090], rel=1e-6)
+    assert mean == pytest.approx([0.1995, 0.1995], rel=1e-6)
+    assert rho == pytest.approx(-0.35, abs=1e-6)
+
+
+def test_fitted_sigma_follows_the_supply():
+    # a sigma that grows from 8 mV at 0.3 V to 17 mV at 1.2 V is read at 0.665 V as 11.65 mV
+    supplies = margins.SUPPLIES
+    by_supply = {v: margins.Lobes(np.array([0.2, 0.25]), np.diag([(0.005 + 0.01 * v) ** 2, (0.004 + 0.02 * v) ** 2]))
+                 for v in supplies}
+    sigma = margins.Curve.from_lobes(by_supply).lobes(0.665)[1]
+    assert sigma == pytest.approx([0.01165, 0.0173], rel=1e-3)
+
+
+def test_margin_three_sigma_from_a_fitted_curve():
+    # one lobe far above the other: mean - 3 sigma is 199.5 - 3 x 12.8 mV
+    by_supply = {v: margins.Lobes(np.array([0.3 * v, 5.0]), np.diag([0.0128 ** 2, 0.001 ** 2])) for v in margins.SUPPLIES}
+    average, low, _ = margins.margin(*margins.Curve.from_lobes(by_supply).lobes(0.665))
+    assert (average * 1e3, low * 1e3) == pytest.approx((199.5, 161.1), abs=0.01)
+
+
+def test_steps_move_each_parameter_by_two_sigmas():
+    device = Device("xnf", "nmos", 0.15e-6, 0.13e-6)
+    steps = dict(margins.steps(device))
+    assert steps["delvto"] == pytest.approx(2 * 3.9e-3 / math.sqrt(0.15 * 0.13), rel=1e-9)
+    assert steps["factuo"] == pytest.approx(2 * 5.0e-3 / math.sqrt(0.15 * 0.13), rel=1e-9)
+    assert steps["w"] == pytest.approx(8e-9) and steps["l"] == pytest.approx(4e-9)
+
+
+def test_sigma_from_steps_is_the_sum_of_squares():
+    # a linear cell: each lobe moves by a known slope per unit of each parameter. The lobe sigma
+    # must be sqrt(sum (dL/dp)^2 sigma_p^2) whatever step steps() takes.
+    devices = half_devices(ROOT / "spice" / "st_cell.spice")
+    slopes = {"delvto": (-0.6, 0.4), "factuo": (0.05, -0.02), "w": (2e4, 1e4), "l": (-3e4, 5e3)}
+    nominal = (0.180, 0.190)
+    shifted, variance, covariance = [], [0.0, 0.0], 0.0
+    for index, device in enumerate(devices):
+        scale = 1.0 + 0.25 * index
+        for parameter, step in margins.steps(device):
+            first, second = (scale * slope for slope in slopes[parameter])
+            shifted.append((nominal[0] + first * step, nominal[1] + second * step))
+            sigma = device.sigma(parameter)
+            variance[0] += (first * sigma) ** 2
+            variance[1] += (second * sigma) ** 2
+            covariance += first * second * sigma ** 2
+    print(f"expected lobe sigmas {math.sqrt(variance[0]) * 1e3:.2f} and {math.sqrt(variance[1]) * 1e3:.2f} mV")
+    lobes = margins.lobes_from_gradients(nominal, shifted)
+    assert lobes.sigma == pytest.approx(np.sqrt(variance), rel=1e-9)
+    assert lobes.covariance[0, 1] == pytest.approx(covariance, rel=1e-9)
+    assert lobes.mean == pytest.approx(nominal)
+
+
+# ---- the PDK's mismatch figures -----------------------------------------------------------
+
+def test_mismatch_figures_are_the_pdks():
+    # IHP SG13G2 open PDK, ngspice model library, low-voltage MOS mismatch parameters, section
+    # "ngspice mismatch parameters": sg13g2_lv_nmos_delvto_mm = 0.0039, _factuo_mm = 0.005,
+    # _dw_mm = 4e-9, _dl_mm = 2e-9; sg13g2_lv_pmos 0.0022, 0.0033, 4e-9, 2e-9. The library
+    # divides delvto and factuo by sqrt(m l w 1e12), w and l in metres.
+    assert MISMATCH["nmos"] == pytest.approx({"delvto": 0.0039, "factuo": 0.005, "w": 4e-9, "l": 2e-9}, rel=1e-12)
+    assert MISMATCH["pmos"] == pytest.approx({"delvto": 0.0022, "factuo": 0.0033, "w": 4e-9, "l": 2e-9}, rel=1e-12)
+
+
+def test_device_sigmas_known_answers():
+    # NL2 (0.30/0.13) and PL (0.15/0.80) of the cell, figures worked by hand
+    nl2, pl = Device("xnl2", "nmos", 0.30e-6, 0.13e-6), Device("xpl", "pmos", 0.15e-6, 0.80e-6)
+    assert nl2.sigma("delvto") == pytest.approx(19.75e-3, rel=1e-3)
+    assert nl2.sigma("factuo") == pytest.approx(25.32e-3, rel=1e-3)
+    assert pl.sigma("delvto") == pytest.approx(6.351e-3, rel=1e-3)
+    assert pl.sigma("factuo") == pytest.approx(9.526e-3, rel=1e-3)
+
+
+# ---- a cell that fails, and curves that are not the cell's --------------------------------
+
+def stuck_triangle(path, supply, low=0.4, high=0.6):
+    """A half whose output only moves between mid-rail levels: no inverter's swing."""
+    time_axis = np.linspace(0, 20, 2001)
+    vin = supply * np.where(time_axis <= 10, time_axis / 10, (20 - time_axis) / 10)
+    vout = supply * (low + (high - low) / (1 + np.exp(np.clip((vin - 0.5 * supply) / 1e-3, -50, 50))))
+    np.savetxt(path, np.column_stack([time_axis, vin, vout]), header="time v(in) v(q)", comments="")
+
+
+def test_a_half_stuck_at_mid_rail_fails_its_supply(tmp_path):
+    stuck_triangle(tmp_path / "stuck.txt", 0.6)
+    triangle(tmp_path / "good.txt", 0.40, 0.30)
+    runs = [Run(0.6, "", "", "", 0.0, "stuck.txt"), Run(1.0, "", "", "", 0.0, "good.txt")]
+    found, failed = margins.butterfly_lobes(runs, tmp_path)
+    print(f"failed supplies: {failed}")
+    assert list(failed) == [0.6] and list(found) == [1.0]
+
+
+def test_a_third_stable_state_fails_its_supply(tmp_path):
+    # the read half of the NF fault at 1.2 V: its low output stays at 0.39 to 0.77 V, and the
+    # butterfly gets a third stable point at mid-rail
+    shutil.copy(CASES / "model_third_state_1v2.txt", tmp_path / "third.txt")
+    found, failed = margins.butterfly_lobes([Run(1.2, "", "", "", 0.0, "third.txt")], tmp_path)
+    print(f"failed supplies: {failed}")
+    assert not found and list(failed) == [1.2]
+
+
+def test_swapped_columns_fail_the_run(tmp_path):
+    triangle(tmp_path / "good.txt", 0.40, 0.30)
+    time_axis, vin, vout = np.loadtxt(tmp_path / "good.txt", skiprows=1).T
+    np.savetxt(tmp_path / "swapped.txt", np.column_stack([time_axis, vout, vin]), header="time v(in) v(q)", comments="")
+    with pytest.raises(CurveError):
+        margins.butterfly_lobes([Run(1.0, "", "", "", 0.0, "swapped.txt")], tmp_path)
+
+
+def test_an_inverted_curve_fails_the_run(tmp_path):
+    triangle(tmp_path / "good.txt", 0.40, 0.30)
+    time_axis, vin, vout = np.loadtxt(tmp_path / "good.txt", skiprows=1).T
+    np.savetxt(tmp_path / "inverted.txt", np.column_stack([time_axis, vin, 1.0 - vout]), header="time v(in) v(q)",
+               comments="")
+    with pytest.raises(CurveError):
+        margins.butterfly_lobes([Run(1.0, "", "", "", 0.0, "inverted.txt")], tmp_path)
+
+
+def test_an_output_off_the_rails_fails_the_run(tmp_path):
+    triangle(tmp_path / "good.txt", 0.40, 0.30)
+    time_axis, vin, vout = np.loadtxt(tmp_path / "good.txt", skiprows=1).T
+    vout[700] = 40.0
+    np.savetxt(tmp_path / "spike.txt", np.column_stack([time_axis, vin, vout]), header="time v(in) v(q)", comments="")
+    with pytest.raises(CurveError):
+        margins.butterfly_lobes([Run(1.0, "", "", "", 0.0, "spike.txt")], tmp_path)
+
+
+def test_a_write_with_q_and_qb_swapped_fails_the_run(tmp_path):
+    write_sweep(tmp_path / "nominal.txt", 0.6, 0.2)
+    s, vbl, vbr, vq, vqb = np.loadtxt(tmp_path / "nominal.txt", skiprows=1).T
+    np.savetxt(tmp_path / "swapped.txt", np.column_stack([s, vbl, vbr, vqb, vq]), header="s v(bl) v(br) v(q) v(qb)",
+               comments="")
+    with pytest.raises(CurveError):
+        margins.write_lobes([Run(0.6, "", "", "", 0.0, "swapped.txt")], tmp_path)
+
+
+def good_lobes(supplies):
+    return lobes_across(supplies, lambda v: 0.3 * v, 0.0128, 0.0090)
+
+
+def test_failed_supplies_score_zero_and_pfail_one():
+    # the half stuck at 0.6 and 0.8 V: 0.665 and 0.7 V lie between failures, so they score 0,
+    # and 0.3 to 0.5 V are too few to fit
+    failed = {0.6: "stuck", 0.8: "stuck"}
+    by_supply = good_lobes([v for v in margins.SUPPLIES if v not in failed])
+    scored = margins.Margin.from_runs(by_supply, failed)
+    assert scored.dropped == [0.3, 0.4, 0.5] and [curve.span for curve in scored.curves] == [(0.9, 1.2)]
+    for supply in (0.665, 0.7):
+        average, low, log_pfail, lobes = scored.at(supply)
+        assert (average, low, log_pfail, lobes) == (0.0, 0.0, 0.0, None)
+    lines = margins.report({"read": scored, "write": margins.Margin.from_runs(good_lobes(margins.SUPPLIES), {}),
+                            "hold": margins.Margin.from_runs(good_lobes(margins.SUPPLIES), {})})
+    print("\n".join(lines[:6]))
+    assert "read_snm_3s_0v665_mv = 0.00" in lines and "pfail_read_0v665 = 1.000e+00" in lines
+    assert "read_snm_mean_0v7_mv = 0.00" in lines
+    grid_mean, grid_sigma = grid_moments(0.1995, 0.0128, 0.1995, 0.0090, -0.35)
+    assert f"write_trip_3s_0v665_mv = {(grid_mean - 3 * grid_sigma) * 1e3:.2f}" in lines
+
+
+def test_a_fit_never_reaches_over_a_failure():
+    # failures at 0.3, 0.4 and 1.2 V: one fit from 0.5 to 1.1 V, figures inside it as usual
+    failed = {0.3: "no write", 0.4: "no write", 1.2: "no write"}
+    scored = margins.Margin.from_runs(good_lobes([v for v in margins.SUPPLIES if v not in failed]), failed)
+    assert [curve.span for curve in scored.curves] == [(0.5, 1.1)]
+    average, low, _, _ = scored.at(0.665)
+    grid_mean, grid_sigma = grid_moments(0.1995, 0.0128, 0.1995, 0.0090, -0.35)
+    assert average == pytest.approx(grid_mean, abs=2e-5)
+    assert low == pytest.approx(grid_mean - 3 * grid_sigma, abs=1e-4)
+    assert scored.at(0.4)[:3] == (0.0, 0.0, 0.0) and scored.at(1.15)[:3] == (0.0, 0.0, 0.0)
+
+
+def test_supplies_between_failures_too_few_to_fit_are_dropped():
+    # good at 0.3 to 0.5 V, failed from 0.6 V: three supplies carry no fit, so they are counted
+    failed = {v: "not an inverter" for v in margins.SUPPLIES if v >= 0.6}
+    scored = margins.Margin.from_runs(good_lobes([0.3, 0.4, 0.5]), failed)
+    assert scored.curves == [] and scored.dropped == [0.3, 0.4, 0.5]
+    assert scored.at(0.4)[:3] == (0.0, 0.0, 0.0) and scored.residual is None
