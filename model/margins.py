@@ -107,10 +107,6 @@ def write_sweep(path, supply):
         raise CurveError(f"{path}: br is not at the supply while bl falls")
     if np.any(np.diff(vbl) > 0) or start > len(vbl) - 3:
         raise CurveError(f"{path}: bl does not fall steadily from the supply")
-    # With br at 0 V and the wordline high, q = 1 is forced: anything else is a swapped pair of
-    # columns. Losing q = 1 later, while br rises, is the cell's own failure.
-    if vq[0] - vqb[0] < 0.5 * supply:
-        raise CurveError(f"{path}: q is not 1 with br at 0 V; q and qb swapped?")
     return vbl[start:], vq[start:], vqb[start:]
 
 
@@ -154,11 +150,12 @@ def write_lobes(runs, directory):
     Lobe 1 is the bl side, lobe 2 the br side: by the cell's mirror symmetry a device of xr
     moves the br side as its twin in xl moves the bl side.
     """
-    result, failed = {}, {}
+    result, failed, written = {}, {}, 0
     for supply in sorted({run.supply for run in runs}):
         here = [run for run in runs if run.supply == supply]
         sweeps = {(run.half, run.device, run.parameter): write_sweep(Path(directory) / run.output, supply)
                   for run in here}
+        written += sum(vq[0] > vqb[0] for _, vq, vqb in sweeps.values())
         try:
             trips = {}
             for run in here:
@@ -177,6 +174,11 @@ def write_lobes(runs, directory):
                 twin = trips[("xr" if half == "xl" else "xl", device, parameter)]
                 shifted.append((value, twin))
         result[supply] = lobes_from_gradients((nominal, nominal), shifted)
+
+    # A cell that misses q = 1 before bl falls fails there, but a deck in which no run at any
+    # supply holds q = 1 has q and qb swapped: one wrdata line writes every file.
+    if runs and not written:
+        raise CurveError("no write sweep holds q = 1 when bl starts to fall: q and qb swapped?")
     return result, failed
 
 

@@ -467,13 +467,29 @@ def test_an_output_off_the_rails_fails_the_run(tmp_path):
         margins.butterfly_lobes([Run(1.0, "", "", "", 0.0, "spike.txt")], tmp_path)
 
 
+def swap_q(source, target):
+    s, vbl, vbr, vq, vqb = np.loadtxt(source, skiprows=1).T
+    np.savetxt(target, np.column_stack([s, vbl, vbr, vqb, vq]), header="s v(bl) v(br) v(q) v(qb)", comments="")
+
+
 def test_a_write_with_q_and_qb_swapped_fails_the_run(tmp_path):
-    write_sweep(tmp_path / "nominal.txt", 0.6, 0.2)
-    s, vbl, vbr, vq, vqb = np.loadtxt(tmp_path / "nominal.txt", skiprows=1).T
-    np.savetxt(tmp_path / "swapped.txt", np.column_stack([s, vbl, vbr, vqb, vq]), header="s v(bl) v(br) v(q) v(qb)",
-               comments="")
+    runs = []
+    for supply in (0.3, 0.6):
+        write_sweep(tmp_path / "nominal.txt", supply, 0.2 * supply)
+        swap_q(tmp_path / "nominal.txt", tmp_path / f"swapped_{supply}.txt")
+        runs.append(Run(supply, "", "", "", 0.0, f"swapped_{supply}.txt"))
     with pytest.raises(CurveError):
-        margins.write_lobes([Run(0.6, "", "", "", 0.0, "swapped.txt")], tmp_path)
+        margins.write_lobes(runs, tmp_path)
+
+
+def test_a_cell_left_at_q_0_fails_its_supply_only(tmp_path):
+    # sf_cold, 0.3 V: with AX two sigmas weak, br at 0 V leaves the cell at q = 0 (model, 2026-12-25)
+    write_sweep(tmp_path / "good.txt", 0.3, 0.06)
+    swap_q(tmp_path / "good.txt", tmp_path / "stays.txt")
+    write_sweep(tmp_path / "high.txt", 0.6, 0.2)
+    runs = [Run(0.3, "", "", "", 0.0, "stays.txt"), Run(0.6, "", "", "", 0.0, "high.txt")]
+    found, failed = margins.write_lobes(runs, tmp_path)
+    assert list(failed) == [0.3] and list(found) == [0.6]
 
 
 def good_lobes(supplies):
