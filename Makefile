@@ -1,8 +1,10 @@
 # mystram build
 #   make setup     install what the project imports (pytest, numpy, gdstk, matplotlib) into python3
 #   make ctrl      control logic: rtl/mystram_ctrl.sv -> ORFS (flow/run.sh, in build/flow) -> routed
-#                  netlist and wire capacitance -> build/ctrl/mystram_ctrl.spice (about 3 min)
-#   make benches   check that the generated macro benches are what benches/gen_benches.py writes
+#                  netlist and wire capacitance -> build/ctrl/mystram_ctrl.spice (about 3 min), and
+#                  its twin with a supply pin per energy group, build/ctrl/mystram_ctrl_energy.spice
+#   make benches   check that the generated benches are what benches/gen_benches.py and
+#                  benches/gen_ctrl_timing.py write
 #   make layout    the bitcell array's GDS: layout/mystram_array.py -> build/gds/mystram_array.gds
 #   make layout-png  doc/layout_cell.png and doc/layout_array_corner.png from that GDS (KLayout)
 #   make plots     the datasheet's margin plots from 40-seed runs, and its supply plot from the
@@ -47,7 +49,7 @@ CTRL_PORTS := clk rstn cs we a0 a1 a2 a3 \
 
 all: ctrl
 
-ctrl: $(CTRL)/mystram_ctrl.spice
+ctrl: $(CTRL)/mystram_ctrl.spice $(CTRL)/mystram_ctrl_energy.spice
 
 # The flow places, routes and extracts the logic; the routed netlist (clock and hold buffers
 # included) becomes the subcircuit, with each net's extracted capacitance to vss.
@@ -67,6 +69,11 @@ $(CTRL)/mystram_ctrl.spice: $(FLOW_WORK)/figures.txt scripts/v2spice.py $(KIT_SP
 	$(PYTHON) scripts/v2spice.py $(FLOW_RESULTS)/6_final.v --kit $(KIT_SPICE) --top mystram_ctrl \
 		--ports "$(CTRL_PORTS)" --stat $(FLOW_RESULTS)/6_final_stat.txt \
 		--spef $(FLOW_RESULTS)/6_final.spef -o $@
+
+# The same cells with a supply pin per energy group, for the energy_nom bench
+$(CTRL)/mystram_ctrl_energy.spice: $(CTRL)/mystram_ctrl.spice flow/energy_groups.tsv scripts/ctrl_energy.py
+	$(PYTHON) scripts/ctrl_energy.py $< --kit $(KIT_SPICE) --groups flow/energy_groups.tsv \
+		--top mystram_ctrl -o $@
 
 # Icarus runs the kit's own cell models; it ignores their specify blocks (zero delay) and says
 # "sorry" for each ifnone path, so the compile log is shown only when it fails.
@@ -111,6 +118,7 @@ plots:
 
 benches:
 	$(PYTHON) benches/gen_benches.py --check
+	$(PYTHON) benches/gen_ctrl_timing.py --check
 
 pattern: ctrl layout
 	@echo "pattern_lv at tt, 0.7 V, on one core: 23 to 55 CPU-minutes by machine, silent until ngspice ends"

@@ -40,7 +40,7 @@ for x in ${ONLY:-X1 X2 X3 X4 X5}; do
   run $x dec_check ${NOM[$x]}
   run $x dec_check --at vdd=0.665
   run $x periph_check ${NOM[$x]}
-  run $x ctrl_setup ${NOM[$x]} --at su=0.4 --at duty=0.5
-  run $x ctrl_setup --at vdd=0.665 --at su=0.4 --at duty=0.5
+  run $x ctrl_timing_nom ${NOM[$x]}
+  run $x ctrl_timing_lv ${LV[$x]}
 done
 exit $status
