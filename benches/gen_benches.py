@@ -93,11 +93,20 @@ MODES = {
                 tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0, tmax=0.125e-9),
 }
 
-# The read energy by block: pattern_nom with each group of blocks behind its own 0 V ammeter. A
-# design bench, outside CI: the six ammeters made a nominal run more than 1.5 times slower (60 ns at
-# tt: 248 s without them, over 380 s with them), so the signed-off decks carry none.
-MODES["nom_blocks"] = dict(MODES["nom"], blocks=True,
-                           title="pattern_nom_blocks: pattern_nom with the read energy broken down by block")
+# The read energy by group: a short nominal-mode deck that reads pattern_nom's first four rows,
+# rows 1, 14 and 15 holding the pattern from the start, then writes row 1 and reads it back. Its
+# five reads are followed by reads, a write and nothing in about the shares of pattern_nom's
+# eight (the next access's input load falls in a read's frame). Each group of blocks has its own
+# supply source at the same volts: a 0 V ammeter in series made a whole-macro run several times
+# slower. energy_lv is its low-voltage twin, for the datasheet's sweep against supply (outside CI).
+SEQUENCE_ENERGY = ([("w", 0, C_WORD), ("u", 1, ~C_WORD & 0xFFFF)]
+                   + [("r", 0, C_WORD), ("r", 1, ~C_WORD & 0xFFFF), ("r", 14, C_WORD), ("r", 15, ~C_WORD & 0xFFFF)]
+                   + [("w", 1, C_WORD), ("r", 1, C_WORD)])
+PRESET_ENERGY = {1: ~C_WORD & 0xFFFF, 14: C_WORD, 15: ~C_WORD & 0xFFFF}
+MODES["energy_nom"] = dict(MODES["nom"], sequence=SEQUENCE_ENERGY, preset=PRESET_ENERGY, groups=True,
+                           title="energy_nom: the read energy by block group, nominal mode, 50 MHz access")
+MODES["energy_lv"] = dict(MODES["lv"], sequence=SEQUENCE_ENERGY, preset=PRESET_ENERGY, groups=True,
+                          title="energy_lv: the read energy by block group, low-voltage mode, 5 MHz access")
 MODES["lv_skew_a"] = dict(MODES["lv"], sequence=SEQUENCE_SKEW_A,
                          title="pattern_lv_skew_a: pattern_lv on rows 0 and 15, for the supply-skew row")
 MODES["lv_skew_b"] = dict(MODES["lv"], sequence=SEQUENCE_SKEW_B,
@@ -128,21 +137,22 @@ def macro_pins():
     return ["vdd", "vdda", "0"] + [p.lower() + "_p" for p in INPUT_PINS] + [f"q{i}" for i in range(N_BITS)]
 
 
-def macro_instance(ammeters=False):
-    """The macro, its top level and columns opened (flat_top); with ammeters, each group of blocks
-    fed through its own 0 V ammeter. Returns (lines, ammeter of each group or None)."""
+def macro_instance(groups=False, vs="vdd"):
+    """The macro, its top level and columns opened (flat_top); with groups, each block's supply
+    pin on its group's own source. Returns (lines, supply net of each group or None)."""
     top, cells = flat_top(macro_pins())
     lines = ["* the macro: spice/mystram.spice's top and column levels opened here, each block as in",
              "* the netlist"]
-    if ammeters:
-        top, amm, groups = supply_ammeters(cells, top)
-        lines[-1] += ", its supply pin on its group's net behind a 0 V ammeter, so that the read"
-        lines.append("* energy breaks down by block")
+    nets = None
+    if groups:
+        top, sources, nets = group_supplies(cells, top, vs)
+        lines[-1] += ", its supply pin on its group's own source, so that the read energy"
+        lines.append("* breaks down by group")
     else:
-        amm, groups = [], None
+        sources = []
     for line in top:
         lines += wrap(line)
-    return lines + amm, groups
+    return lines + sources, nets
 
 
 def wrap(line, width=96):
@@ -227,44 +237,46 @@ def flat_top(pin_nets, subs=None, name="mystram", prefix="x"):
     return lines, cells
 
 
-# Each block's supply pin, by name, and the group of the read energy it counts in. The ports come
-# from the blocks' own files; the logic's netlist is built (vdd vss last, scripts/v2spice.py) and
-# the kit's buffer has ports X A VDD VSS.
-SUPPLY = {"mystram_ctrl": ("logic", "vdd"), "sg13g2_buf_1": ("logic", "VDD"),
-          "mystram_dec": ("dec", "vdd"), "mystram_pre": ("pre", "vdd"), "mystram_wd": ("wd", "vdd"),
-          "mystram_sa": ("sa", "vdd"), "mystram_array": ("array", "vdda")}
-GROUPS = ("logic", "dec", "pre", "wd", "sa", "array")
+# Each block's supply pin, by name, and the energy group it counts in. The ports come from the
+# blocks' own files; the logic is the routed netlist's twin with a supply pin per logic group
+# (scripts/ctrl_energy.py: its ports end with those pins and vss), and the kit's buffer has
+# ports X A VDD VSS.
+LOGIC_GROUPS = ("count", "start", "load", "strobe", "flowcells")
+SUPPLY = {"sg13g2_buf_1": ("clkbuf", "VDD"), "mystram_dec": ("dec", "vdd"), "mystram_pre": ("pre", "vdd"),
+          "mystram_wd": ("wd", "vdd"), "mystram_sa": ("sa", "vdd")}
+GROUPS = LOGIC_GROUPS + ("clkbuf", "dec", "pre", "sa", "wd", "vdda")
 
 
 def block_ports():
     ports = {"sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
-    for f in ("mystram_dec", "mystram_pre", "mystram_wd", "mystram_sa", "mystram_array"):
+    for f in ("mystram_dec", "mystram_pre", "mystram_wd", "mystram_sa"):
         for name, (pins, _) in read_subckts(SPICE_DIR / f"{f}.spice").items():
             ports[name] = pins
     return ports
 
 
-def supply_ammeters(cells, top_lines):
-    """Each block's supply pin moved to its group's own net behind one 0 V ammeter (ngspice's
-    .probe does the same per pin, but made a run several times slower). Returns the instance
-    lines, the ammeter lines and the ammeter of each group."""
+def group_supplies(cells, top_lines, vs):
+    """Each block's supply pin moved to its group's net vdd_GROUP, fed by a source of its own;
+    the logic takes its energy twin, the array stays on vdda. Returns the instance lines, the
+    source lines and the supply net of each group."""
     ports = block_ports()
-    groups = {}
     out = []
     for line in top_lines:
         words = line.split()
         inst, nodes, sub = words[0], words[1:-1], words[-1]
-        if inst not in cells:
+        if inst not in cells or sub == "mystram_array":
             out.append(line)
-            continue
-        group, pin = SUPPLY[cells[inst]]
-        idx = len(nodes) - 2 if sub == "mystram_ctrl" else ports[sub].index(pin)  # ctrl: vdd vss last
-        supply = nodes[idx]
-        nodes[idx] = f"{supply}_{group}"
-        groups[group] = (supply, nodes[idx])
-        out.append(" ".join([inst] + nodes + [sub]))
-    amm = [f"vam_{g} {groups[g][0]} {groups[g][1]} 0" for g in GROUPS]
-    return out, amm, {g: f"vam_{g}#branch" for g in GROUPS}
+        elif sub == "mystram_ctrl":
+            out.append(" ".join([inst] + nodes[:-2] + [f"vdd_{g}" for g in LOGIC_GROUPS]
+                                + nodes[-1:] + ["mystram_ctrl_energy"]))
+        else:
+            group, pin = SUPPLY[sub]
+            nodes[ports[sub].index(pin)] = f"vdd_{group}"
+            out.append(" ".join([inst] + nodes + [sub]))
+    nets = {g: f"vdd_{g}" for g in GROUPS[:-1]}
+    nets["vdda"] = "vdda"
+    sources = [f"vvdd_{g} vdd_{g} 0 {{{vs}}}" for g in GROUPS[:-1]]
+    return out, sources, nets
 
 
 def drivers(waves, vs):
@@ -337,14 +349,17 @@ def powers_of_two():
     return "compose pw values " + " ".join(str(1 << i) for i in range(N_BITS + 1))
 
 
-def initial_states(written_rows, first_words):
+def initial_states(written_rows, first_words, preset=None):
     rng = random.Random(SEED)
+    preset = preset or {}
     states = {}
     for r in range(N_ROWS):
         for c in range(N_BITS):
             if r in written_rows:
                 # the first write flips every bit of the row
                 states[(r, c)] = 1 - ((first_words[r] >> c) & 1)
+            elif r in preset:
+                states[(r, c)] = (preset[r] >> c) & 1
             else:
                 states[(r, c)] = rng.randint(0, 1)
     return states
@@ -391,7 +406,7 @@ def access_table(sequence, t_acc):
 Q_RIGHT = "(bit eq 1 and v_q gt vhi) or (bit eq 0 and v_q ne -1 and v_q lt vlo)"
 
 
-def scoring_loop(tick, blocks=False):
+def scoring_loop(tick, groups=()):
     """One loop over the accesses: the addressed wordline must rise and no other pass half the
     supply; a read's 16 Q bits must reach the valid level (80 % rising, 20 % falling) in the
     expected direction within its 8-tick frame, and hold a valid level a quarter tick before its end.
@@ -409,7 +424,8 @@ def scoring_loop(tick, blocks=False):
         "let e_vdd_sum = 0",
         "let e_vdda_sum = 0",
         "let q_pins_sum = 0",
-    ] + [f"let e_{g}_sum = 0" for g in (GROUPS + ("q",) if blocks else ())] + [
+        "let t_clkq_max = 0",
+    ] + [f"let e_{g}_sum = 0" for g in groups] + [
         "let k = 0",
         "while k lt length(acc_t)",
         "  let ts = acc_t[k]",
@@ -431,6 +447,12 @@ def scoring_loop(tick, blocks=False):
         "  if t_wl lt 0",
         "    let n_missing = n_missing + 1",
         "  end",
+        "  let t_ck = -1",
+        f"  let t_ck0 = ts - {tick / 4:.6e}",
+        "  meas tran t_ck when v(clk_p)=$&vhalf rise=1 from=$&t_ck0 to=$&te",
+        "  if t_ck lt 0",
+        "    let n_missing = n_missing + 1",
+        "  end",
         "  if kind ge 2",
         f"    foreach b {bits}",
         "      let bit = floor(w / pw[$b]) - 2 * floor(w / (2 * pw[$b]))",
@@ -446,6 +468,9 @@ def scoring_loop(tick, blocks=False):
         "        else",
         "          if t_q - t_wl gt t_acc_max",
         "            let t_acc_max = t_q - t_wl",
+        "          end",
+        "          if t_q - t_ck gt t_clkq_max",
+        "            let t_clkq_max = t_q - t_ck",
         "          end",
         "        end",
         "      end",
@@ -478,7 +503,7 @@ def scoring_loop(tick, blocks=False):
         "    let e_vdd_sum = e_vdd_sum + e_vdd",
         "    let e_vdda_sum = e_vdda_sum + e_vdda",
         "    let q_pins_sum = q_pins_sum + q_pins",
-    ] + [line for g in (GROUPS + ("q",) if blocks else ()) for line in (
+    ] + [line for g in groups for line in (
         f"    let e_{g} = -1",
         f"    meas tran e_{g} integ p_{g} from=$&ts to=$&te",
         f"    let e_{g}_sum = e_{g}_sum + e_{g}")] + [
@@ -514,7 +539,7 @@ def pattern_deck(name):
     for kind, row, word in sequence:
         if kind == "w" and row not in first:
             first[row] = word
-    states = initial_states(set(first), first)
+    states = initial_states(set(first), first, m.get("preset", {}))
 
     # The low-voltage deck takes VDDA as a parameter of its own, so that a row can skew the supplies
     cell_supply = "vdda" if vs == "vlv" else vs
@@ -532,10 +557,11 @@ def pattern_deck(name):
         f"* bench supply of the drivers and the Q loads, same volts, not counted in the macro's energy",
         f"vbench vbench 0 {{{vs}}}",
     ]
-    dut, groups = macro_instance(ammeters=m.get("blocks", False))
+    dut, nets = macro_instance(groups=m.get("groups", False), vs=vs)
+    vdd_groups = GROUPS[:-1] if nets else ()
     L += dut
     L += drivers(waves, vs)
-    L += q_loads(ammeters=bool(groups))
+    L += q_loads()
     L += cell_ic(states, cell_supply)
     L += [
         "* gear against SG13G2's 'timestep too small'; KLU for the 4,000-device matrix (no .noise here)",
@@ -546,25 +572,27 @@ def pattern_deck(name):
         ".control",
         "save " + " ".join(["vvdd#branch", "vvdda#branch", "vdd", "vdda"] + [f"q{i}" for i in range(N_BITS)]
                            + [f"wl{r}" for r in range(N_ROWS)]
-                           + [f"vm_{p.lower()}#branch" for p in INPUT_PINS]
-                           + ([f"vmq{i}#branch" for i in range(N_BITS)] + [groups[g] for g in GROUPS]
-                              if groups else [])),
+                           + [f"vm_{p.lower()}#branch" for p in INPUT_PINS] + ["clk_p"]
+                           + [f"vvdd_{g}#branch" for g in vdd_groups] + [nets[g] for g in vdd_groups]),
         "run",
         "let vs = v(vdd)[0]",
         "let vhalf = vs / 2",
         "let vhi = 0.8 * vs",
         "let vlo = 0.2 * vs",
-        "let p_vdd = -v(vdd) * vvdd#branch",
         "let p_vdda = -v(vdda) * vvdda#branch",
         "let ipins = 0 * vvdd#branch",
     ]
     for p in INPUT_PINS:
         L.append(f"let ipins = ipins + (vm_{p.lower()}#branch + abs(vm_{p.lower()}#branch)) / 2")
-    if groups:
-        L += block_power(groups)
+    if nets:
+        L.append("* each group's power from its own source; VDD's is their sum")
+        L += [f"let p_{g} = -v({nets[g]}) * vvdd_{g}#branch" for g in vdd_groups]
+        L.append("let p_vdd = " + " + ".join(f"p_{g}" for g in vdd_groups))
+    else:
+        L.append("let p_vdd = -v(vdd) * vvdd#branch")
     L.append("* comparisons as gt/lt: in .control, < and > redirect output")
     L += access_table(sequence, t_acc)
-    L += scoring_loop(tick, blocks=bool(groups))
+    L += scoring_loop(tick, groups=vdd_groups)
     kinds = {k for k, _, _ in sequence}
 
     # Print the figures of the kinds of read the sequence holds
@@ -575,6 +603,7 @@ def pattern_deck(name):
             "let e_read_pj = e_read_vdd_pj + e_read_vdda_pj",
             "let e_pins_pj = vs * q_pins_sum / n_pattern * 1e12",
             "let t_access_ns = t_acc_max * 1e9",
+            "let t_clkq_ns = t_clkq_max * 1e9",
             "echo \"bits_ok = $&bits_ok\"",
         ]
     if "x" in kinds:
@@ -591,17 +620,20 @@ def pattern_deck(name):
             "* access time is printed, so the row is not measured",
             "if n_missing eq 0 and wl_wrong eq 0",
             "  echo \"t_access_ns = $&t_access_ns\"",
+            "  echo \"t_clkq_ns = $&t_clkq_ns\"",
             "end",
             "echo \"e_read_pj = $&e_read_pj\"",
             "echo \"e_read_vdd_pj = $&e_read_vdd_pj\"",
             "echo \"e_read_vdda_pj = $&e_read_vdda_pj\"",
             "echo \"e_pins_pj = $&e_pins_pj\"",
         ]
-    if groups:
-        L.append("* the read by block (each from its own supply pin; Q is part of the sense amplifiers' share)")
-        for g in GROUPS + ("q",):
-            L.append(f"let e_{g}_pj = e_{g}_sum / n_pattern * 1e12")
-            L.append(f"echo \"e_{g}_pj = $&e_{g}_pj\"")
+    if nets:
+        L.append("* the read by group, fJ (Q's load is charged by the sense amplifiers' buffers)")
+        for g in vdd_groups:
+            L.append(f"let e_{g}_fj = e_{g}_sum / n_pattern * 1e15")
+            L.append(f"echo \"e_{g}_fj = $&e_{g}_fj\"")
+        L.append("let e_vdda_fj = e_vdda_sum / n_pattern * 1e15")
+        L.append("echo \"e_vdda_fj = $&e_vdda_fj\"")
     L += [
         ".endc",
         ".end",
@@ -609,25 +641,11 @@ def pattern_deck(name):
     return "\n".join(L) + "\n"
 
 
-def block_power(groups):
-    L = ["* each block's power from its supply ammeter; Q: what the buffers put into the pin loads"]
-    for g in GROUPS:
-        supply = "v(vdda)" if g == "array" else "v(vdd)"
-        L.append(f"let p_{g} = {supply} * {groups[g]}")
-    L.append("let p_q = 0 * vvdd#branch")
+def q_loads():
+    L = ["* Q pin loads: one sg13g2_inv_1 and 5 fF each"]
     for i in range(N_BITS):
-        L.append(f"let p_q = p_q + v(vdd) * (vmq{i}#branch + abs(vmq{i}#branch)) / 2")
-    return L
-
-
-def q_loads(ammeters=False):
-    L = ["* Q pin loads: one sg13g2_inv_1 and 5 fF each" + (", behind a 0 V ammeter" if ammeters else "")]
-    for i in range(N_BITS):
-        node = f"qo{i}" if ammeters else f"q{i}"
-        if ammeters:
-            L.append(f"vmq{i} q{i} {node} 0")
-        L.append(f"xlq{i} ql{i} {node} vbench 0 sg13g2_inv_1")
-        L.append(f"cq{i} {node} 0 5f")
+        L.append(f"xlq{i} ql{i} q{i} vbench 0 sg13g2_inv_1")
+        L.append(f"cq{i} q{i} 0 5f")
     return L
 
 
@@ -836,7 +854,8 @@ def decks():
         "pattern_lv_skew_a.sp": pattern_deck("lv_skew_a"),
         "pattern_lv_skew_b.sp": pattern_deck("lv_skew_b"),
         "pattern_nom.sp": pattern_deck("nom"),
-        "pattern_nom_blocks.sp": pattern_deck("nom_blocks"),
+        "energy_nom.sp": pattern_deck("energy_nom"),
+        "energy_lv.sp": pattern_deck("energy_lv"),
         "wiring_nom.sp": pattern_deck("wiring"),
         "standby.sp": standby_deck(),
         **{f"{deck}.sp": hold_cycle_deck(order) for order, (deck, _) in HOLD_ORDERS.items()},

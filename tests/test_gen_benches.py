@@ -218,24 +218,65 @@ def test_flat_top_opens_the_top_and_its_columns(tmp_path):
         gen.flat_top(["n1", "n2"], gen.read_subckts(top))
 
 
-def test_each_group_of_blocks_has_its_own_ammetered_supply():
-    lines, groups = gen.macro_instance(ammeters=True)
-    amm = [l for l in lines if l.startswith("vam_")]
-    assert amm == ["vam_logic vdd vdd_logic 0", "vam_dec vdd vdd_dec 0", "vam_pre vdd vdd_pre 0",
-                   "vam_wd vdd vdd_wd 0", "vam_sa vdd vdd_sa 0", "vam_array vdda vdda_array 0"]
+def test_each_group_of_blocks_has_its_own_supply_source():
+    lines, nets = gen.macro_instance(groups=True)
+    sources = [l for l in lines if l.startswith("vvdd_")]
+    assert sources == [f"vvdd_{g} vdd_{g} 0 {{vdd}}" for g in
+                       ("count", "start", "load", "strobe", "flowcells", "clkbuf", "dec", "pre", "sa", "wd")]
     text = "\n".join(lines).replace("\n+ ", " ")
-    assert "xclkbuf clki clk_p vdd_logic 0 sg13g2_buf_1" in text
+    assert "xclkbuf clki clk_p vdd_clkbuf 0 sg13g2_buf_1" in text
     assert "xcol7_xsa sae bl7 br7 q7 vdd_sa 0 mystram_sa" in text      # sae bl br q vdd vss
     assert "xcol7_xpre pre_n bl7 br7 vdd_pre mystram_pre" in text     # pre_n bl br vdd
     assert "xcol7_xwd wen wd7 bl7 br7 0 vdd_wd mystram_wd" in text    # wen d bl br vss vdd
-    assert " vdda_array 0 mystram_array" in text and " sae vdd_logic 0 mystram_ctrl" in text
-    assert groups["array"] == "vam_array#branch"
-    deck = gen.pattern_deck("nom_blocks")
-    assert "let p_pre = v(vdd) * vam_pre#branch" in deck    # a block's current enters at + : positive
-    assert "let p_array = v(vdda) * vam_array#branch" in deck
-    assert 'echo "e_logic_pj = $&e_logic_pj"' in deck
-    for name in ("nom", "lv"):          # the signed-off decks carry no ammeter (they slow a run)
-        assert "vam_" not in gen.pattern_deck(name) and "e_logic" not in gen.pattern_deck(name)
+    assert " vdda 0 mystram_array" in text
+    assert (" sae vdd_count vdd_start vdd_load vdd_strobe vdd_flowcells 0 mystram_ctrl_energy" in text)
+    assert nets["vdda"] == "vdda" and nets["pre"] == "vdd_pre"
+    # every block moved off the shared vdd net
+    assert not re.search(r" vdd (0 )?mystram_|VDD|vdd 0 sg13g2_buf_1", text)
+
+
+def test_energy_deck_adds_every_group_into_the_read():
+    deck = gen.pattern_deck("energy_nom")
+    assert "let p_pre = -v(vdd_pre) * vvdd_pre#branch" in deck   # a source's current is negative
+    assert ("let p_vdd = p_count + p_start + p_load + p_strobe + p_flowcells + p_clkbuf + p_dec + p_pre"
+            " + p_sa + p_wd") in deck
+    assert "let e_read_pj = e_read_vdd_pj + e_read_vdda_pj" in deck
+    assert 'echo "e_vdda_fj = $&e_vdda_fj"' in deck and "* 1e15" in deck
+    for g in ("count", "pre", "sa"):
+        assert deck.index(f"let e_{g} = -1") < deck.index(f"meas tran e_{g} integ p_{g}")
+    # the signed-off decks keep one supply
+    for name in ("nom", "lv"):
+        assert "vvdd_" not in gen.pattern_deck(name) and "mystram_ctrl_energy" not in gen.pattern_deck(name)
+    assert "let p_vdd = -v(vdd) * vvdd#branch" in gen.pattern_deck("nom")
+
+
+def test_energy_deck_reads_flip_every_bit_from_preset_rows():
+    seq = gen.SEQUENCE_ENERGY
+    assert [k for k, _, _ in seq] == ["w", "u", "r", "r", "r", "r", "w", "r"]
+    assert [r for k, r, _ in seq if k == "r"] == [0, 1, 14, 15, 1]
+    rows = dict(gen.PRESET_ENERGY)
+    last = None
+    for kind, row, word in seq:
+        if kind == "w":
+            rows[row] = word
+        else:
+            assert rows[row] == word
+            if kind == "r":
+                assert word ^ last == 0xFFFF
+            last = word
+    written = {0: C}
+    states = gen.initial_states(set(written), written, gen.PRESET_ENERGY)
+    assert all(states[(15, c)] == (NC >> c) & 1 for c in range(16))
+    assert all(states[(14, c)] == (C >> c) & 1 for c in range(16))
+    assert all(states[(0, c)] != (C >> c) & 1 for c in range(16))   # the write flips row 0
+
+
+def test_clk_to_q_is_timed_from_the_clk_pin():
+    deck = gen.pattern_deck("nom")
+    assert "meas tran t_ck when v(clk_p)=$&vhalf rise=1 from=$&t_ck0 to=$&te" in deck
+    assert "if t_q - t_ck gt t_clkq_max" in deck and " clk_p " in deck
+    inside = deck[deck.index("if n_missing eq 0 and wl_wrong eq 0"):]
+    assert inside.index('echo "t_clkq_ns') < inside.index("end")
 
 
 def test_wrap_keeps_every_word_in_order_within_the_width():
@@ -267,9 +308,9 @@ def test_flat_top_keeps_wire_capacitors_on_their_nets(tmp_path):
     assert "cw_inner inner 0 8.1f" in lines
     assert "xcol0_cw_a inner 0 2f" in lines
     assert set(cells) == {"xcol0_xpre", "xctrl"}
-    # the ammetered top passes its capacitors through unchanged
-    amm_lines, _ = gen.macro_instance(ammeters=True)
-    assert "cw_pre_n pre_n 0 8.1f" in amm_lines
+    # the top with group supplies passes its capacitors through unchanged
+    group_lines, _ = gen.macro_instance(groups=True)
+    assert "cw_pre_n pre_n 0 8.1f" in group_lines
     top.write_text(".subckt mystram p1\nr1 p1 0 1k\n.ends\n")
     with pytest.raises(ValueError):
         gen.flat_top(["n1"], gen.read_subckts(top))

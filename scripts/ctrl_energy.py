@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Routed logic with a supply pin per energy group.
+
+Reads the subcircuit that scripts/v2spice.py wrote for the logic and writes the same cells and
+wire capacitors as a second subcircuit, NAME_energy, whose single vdd pin is split into one pin
+per group (vdd_count, vdd_start, ...), so that a bench can feed each group from its own source
+and read its energy. The groups come from a table of instance-name patterns; a cell that no
+pattern names takes the group of the nearest cells it drives, the first in GROUPS order where
+they differ. A cell whose group can't be found this way is an error.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from v2spice import NetlistError, read_kit  # noqa: E402
+
+GROUPS = ("count", "start", "load", "strobe", "flowcells")
+SUPPLY_PINS = ("VDD", "VSS")
+
+
+def read_groups(path):
+    """The table: one `pattern group` pair a line, '#' starts a comment. Returns [(regex, group)]."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"group table not found: {path}")
+    table = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != 2 or words[1] not in GROUPS:
+            raise NetlistError(f"{path}:{number}: expected 'PATTERN GROUP' with GROUP one of "
+                               f"{', '.join(GROUPS)}: {raw!r}")
+        try:
+            table.append((re.compile(words[0]), words[1]))
+        except re.error as err:
+            raise NetlistError(f"{path}:{number}: bad pattern {words[0]!r}: {err}") from None
+    if not table:
+        raise NetlistError(f"{path}: no patterns")
+    return table
+
+
+def read_subckt(text, top):
+    """The subcircuit `top`: (ports, cells, capacitors), cells as (instance, nets, cell)."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    ports, cells, caps, inside = None, [], [], False
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1] == top:
+            ports, inside = words[2:], True
+        elif key == ".ends" and inside:
+            break
+        elif inside and key.startswith("x"):
+            cells.append((words[0], words[1:-1], words[-1]))
+        elif inside and key.startswith("c") and len(words) == 4:
+            caps.append(words)
+        elif inside:
+            raise NetlistError(f"{top}: line not understood: {line!r}")
+    if ports is None:
+        raise NetlistError(f"no .subckt {top}")
+    if ports[-2:] != ["vdd", "vss"]:
+        raise NetlistError(f"{top}: ports must end with vdd vss, got {' '.join(ports[-2:])}")
+    if not cells:
+        raise NetlistError(f"{top}: no cells")
+    return ports, cells, caps
+
+
+def assign_groups(cells, kit, table):
+    """Group of each instance: its pattern, else that of the cells its outputs drive."""
+    group, loads = {}, {}
+    for inst, nets, cell in cells:
+        if cell not in kit:
+            raise NetlistError(f"{inst}: cell {cell} is not in the kit library")
+        pins, _, inputs = kit[cell]
+        if len(pins) != len(nets):
+            raise NetlistError(f"{inst}: {len(nets)} nets for the {len(pins)} pins of {cell}")
+        name = inst[1:]
+        for regex, g in table:
+            if regex.search(name):
+                group[inst] = g
+                break
+        for pin, net in zip(pins, nets):
+            if pin in inputs:
+                loads.setdefault(net, []).append(inst)
+
+    # Resolve the unnamed cells from their loads in rounds, nearest loads first, so that the
+    # order of the netlist does not matter
+    outputs = {inst: [n for p, n in zip(kit[cell][0], nets) if p not in kit[cell][2] and p not in SUPPLY_PINS]
+               for inst, nets, cell in cells}
+    while True:
+        found = {}
+        for inst, _, _ in cells:
+            if inst not in group:
+                known = {group[load] for net in outputs[inst] for load in loads.get(net, []) if load in group}
+                if known:
+                    found[inst] = min(known, key=GROUPS.index)
+        if not found:
+            break
+        group.update(found)
+    missing = sorted(inst for inst, _, _ in cells if inst not in group)
+    if missing:
+        raise NetlistError("no group for " + ", ".join(missing) + ": name them in the group table")
+    return group
+
+
+def convert(text, kit, table, top, source=""):
+    ports, cells, caps = read_subckt(text, top)
+    group = assign_groups(cells, kit, table)
+    supply_pins = [f"vdd_{g}" for g in GROUPS]
+    counts = {g: sum(1 for inst in group if group[inst] == g) for g in GROUPS}
+
+    out = [f"* {top}_energy: generated by scripts/ctrl_energy.py from {source}; do not edit, rebuild.",
+           f"* the cells of {top}, each on the supply pin of its energy group"]
+    out += [f"*   {g:10s} {counts[g]:3d} cells" for g in GROUPS]
+    out.append(wrap(f".subckt {top}_energy " + " ".join(ports[:-2] + supply_pins + ["vss"])))
+    for inst, nets, cell in cells:
+        pins = kit[cell][0]
+        nets = [f"vdd_{group[inst]}" if p == "VDD" else n for p, n in zip(pins, nets)]
+        out.append(wrap(" ".join([inst] + nets + [cell])))
+    out += [" ".join(c) for c in caps]
+    out.append(f".ends {top}_energy")
+    return "\n".join(out) + "\n", counts
+
+
+def wrap(text, width=100):
+    lines, cur = [], ""
+    for word in text.split():
+        if cur and len(cur) + len(word) + 1 > width:
+            lines.append(cur)
+            cur = "+ " + word
+        else:
+            cur = f"{cur} {word}" if cur else word
+    lines.append(cur)
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("netlist", help="the logic's subcircuit, as scripts/v2spice.py wrote it")
+    ap.add_argument("--kit", required=True, help="the kit's standard-cell SPICE library")
+    ap.add_argument("--groups", required=True, help="table of instance-name patterns and groups")
+    ap.add_argument("--top", required=True, help="subcircuit to split")
+    ap.add_argument("-o", "--output", required=True)
+    args = ap.parse_args(argv)
+    try:
+        path = Path(args.netlist)
+        if not path.is_file():
+            raise NetlistError(f"netlist not found: {path}")
+        text, counts = convert(path.read_text(), read_kit(args.kit), read_groups(args.groups),
+                               args.top, source=str(path))
+    except NetlistError as err:
+        print(f"ctrl_energy: {err}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    print("ctrl_energy: " + ", ".join(f"{g} {counts[g]}" for g in GROUPS) + f" cells -> {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
