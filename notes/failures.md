@@ -614,3 +614,31 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     ExitStack), took 82.6 min and 622 CPU-min (36,914 s user + 424 s sys, 2026-12-25) with the
     same `values.csv`: `pattern_lv` 35.1 to 45.7 CPU-min, the skew decks from minute 57.0 to 77.6,
     the faults' reruns 168 s, 2.6 minutes over the 80 on a faster day.
+
+## Read energy by group and input timing
+
+52. **The read energy had no figure by block group** (`pattern_nom_blocks`, one 0 V ammeter per
+    group in series with its supply pin, did not finish within 120 minutes, item 31). Cause: the
+    series ammeters. Fix: bench `energy_nom`, one write and five reads of the whole macro with each
+    group on its own supply source at the same volts; the logic's cells go on one supply pin per
+    group through `scripts/ctrl_energy.py` and the table `flow/energy_groups.tsv`. Its first cut
+    read rows 0, 1, 14 and 15 only, so that its last read had no next access in its frame, and
+    gave 2.545 pJ against `pattern_nom`'s 2.611 pJ (-2.5 %); with a write of row 1 and a read of it
+    after them, the five reads are followed by reads, a write and nothing, as `pattern_nom`'s
+    eight are, and it gives 2.625 pJ (+0.5 %; `signoff sim signoff/mystram.toml energy_nom
+    --corner tt`, 2026-12-25, extracted array, routed logic of commit ac9eef0). By group, fJ a
+    read: count 803, start gate 129, load latches 208, strobes 282, cells the flow added 81, CLK
+    input buffer 414, decoder and wordline 92, precharge 330, sense amplifiers with Q 284, write
+    drivers 0.01, VDDA 1.1. About 10 CPU-minutes.
+53. **The logic lost its inputs at the stated hold** (review Q1, Q4). The set-up and hold decks
+    `ctrl_timing_nom` and `ctrl_timing_lv` hold every sampled input only from 0.4 tick before to
+    0.2 tick after its edge and give it another value at every other time. On the routed logic of
+    commit ac9eef0 (`signoff sim signoff/mystram.toml ctrl_timing_nom --corner ss_cold`, and the
+    others alike, 2026-12-25): nominal mode at ss_cold, 1.08 V, 22 strobe errors, 44 glitches and
+    60 wrong values (the count stopped after the first access); low-voltage mode at ss_cold,
+    0.665 V, 80 wrong values; both modes met at ff_hot. Cause: the load latches reopen when CLK
+    falls before `busy` rises (0.875 ns at 35 % duty), and close again only through the flow's
+    buffer tree on `ldw_en`. The decks apply 0.387 to 0.394 tick of set-up and 0.188 to 0.190 tick
+    of hold at the pins: each window ends 0.02 tick early at the driver, because the pin changes
+    about 0.01 tick after its driver's input and later than the CLK pin does. Fix: the capture of
+    the logic (items 55 on).
