@@ -7,8 +7,9 @@
 #                  benches/gen_ctrl_timing.py write
 #   make layout    the bitcell array's GDS: layout/mystram_array.py -> build/gds/mystram_array.gds
 #   make layout-png  doc/layout_cell.png and doc/layout_array_corner.png from that GDS (KLayout)
-#   make plots     the datasheet's margin plots from 40-seed runs, and its supply plot from the
-#                  pattern runs that `make test` left in build/signoff/mystram (needs matplotlib)
+#   make plots     the datasheet's margin plots from 40-seed runs (needs matplotlib)
+#   make sweep     doc/supply.png: read access and energy against supply at tt, from energy_nom
+#                  (outside CI, about 5 to 10 CPU-minutes a supply)
 #   make logic-tb  the control logic's Icarus testbench (tb/), into $SIGNOFF_DIR or build/tb
 #   make pattern   the main job: the macro writes and reads its pattern at 0.7 V, tt (23 to 55 min)
 #   make pfail     doc/pfail.png: the margin model's P_fail against supply at its worst corner, with
@@ -21,7 +22,9 @@
 # Needs: OpenROAD-flow-scripts in $FLOW_HOME, Icarus Verilog, ngspice 45, signoff, python3, $PDK_ROOT
 # holding ihp-sg13g2.
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds the ihp-sg13g2 kit)
+endif
 PYTHON   ?= python3
 # the Python that has KLayout's module (for the layout pictures)
 PYTHON_EXE ?= python3
@@ -44,7 +47,7 @@ CTRL_PORTS := clk rstn cs we a0 a1 a2 a3 \
 	mode sdn0 sdn1 sdn2 sdl0 sdl1 sdl2 ra0 ra1 ra2 ra3 wlen pre_n wen \
 	wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 sae
 
-.PHONY: all setup ctrl logic-tb layout layout-png plots benches pattern crossings pfail pytest test clean
+.PHONY: all setup ctrl logic-tb layout layout-png plots sweep benches pattern crossings pfail pytest test clean
 .DELETE_ON_ERROR:
 
 all: ctrl
@@ -113,8 +116,17 @@ plots:
 		--read-title "read SNM, 0.665 V, fs_hot, 85 C" \
 		--write-run $(PLOTS)/write_trip --write-tag temp_-20.0_vdd_0.665_vdda_0.665 \
 		--write-title "write trip (worse side), 0.665 V, sf_cold, -20 C" --out doc/margins.png
-	$(PYTHON) doc/plots.py supply $(BUILD)/signoff/mystram \
-		--title "pattern_lv and pattern_nom at the five corners (extracted array)" --out doc/supply.png
+
+# doc/supply.png: read access and energy of the energy bench against supply at tt (outside CI,
+# about 5 to 10 CPU-minutes a supply)
+SWEEP          := $(BUILD)/sim/sweep_energy
+SWEEP_SUPPLIES ?= 1.08,1.14,1.2,1.26,1.32
+SWEEP_JOBS     ?= 2
+sweep: $(CTRL)/mystram_ctrl.spice $(CTRL)/mystram_ctrl_energy.spice layout
+	signoff sim signoff/mystram.toml energy_nom --corner tt --at vdd=$(SWEEP_SUPPLIES) -j $(SWEEP_JOBS) --out $(SWEEP)
+	$(PYTHON) doc/plots.py sweep $(SWEEP) --bench energy_nom --label "nominal mode, 50 MHz" --corner tt \
+		--title "energy_nom at tt, 27 C, extracted array, routed logic: make sweep, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)" \
+		--out doc/supply.png
 
 benches:
 	$(PYTHON) benches/gen_benches.py --check

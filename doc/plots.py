@@ -2,7 +2,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -17,11 +16,19 @@ SQRT2 = np.sqrt(2.0)
 
 
 def figure_of(log, name):
-    """The value printed as 'name = number' in a run's log; missing fails."""
+    """The value printed as 'name = number' in a run's log; missing or garbled fails."""
+    if not Path(log).is_file():
+        raise SystemExit(f"{log}: no such file")
     match = re.search(rf"^{name}\s*=\s*(\S+)", Path(log).read_text(), re.M)
     if not match:
         raise SystemExit(f"{log}: no '{name} = ' line")
-    return float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise SystemExit(f"{log}: {name} = {match.group(1)!r} is not a number") from None
+    if not np.isfinite(value):
+        raise SystemExit(f"{log}: {name} = {match.group(1)} is not finite")
+    return value
 
 
 def sample_values(run, bench, tag, name):
@@ -105,32 +112,44 @@ def distributions(args):
     print(f"distributions: wrote {args.out}")
 
 
-def supply(args):
-    """Read access and energy against supply, from the pattern runs of a signoff run folder."""
-    limits = tomllib.loads(Path(args.limits).read_text())
+def sweep_points(run, bench, corner):
+    """(supply, access ns, read energy pJ) of each run of a bench swept with --at vdd=..., by supply."""
+    folders = sorted(Path(run, "spec", bench).glob(f"{corner}_*"))
+    if not folders:
+        raise SystemExit(f"{run}: no {bench} run at {corner}")
+    points = []
+    for folder in folders:
+        match = re.fullmatch(rf"{corner}_vdd_([0-9.]+)", folder.name)
+        if not match:
+            raise SystemExit(f"{folder}: not a run at one supply of the sweep")
+        log = folder / "run.log"
+        points.append((float(match.group(1)), figure_of(log, "t_access_ns"), figure_of(log, "e_read_pj")))
+    points.sort()
+    if len(points) < 2:
+        raise SystemExit(f"{run}: {bench} ran at {len(points)} supply; a sweep needs two or more")
+    return points
+
+
+def sweep(args):
+    """Read access and read energy against supply at one corner."""
     fig, axes = plt.subplots(1, 2, figsize=(7.0, 2.8), dpi=110)
-    for bench, key, marker in (("pattern_lv", "vlv", "o"), ("pattern_nom", "vdd", "s")):
-        for corner in limits["corner"]:
-            volts = corner["params"][key] if key != "vdd" else corner["vdd"]
-            folders = sorted(Path(args.run, "spec", bench).glob(f"{corner['name']}*"))
-            folders = [f for f in folders if "vdda" not in f.name]
-            if not folders:
-                raise SystemExit(f"{args.run}: no {bench} run at {corner['name']}")
-            log = folders[0] / "run.log"
-            access, energy = figure_of(log, "t_access_ns"), figure_of(log, "e_read_pj")
-            print(f"supply: {bench} {corner['name']} {volts} V: {access:.3f} ns, {energy:.4f} pJ")
-            for ax, value in ((axes[0], access), (axes[1], energy)):
-                ax.scatter([volts], [value], marker=marker, color="tab:blue" if key == "vlv" else "tab:orange")
-                ax.annotate(corner["name"], (volts, value), fontsize=6, xytext=(3, 2), textcoords="offset points")
-    axes[0].set_yscale("log")
+    for bench, label in zip(args.bench, args.label or args.bench):
+        points = sweep_points(args.run, bench, args.corner)
+        for supply, access, energy in points:
+            print(f"sweep: {bench} {args.corner} {supply:g} V: {access:.3f} ns, {energy:.4f} pJ")
+        supplies, access, energy = zip(*points)
+        axes[0].plot(supplies, access, "o-", label=label)
+        axes[1].plot(supplies, energy, "o-", label=label)
     axes[0].set_ylabel("read access, WL rise to last Q (ns)")
     axes[1].set_ylabel("read energy per word (pJ)")
     for ax in axes:
         ax.set_xlabel("VDD = VDDA (V)")
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=7)
     fig.suptitle(args.title, fontsize=8)
     fig.tight_layout()
     fig.savefig(args.out)
-    print(f"supply: wrote {args.out}")
+    print(f"sweep: wrote {args.out}")
 
 
 def main(argv=None):
@@ -153,12 +172,14 @@ def main(argv=None):
     p.add_argument("--out", required=True)
     p.set_defaults(func=distributions)
 
-    p = sub.add_parser("supply", help="read access and energy against supply")
+    p = sub.add_parser("sweep", help="read access and energy against supply, from a signoff sim --at vdd=... run")
     p.add_argument("run")
-    p.add_argument("--limits", default="signoff/mystram.limits.toml")
+    p.add_argument("--bench", action="append", required=True)
+    p.add_argument("--label", action="append")
+    p.add_argument("--corner", default="tt")
     p.add_argument("--title", default="")
     p.add_argument("--out", required=True)
-    p.set_defaults(func=supply)
+    p.set_defaults(func=sweep)
 
     args = parser.parse_args(argv)
     args.func(args)

@@ -32,10 +32,13 @@ def render(gds, lyp, box, out, width, cell=None):
 def main():
     ap = argparse.ArgumentParser(description="render the array's layout to PNG")
     ap.add_argument("--gds", default="build/gds/mystram_array.gds")
-    ap.add_argument("--lyp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                  "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    ap.add_argument("--lyp", default=None, help="the kit's layer properties (default: from $PDK_ROOT)")
     ap.add_argument("--out", default="doc")
     a = ap.parse_args()
+    if a.lyp is None:
+        if not os.environ.get("PDK_ROOT"):
+            sys.exit("plot_layout: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2, or give --lyp")
+        a.lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     for f in (a.gds, a.lyp):
         if not os.path.isfile(f):
             sys.exit(f"plot_layout: {f} not found")

@@ -38,3 +38,54 @@ def test_figure_of(tmp_path):
     assert plots.figure_of(log, "t_access_ns") == 26.5
     with pytest.raises(SystemExit):
         plots.figure_of(log, "e_read_pj")
+
+
+def sweep_run(root, points, bench="energy_nom", corner="tt"):
+    for supply, access, energy in points:
+        folder = root / "spec" / bench / f"{corner}_vdd_{supply}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"bits_ok = 64\nt_access_ns = {access}\ne_read_pj = {energy}\n")
+
+
+def test_sweep_points_in_supply_order(tmp_path):
+    # written out of order, with access falling and energy rising: both come back by supply
+    sweep_run(tmp_path, [(1.2, 2.5, 2.2), (1.08, 2.9, 1.8), (1.32, 2.2, 2.7)])
+    points = plots.sweep_points(tmp_path, "energy_nom", "tt")
+    print(f"sweep points: {points}")
+    assert points == [(1.08, 2.9, 1.8), (1.2, 2.5, 2.2), (1.32, 2.2, 2.7)]
+
+
+def test_sweep_points_keep_access_and_energy_apart(tmp_path):
+    sweep_run(tmp_path, [(1.08, 3.0, 1.5), (1.32, 2.0, 2.5)])
+    (supply, access, energy), _ = plots.sweep_points(tmp_path, "energy_nom", "tt")
+    assert (supply, access, energy) == (1.08, 3.0, 1.5)
+
+
+def test_sweep_refuses_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(SystemExit):
+        plots.sweep_points(tmp_path, "energy_nom", "tt")
+    sweep_run(tmp_path, [(1.08, 3.0, 1.5)])
+    with pytest.raises(SystemExit):
+        plots.sweep_points(tmp_path, "energy_nom", "tt")
+    sweep_run(tmp_path, [(1.2, 2.5, "nan")])
+    with pytest.raises(SystemExit):
+        plots.sweep_points(tmp_path, "energy_nom", "tt")
+
+
+def test_sweep_refuses_a_missing_figure_or_other_condition(tmp_path):
+    sweep_run(tmp_path, [(1.08, 3.0, 1.5), (1.2, 2.5, 2.0)])
+    (tmp_path / "spec" / "energy_nom" / "tt_vdd_1.2" / "run.log").write_text("bits_ok = 64\nt_access_ns = 2.5\n")
+    with pytest.raises(SystemExit):
+        plots.sweep_points(tmp_path, "energy_nom", "tt")
+    other = tmp_path / "other"
+    sweep_run(other, [(1.08, 3.0, 1.5), (1.2, 2.5, 2.0)])
+    (other / "spec" / "energy_nom" / "tt_temp_85.0_vdd_1.2").mkdir()
+    with pytest.raises(SystemExit):
+        plots.sweep_points(other, "energy_nom", "tt")
+
+
+def test_sweep_draws(tmp_path):
+    sweep_run(tmp_path, [(1.08, 2.9, 1.8), (1.2, 2.5, 2.2)])
+    out = tmp_path / "supply.png"
+    plots.main(["sweep", str(tmp_path), "--bench", "energy_nom", "--out", str(out), "--title", "test"])
+    assert out.stat().st_size > 1000
