@@ -24,8 +24,9 @@ signoff runs the model at every corner as bench `model`:
     signoff sim signoff/mystram.toml model --corner tt
 
 It works in the run folder, prints its figures as `name = number` and exits non-zero when ngspice
-reports an error or an output file is missing, garbled or cut short. It takes 2.3 to 2.8
-CPU-minutes a corner, in three ngspice processes of one thread each.
+reports an error, or when an output file is missing, garbled, cut short or has its columns
+swapped. It takes 71 to 76 CPU-seconds a corner on this machine (2026-12-25), in three ngspice
+processes of one thread each that run side by side.
 `make pfail` draws `doc/pfail.png` at the worst corner, with the transistors' 40-seed rows on it.
 
 ## Block runs
@@ -50,10 +51,25 @@ device gives in half 1, paired the other way round. The write sweep starts with 
 q = 1 is the only state, and by the cell's mirror symmetry a device of `xr` moves the br side as
 its twin in `xl` moves the bl side.
 
-A supply at which the curves make no butterfly, or at which a cell is not written with bl at 0 V,
-is left out of that margin's fit, named in the log and counted in `supplies_dropped`. A margin
-needs four supplies, and it is never extrapolated beyond them: a margin or a supply outside its
-fit prints no figures, so a row on them fails for want of a value.
+## Supplies where the cell fails
+
+Each output file is checked before the lobes are taken from it. The run fails when the input of
+a butterfly is not a triangle from 0 V to the supply and back, when an output leaves the rails,
+when a half's output rises from the low end of its input to the high end (columns swapped or the
+curve inverted), or when bl does not fall steadily from the supply in a write sweep. It also
+fails when no write sweep of the deck holds q = 1 as bl starts to fall, because every file comes
+from one `wrdata` line, so q and qb are swapped.
+
+What the cell itself does is the margin. A supply at which any run, nominal or with a device
+moved, gives no butterfly (no inverter's transfer, no open lobe, a third stable point) or no clean
+write (the cell left at q = 0 before bl falls, never written, or drifting through its metastable
+point) is a failed supply. It is named in the log, its margin is 0 and its P_fail 1 in
+`model_curve.csv`, and a fit never reaches over it. The lobes are fitted over each run of at
+least four consecutive supplies with no failure between them. A printed supply that no fit
+reaches (it lies next to a failed supply, or its run of supplies is too short) scores a margin of
+0 and a P_fail of 1, and its lobe sigma and correlation are not printed. A supply with lobes that
+no fit uses is counted in `supplies_dropped`, which row `model_supplies_dropped` holds to 0 at
+every corner.
 
 ## Mismatch
 
@@ -91,13 +107,14 @@ P_fail below 1e-99 prints as 1e-99.
 | `hold_snm_*`, `pfail_hold_*` | the same for the hold SNM, at 0.4 and 0.3 V |
 | `*_lobe_sigma_*_mv`, `*_lobe_rho_*` | the larger lobe sigma and the lobes' correlation |
 | `*_fit_rms_mv` | RMS residual of the lobe means' fit |
-| `supplies_dropped` | supplies left out of the fits |
+| `supplies_dropped` | supplies with lobes that no fit uses (row `model_supplies_dropped`, at most 0) |
 
 ## Results
 
 Model figures, from `signoff sim signoff/mystram.toml model --corner C` on 2026-12-24 (model,
 schematic `st_half`, each corner at its own temperature). CPU time is that of the whole command
-on a shared machine; a rerun at tt took 166 s.
+on a shared machine, before the three decks ran side by side. The same command with the failed
+supplies scored instead of left out (2026-12-25) gave the same figures at every corner.
 
 | corner | read mean 0.7 V | read -3 sigma 0.665 V | P_fail read 0.665 V | write -3 sigma 0.665 V | P_fail write 0.665 V | hold -3 sigma 0.4 V | hold -3 sigma 0.3 V | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -108,9 +125,9 @@ on a shared machine; a rerun at tt took 166 s.
 | fs_hot | 161.6 mV | 122.8 mV | 5.0e-36 | 254.9 mV | 1.4e-82 | 163.5 mV | 92.4 mV | 151 s |
 
 The hold P_fail at 0.4 V prints the 1e-99 floor at every corner but sf_cold (1.2e-75). At sf_cold
-the write at 0.3 and 0.4 V is left out (`supplies_dropped = 2`) because the cell with AX's
-threshold two sigmas up is not written with bl at 0 V there. Writes happen only at 0.665 V and
-above.
+the write fails at 0.3 and 0.4 V, because the cell with AX's threshold two sigmas up stays at
+q = 0 with br at 0 V (0.3 V) or is not written with bl at 0 V (0.4 V). Its write is fitted from
+0.5 V up, and `supplies_dropped` is 0 at every corner. Writes happen only at 0.665 V and above.
 
 Against the transistors (schematic, 40 seeds):
 
@@ -122,12 +139,28 @@ Against the transistors (schematic, 40 seeds):
 | hold SNM - 3 sigma, 0.4 V, sf_cold -20 C | 132.0 mV | 130.9 mV | row `hold_snm_0v4`, CI run in the README |
 | hold SNM - 3 sigma, 0.3 V, sf_cold -20 C | 82.5 mV | 82.6 mV | row `hold_snm_0v3`, CI run in the README |
 
-The mean read SNM at 0.7 V is 0.56 % off the transistors' (goal `model_read_snm_error_pct`, at
+The mean read SNM at 0.7 V is 0.55 % off the transistors' (goal `model_read_snm_error_pct`, at
 most 10 %). The model's minimum lies about 8 mV below the nominal lobe (195.0 mV at tt, 0.7 V)
 because the two lobes are anti-correlated. The 40 seeds of that run give lobe sigmas of 12.9 and
 11.9 mV and a correlation of -0.35, against the model's 12.8 mV and -0.35, but a sigma of the
 minimum of 7.7 mV against the model's 9.7 mV, so the model's mean - 3 sigma of the read SNM is
 about 6 mV lower than the seeds'.
+
+The model's mean - 3 sigma read SNM at 0.665 V is held within 10 % of the transistors' 40 seeds
+at the same corner and temperature, one goal a corner (`model_read_snm_3s_error_pct_CORNER`,
+comparing rows `model_read_snm_3s_CORNER` and `read_snm_0v665_CORNER`). The model runs are those
+of the results table above (2026-12-25), the seeds' runs `signoff sim signoff/mystram.toml
+read_snm --corner C --at vdd=0.665 --at temp=T --samples 40` on 2026-12-25 (schematic):
+
+| corner | temperature | model | transistors | error |
+|---|---|---|---|---|
+| tt | 27 C | 146.85 mV | 151.96 mV | 3.4 % |
+| ss_cold | -20 C | 156.10 mV | 161.15 mV | 3.1 % |
+| ff_hot | 85 C | 134.62 mV | 140.20 mV | 4.0 % |
+| sf_cold | -20 C | 170.19 mV | 175.20 mV | 2.9 % |
+| fs_hot | 85 C | 122.76 mV | 127.72 mV | 3.9 % |
+
+The model reads 5.0 to 5.6 mV low at every corner, for the reason given above.
 
 The fits were checked against nominal runs at the left-out supplies (`signoff sim
 signoff/mystram.toml write_trip read_snm hold_snm --corner ss_cold --samples 0 --at
@@ -169,10 +202,11 @@ SNM at 0.4 V and 111.7 mV (112.9 mV) at 0.3 V, and a mean read SNM at 0.7 V of 1
 ## Planted fault 2
 
 `tests/faults/nf_gate.patch` gates NF by the half's input qb instead of its output q. The low
-output then rises with the input, the hold curves stop being an inverter's at 0.6 V and above
-(those supplies are dropped), and the read SNM falls. Figures from `signoff sim
-signoff/mystram.toml model --corner C` on a copy of commit 4e1a22d with the patch applied
-(model, schematic, 2026-12-24):
+output then rises with the input, the hold curves stop being an inverter's from 0.6 or 0.8 V up,
+the read butterfly at 1.2 V gets a third stable point at mid-rail, and the read SNM falls.
+Figures from `signoff sim signoff/mystram.toml model --corner C` on a copy of commit 4e1a22d
+with the patch applied (model, schematic, 2026-12-24), when failed supplies were still left out
+of the fits:
 
 | corner | read -3 sigma 0.665 V, fault | without the fault | supplies dropped |
 |---|---|---|---|
@@ -182,7 +216,16 @@ signoff/mystram.toml model --corner C` on a copy of commit 4e1a22d with the patc
 | sf_cold | 120.8 mV | 170.2 mV | 7 |
 | fs_hot | 32.6 mV | 122.8 mV | 10 |
 
-Row `model_read_snm_0v665` (at least 45 mV) fails at ff_hot and fs_hot.
+Row `model_read_snm_0v665` (at least 45 mV) fails at ff_hot and fs_hot. With failed supplies
+scored (a patched copy of this model, 2026-12-25) the row fails by the same figures, and the run
+still ends with figures:
+
+| corner | read -3 sigma 0.665 V | failed supplies | `supplies_dropped` |
+|---|---|---|---|
+| ff_hot | 38.14 mV | read 1.2 V, write 1.2 V, hold 0.8 to 1.2 V | 0 |
+| fs_hot | 32.63 mV | read 1.2 V, write 0.3, 1.1 and 1.2 V, hold 0.6 to 1.2 V | 3 (hold 0.3 to 0.5 V) |
+
+At fs_hot the hold therefore prints a margin of 0 and P_fail 1 at 0.4 and 0.3 V.
 
 ## Limits
 
