@@ -35,8 +35,11 @@ hold while VDD is switched off outside the macro. The junction temperature range
 | SDL[2:0] | input | 3 | sense delay code used in low-voltage mode |
 | Q[15:0] | output | 16 | read data, held until the next read |
 
-Every input is a CMOS level referred to VDD. Q drives one `sg13g2_inv_1` and 5 fF in every
-bench, and its buffer can drive somewhat more at the cost of access time.
+Every input is a CMOS level referred to VDD. In every bench each input pin is driven by an
+`sg13g2_inv_2` on a supply at VDD's level, whose own input ramps in 0.1 ns in nominal mode and in
+1 ns in low-voltage mode, so the pins see that gate's edge into the macro's input load. Drive the
+inputs with edges at least as fast. Q drives one `sg13g2_inv_1` and 5 fF in every bench, and its
+buffer can drive somewhat more at the cost of access time.
 
 ## Access
 
@@ -69,23 +72,32 @@ sae     ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\____
 Q       ===================X====== new word, held until the next read ====
 ```
 
-Q changes a short time after the sense amplifier fires at tick E (the access time below is taken
-from the wordline's rise to the last Q bit at its valid level), and holds that word until the next
-read. Writes do not change Q.
+Q changes a short time after the sense amplifier fires at tick E, and holds that word until the
+next read. Writes do not change Q. Two times describe a read with code 0:
+
+| parameter | definition | nominal | low voltage |
+|---|---|---|---|
+| access | wordline rise to the last Q bit at its valid level (80 % or 20 % of VDD) | see `access_nom` below | see Results |
+| CLK-to-Q | CLK pin rising through VDD/2 at tick 0 to the last Q bit at its valid level | [CLK-to-Q, worst corner: from the final sign-off run, `pattern_nom.t_clkq_ns`] | [CLK-to-Q, worst corner: from the final sign-off run, `pattern_lv.t_clkq_ns`] |
+
+A read's data is therefore valid at the CLK-to-Q time after the edge that starts it, and you can
+sample Q at any CLK edge after that until the next read's tick E.
 
 ### Input timing
 
+CS, WE, A and D, and MODE, SDN and SDL, are sampled at the rising CLK edge of tick 0.
+
 | parameter | nominal | low voltage |
 |---|---|---|
-| set-up of CS, WE, A, D before the CLK edge | 0.4 tick (1 ns) | 0.4 tick (10 ns) |
-| hold after the CLK edge | 0.6 tick (1.5 ns) | 0.6 tick (15 ns) |
+| set-up before the CLK edge | 0.4 tick (1 ns) | 0.4 tick (10 ns) |
+| hold after the CLK edge | 0.2 tick (0.5 ns) | 0.2 tick (5 ns) |
 | CLK high time | 35 to 65 % of the tick | 35 to 65 % of the tick |
 
-Every macro bench applies the set-up and hold above, at every corner. The hold is a requirement,
-not a margin: at ss_cold, 1.08 V and 35 % duty the logic's start gate stays open until its busy
-signal has risen, about 1.2 ns after the edge, and it samples CS again in that window, so a CS
-that falls after 0.5 tick can end the access early. MODE, SDN and SDL must change only between
-accesses.
+These times are checked on the routed logic by the set-up and hold testbenches `ctrl_timing_nom`
+and `ctrl_timing_lv`. Each holds every sampled input at its value only from exactly 0.4 tick
+before to exactly 0.2 tick after its edge, gives it another value at every other time, and runs
+at 35 and 65 % CLK duty, at ss_cold and ff_hot (rows `ctrl_timing_nom_*` and `ctrl_timing_lv_*`,
+results below). MODE, SDN and SDL must still change only between accesses.
 
 ## Supplies, power-up and hold
 
@@ -93,17 +105,25 @@ VDD and VDDA may each lie anywhere in the active mode's range, independently of 
 worst pairs are VDD low against VDDA high for a write and VDD high against VDDA low for a read, and
 the bitcell's margins are given at both.
 
-After power-up, hold RSTN low while VDD rises and for at least two ticks after it. Reset turns
-the precharge on and the wordlines, write drivers and sense amplifiers off. Q is undefined until
-the first read after power-up or after a hold.
+After power-up, hold RSTN low while VDD rises and for at least two ticks after it with CLK
+running. Reset turns the precharge on and the wordlines, write drivers and sense amplifiers off.
+Q is undefined until the first read after power-up or after a hold.
 
-To enter hold, finish the access, pull RSTN low, then switch VDD off with every input at 0 V.
-VDDA may then fall to 0.4 V. In hold the wordline drivers are unpowered and the wordlines are held
-near 0 V only by junction leakage. To leave hold, raise VDD with RSTN low, keep RSTN low for two
-ticks with CLK running, then release it. VDDA may come back from 0.4 V together with VDD,
-after it, or as late as after RSTN is released, as long as it is in its active range before the first
-access: these three orders keep every cell at tt (rows `hold_cycle_*`, `hold_vdd_first_*` and
-`hold_vdda_late_*`).
+| RSTN release | as the benches run it |
+|---|---|
+| RSTN rises | 0.25 tick after a rising CLK edge |
+| first access (CS high at its edge) | the third rising edge after the release (2.75 ticks later) in the pattern benches at every corner, the second (1.75 ticks later) after a hold in the hold benches at tt |
+
+To enter hold, finish the access, stop CLK and pull RSTN low 0.25 tick after the CLK edge that
+ends it. One tick later ramp VDD down to 0 V and VDDA down to 0.4 V together, over 50 ns in the
+hold benches, with every input following VDD to 0 V. In hold the wordline drivers are unpowered
+and the wordlines are held near 0 V only by junction leakage. To leave hold, raise VDD with RSTN
+low (over 50 ns in the benches), start CLK at the first edge after VDD is up, keep RSTN low for
+two more ticks, then release it as above. VDDA may come back from 0.4 V together with VDD, after
+it, or after RSTN is released (0.75 tick after it in the bench), as long as it is in its active
+range at least two ticks before the first access: these three orders keep every cell at tt (rows
+`hold_cycle_*`, `hold_vdd_first_*` and `hold_vdda_late_*`). The benches hold for 200 ns, and
+hold mode itself has no limit on its length beyond the standby figures below.
 
 ## Results
 
@@ -169,6 +189,13 @@ corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`
 | `model_read_snm_0v7` and goal `model_read_snm_error_pct` | within 10 % of the seeds' mean | 186.6 mV against 185.5 mV (0.55 %) | tt |
 | `model_read_snm_0v665` (mean - 3 sigma) | >= 45 mV | 122.8 mV | fs_hot |
 | `model_pfail_read_0v665` (stretch) | <= 1e-6 | 5.0e-36 | fs_hot |
+| `model_supplies_dropped`: block-run supplies that no fit uses | 0 | 0 at every corner | every corner |
+| goals `model_read_snm_3s_error_pct_*`: the model's mean - 3 sigma at 0.665 V against 40 seeds at the same corner and temperature | within 10 % | 2.9 to 4.0 % (fs_hot 122.8 mV against 127.7 mV, 3.9 %) | every corner |
+
+The last two rows' figures come from `signoff sim signoff/mystram.toml model --corner C` and
+`signoff sim signoff/mystram.toml read_snm --corner C --at vdd=0.665 --at temp=T --samples 40` at
+each corner on 2026-12-25 (`doc/model.md` gives each corner). At a supply where the cell has no
+butterfly or no clean write, the model scores a margin of 0 and a P_fail of 1.
 
 ### Control logic
 
@@ -179,7 +206,8 @@ corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`
 | `flow_setup_slow`, `flow_hold_slow` (1.08 V, 125 C Liberty) | >= 0 ns | setup 0.000 ns, hold 0.351 ns |
 | `flow_setup_fast`, `flow_hold_fast` (1.32 V, -40 C Liberty) | >= 0 ns | setup 0.000 ns, hold 0.110 ns |
 | `flow_violations` (routing DRC, antenna, slew, capacitance, fanout) | 0 | 0 |
-| `ctrl_duty_lo_*`, `ctrl_duty_hi_*` (35 % and 65 % CLK duty, ss_cold, schematic cells) | 0 errors | 0 in all six rows |
+| `ctrl_timing_nom_*` (nominal mode, 1.08 and 1.32 V corners, 35 and 65 % duty, set-up 0.4 tick, hold 0.2 tick, routed logic) | 0 errors, glitches and wrong values | [from the final sign-off run, ss_cold and ff_hot] |
+| `ctrl_timing_lv_*` (the same in low-voltage mode, 0.665 and 0.735 V) | 0 errors, glitches and wrong values | [from the final sign-off run, ss_cold and ff_hot] |
 
 The four planted faults are each caught in the same CI run: the sense amplifier's crossed inputs
 by `column_lv_nominal` (by `column_lv_mismatch` in the runs before commit 066c560), NF gated by its input by `model_read_snm_0v665`, the sense code from
@@ -203,8 +231,10 @@ seeds' (doc/model.md).
 
 ![P_fail against supply](pfail.png)
 
-Read access and energy at the supplies of the five corners, from the pattern runs of the CI run
-named under Results (`make plots`, extracted array):
+Read access and read energy against supply in nominal mode at tt, 27 C, from the energy bench
+(`make sweep`: `signoff sim signoff/mystram.toml energy_nom --corner tt --at
+vdd=1.08,1.14,1.2,1.26,1.32`, VDD = VDDA, extracted array, routed logic). The plot names the date
+and commit of its run.
 
 ![access and energy against supply](supply.png)
 
