@@ -2,8 +2,9 @@ Design review table
 ===================
 
 The project's one table of design-review findings: the review of the plan (DR1 to DR7), the second
-review of the plan (S1, S2), the review of the first phase (R1 to R9) and the review of the second
-phase (P1 to P10, and its small items). Each row gives the failing
+review of the plan (S1, S2), the review of the first phase (R1 to R9), the review of the second
+phase (P1 to P10, and its small items), the review of the third phase (Q1 to Q5) and the review of
+the fourth phase's plan (E1 to E4). Each row gives the failing
 case, its severity (high: a wrong read or write or a missed limit; medium: a check that could pass
 a wrong circuit; low: wording, claims, tests), the fix or the reason for none, the test or run that
 covers it, and its status. Figures are schematic unless marked extracted, each from the run named
@@ -265,3 +266,128 @@ README).
        list, not from the project
      - rows ``ctrl_duty_lo_*`` and ``ctrl_duty_hi_*`` (ss_cold); pytest
      - closed, except the logic's start-gate margin and the redefinition (``signoff/pending``)
+   * - Q1
+     - Write data is lost at the stated input hold and 35 % duty: with CS, WE, A and D changing
+       0.6 tick after the sampling edge (ss_cold, routed logic) ``write_ok`` is 0, and a copy of
+       ``wiring_nom`` at 35 % duty reads 40 of 64 bits. ``clk_idle`` rises 1.39 ns after the edge,
+       after CLK has fallen at 0.875 ns, so the load latches reopen, and their enable closes
+       through the flow's five-buffer tree on ``ldw_en``. No bench applied the stated hold
+     - high
+     - Capture that does not race CLK's fall (edge-triggered, or an idle signal held from the edge
+       through one gate); no clock tree between a latch enable and its latches; hold 0.2 tick
+     - set-up and hold decks of the routed logic ``ctrl_timing_nom`` and ``ctrl_timing_lv``:
+       every sampled input valid exactly from 0.4 tick before to 0.2 tick after its edge, 35 and
+       65 % duty in one deck, rows ``ctrl_timing_nom_*`` and ``ctrl_timing_lv_*`` at ss_cold and
+       ff_hot
+     - open: the decks and rows are built; on the logic of commit ac9eef0 they fail at ss_cold
+       (nominal 22 strobe errors, 44 glitches, 60 wrong values; low voltage 80 wrong values) and
+       pass at ff_hot (notes/failures.md item 53); the capture change is in the logic's repair
+   * - Q2
+     - The model's sigma is untested: a variance in place of the sigma in ``Curve.from_lobes``,
+       one sigma stepped in ``steps()`` while the code still halves it, and the NMOS ``factuo``
+       figure doubled in ``model/kit.py`` each passed every case and every model row (the
+       variance gives a lobe sigma of 0.16 mV instead of 12.8, ``model_read_snm_0v665`` 159.6 mV)
+     - medium
+     - Known-answer cases for the fitted sigma, for ``steps()``, for the chain from the PDK's
+       mismatch to a lobe sigma and for the PDK's typed-in figures; the model's mean - 3 sigma
+       held against the transistors' 40 seeds at each corner
+     - pytest ``tests/test_model.py``: the three mutants fail 5, 2 and 3 cases (notes/failures.md
+       item 71); rows ``model_read_snm_3s_*`` and ``read_snm_0v665_*`` with goals
+       ``model_read_snm_3s_error_pct_*`` (at most 10 %), every corner at its own temperature
+     - closed: 2.9 to 4.0 % at the five corners (``signoff sim`` of ``model`` and of
+       ``read_snm`` with 40 seeds, 2026-12-25, ``doc/model.md``)
+   * - Q3
+     - The model drops the supplies where the cell fails, without limit: a half stuck at
+       mid-rail at 0.6 and 0.8 V gives 386 mV and P_fail 1e-99 with two supplies dropped; the
+       ``nf_gate`` rerun at fs_hot dropped ten supplies
+     - high
+     - A supply with no butterfly or no clean write is a failed supply with margin 0 and P_fail
+       1; fits stop at it; a printed supply that no fit reaches scores 0 and P_fail 1; input that
+       is no triangle, outputs off the rails, inverted curves or swapped q and qb fail the run
+     - pytest with a half stuck at mid-rail, a butterfly with a third stable point, swapped and
+       inverted curves; row ``model_supplies_dropped`` (at most 0, every corner); fault
+       ``nf_gate`` on ``model_read_snm_0v665``
+     - closed: ``supplies_dropped`` 0 at every corner on the clean cell; ``nf_gate`` gives
+       38.14 mV at ff_hot and 32.63 mV at fs_hot, with figures (``signoff sim`` on a patched
+       copy, 2026-12-25; notes/failures.md items 72 to 74)
+   * - Q4
+     - The set-up evidence rests on a netlist that no longer exists: ``ctrl_setup`` on the
+       routed netlist stops with "no such vector as v(xctrl.ld_q4)"; the README's set-up
+       figures, the flow's timing exceptions and failure note 39 rest on the Yosys netlist
+     - medium
+     - Probe only ports or names that survive the flow; rerun on the routed netlist; set-up and
+       hold rows
+     - the rows of Q1 (``ctrl_setup`` removed with the duty decks)
+     - open: as Q1
+   * - Q5
+     - The pending tool row ``signoff_sim_corners`` is not true: ``signoff sim
+       signoff/mystram.toml column_lv --corner tt,ss_cold --samples 0`` runs both corners
+       (``bits_ok`` 4 each, 8 s)
+     - low
+     - Remove the row from ``signoff/pending``
+     - the command above
+     - closed: removed (commit cc71a61)
+   * - E1
+     - The levers named in the fourth phase's plan do not reach the 2 pJ limit: 2,604 fJ less
+       every lever at its best is about 2,052 fJ; the clock's floor is about 225 fJ and the
+       logic's about 1,217 fJ
+     - high
+     - The budget lists each lever in its group; three attempts, each measured by group; the row
+       stays unmet with its best figure if they do not reach it
+     - bench ``energy_nom`` (each block group on its own supply source, rows ``energy_nom_bits``
+       and ``energy_nom_read`` at tt); the attempts in notes/failures.md
+     - open: ``energy_nom`` gives 2,625 fJ at tt before the attempts (notes/failures.md item 52);
+       ``read_energy_nom`` stays pending
+   * - E2
+     - The start-gate repair alone leaves the latches open after CLK falls: ``busy`` takes
+       0.94 to 0.99 ns at the slow corner against CLK's fall at 0.875 ns at 35 % duty, and the
+       flow times its gating checks at 50 % duty
+     - high
+     - Capture independent of that race; set-up and hold rows at both supplies and both duty
+       limits for every sampled input; the flow times 35 % duty and a 0.2-tick minimum input
+       delay
+     - the capture change in ``rtl/mystram_ctrl.sv``; the flow's clock at 35 % duty and its
+       0.2-tick minimum input delay (``flow/constraint.sdc``), rows ``flow_*``; the rows of Q1
+     - open: comes with the logic's repair
+   * - E3
+     - The wire estimates use an isolated line (92 aF/um); with a neighbour 0.24 um away the
+       drawn bitline shows about 190 aF/um, so an 88 um strobe in a dense channel carries 25 to
+       42 fF, not 8.1
+     - medium
+     - Each estimate states its spacing; the strobes get wide spacing or their real figure
+     - the wire estimates with their spacing in ``spice/mystram.spice``; ``energy_nom``
+     - open: comes with the floorplan's wire estimates
+   * - E4
+     - The simulation budget has no room on the slowest host: about 16 CPU-minutes are left,
+       and 20 set-up and hold runs of the logic would take 30 to 70
+     - medium
+     - The new decks replace the duty decks, both duty limits in one deck a corner and supply;
+       no CPU added elsewhere
+     - CI's count of whole-macro runs (17 before this phase) and of logic-only decks
+       (``ctrl_timing_nom`` and ``ctrl_timing_lv`` at ss_cold and ff_hot, in place of the two
+       duty decks)
+     - open: the count is that of the final CI run
+   * - small (Q)
+     - ``flow_setup_*`` read 0.000 ns through latch time borrowing, and the real margin (a
+       0.164 ns clock-gating check at the slow corner) has no row; the supply plot puts five
+       corners on one axis; the datasheet gives no CLK-to-Q, RSTN release or input slew, and says
+       VDD goes off before VDDA falls while the hold decks ramp both together; the README's CPU
+       figures come from slower hosts; ``doc/model.md`` says 0.56 % where the run gives 0.55 %;
+       the Makefile and ``layout/plot_layout.py`` fall back to one machine's kit path
+     - low
+     - The supply plot becomes a sweep of ``energy_nom`` against supply at tt (``make sweep``,
+       outside CI); the datasheet gains CLK-to-Q at both modes, the RSTN release, the benches'
+       input drive and the hold entry as the decks run it; 0.55 %; an unset ``PDK_ROOT`` is an
+       error; the flow's rows and the README's figures go with the logic's repair and the final
+       CI run
+     - pytest ``tests/test_plots.py`` (the sweep's data reading); ``make sweep``; the datasheet
+     - open: the flow's clock-gating margin and the README's CPU figures
+   * - small (E)
+     - Without a clock tree ``ldw_en`` drives 16 latches, over the fanout limit of 8; the clock
+       wire within the corner is up to 1.8 fF, not 1; MODE, SDN and SDL reach the latches through
+       the code select and need set-up and hold rows too
+     - low
+     - Split the enable by hand; take the clock wire's real figure; MODE, SDN and SDL in the
+       set-up and hold decks
+     - ``flow_violations``; ``energy_nom``; rows ``ctrl_timing_*``
+     - open: comes with the logic's repair
