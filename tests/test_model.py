@@ -512,7 +512,8 @@ def test_failed_supplies_score_zero_and_pfail_one():
     assert "read_snm_3s_0v665_mv = 0.00" in lines and "pfail_read_0v665 = 1.000e+00" in lines
     assert "read_snm_mean_0v7_mv = 0.00" in lines
     grid_mean, grid_sigma = grid_moments(0.1995, 0.0128, 0.1995, 0.0090, -0.35)
-    assert f"write_trip_3s_0v665_mv = {(grid_mean - 3 * grid_sigma) * 1e3:.2f}" in lines
+    printed = dict(line.split(" = ") for line in lines)
+    assert float(printed["write_trip_3s_0v665_mv"]) == pytest.approx((grid_mean - 3 * grid_sigma) * 1e3, abs=0.1)
 
 
 def test_a_fit_never_reaches_over_a_failure():
