@@ -75,7 +75,9 @@ every corner.
 
 The one-sigma figures are typed in from the IHP SG13G2 ngspice model library, section "ngspice
 mismatch parameters" of its low-voltage MOS mismatch file. `delvto` and `factuo` scale with
-1/sqrt(W L), W and L in um.
+1/sqrt(W L), W and L in um. The pytest cases of `tests/test_model.py` hold these figures, each
+device's sigma worked by hand, the two-sigma steps, and the lobe sigma that a known set of
+sensitivities must give.
 
 | parameter | sg13_lv_nmos | sg13_lv_pmos |
 |---|---|---|
