@@ -78,7 +78,7 @@ next read. Writes do not change Q. Two times describe a read with code 0:
 | parameter | definition | nominal | low voltage |
 |---|---|---|---|
 | access | wordline rise to the last Q bit at its valid level (80 % or 20 % of VDD) | see `access_nom` below | see Results |
-| CLK-to-Q | CLK pin rising through VDD/2 at tick 0 to the last Q bit at its valid level | [CLK-to-Q, worst corner: from the final sign-off run, `pattern_nom.t_clkq_ns`] | [CLK-to-Q, worst corner: from the final sign-off run, `pattern_lv.t_clkq_ns`] |
+| CLK-to-Q | CLK pin rising through VDD/2 at tick 0 to the last Q bit at its valid level | [CLK-to-Q, worst corner: from the final sign-off run, `pattern_nom.t_clkq_ns`]; 6.22 ns at tt, 1.2 V (`energy_nom`, Plots) | [CLK-to-Q, worst corner: from the final sign-off run, `pattern_lv.t_clkq_ns`] |
 
 A read's data is therefore valid at the CLK-to-Q time after the edge that starts it, and you can
 sample Q at any CLK edge after that until the next read's tick E.
@@ -233,8 +233,19 @@ seeds' (doc/model.md).
 
 Read access and read energy against supply in nominal mode at tt, 27 C, from the energy bench
 (`make sweep`: `signoff sim signoff/mystram.toml energy_nom --corner tt --at
-vdd=1.08,1.14,1.2,1.26,1.32`, VDD = VDDA, extracted array, routed logic). The plot names the date
-and commit of its run.
+vdd=1.08,1.14,1.2,1.26,1.32`, VDD = VDDA, extracted array, routed logic, 2026-12-25, commit
+4d5b3be). Each run read all 80 of its scored bits.
+
+| VDD = VDDA | access | CLK-to-Q | read energy |
+|---|---|---|---|
+| 1.08 V | 2.776 ns | 6.567 ns | 2.090 pJ |
+| 1.14 V | 2.698 ns | 6.343 ns | 2.353 pJ |
+| 1.20 V | 2.696 ns | 6.225 ns | 2.625 pJ |
+| 1.26 V | 2.695 ns | 6.126 ns | 2.919 pJ |
+| 1.32 V | 2.686 ns | 6.023 ns | 3.196 pJ |
+
+The read energy grows about as the square of the supply. The access barely moves above 1.14 V
+because, with code 0, the sense amplifiers fire at a fixed tick after the wordline rises.
 
 ![access and energy against supply](supply.png)
 
