@@ -534,3 +534,20 @@ def test_supplies_between_failures_too_few_to_fit_are_dropped():
     scored = margins.Margin.from_runs(good_lobes([0.3, 0.4, 0.5]), failed)
     assert scored.curves == [] and scored.dropped == [0.3, 0.4, 0.5]
     assert scored.at(0.4)[:3] == (0.0, 0.0, 0.0) and scored.residual is None
+
+
+def test_tables_mark_failed_supplies(tmp_path):
+    # the write fails at 0.3 and 0.4 V: the curve table gives them margin 0 and log10 P_fail 0,
+    # and the fitted curve starts at 0.5 V
+    failed = {0.3: "no write", 0.4: "no write"}
+    good = good_lobes([v for v in margins.SUPPLIES if v not in failed])
+    scored = {mode: margins.Margin.from_runs(good, failed if mode == "write" else {}) for mode in margins.MODES}
+    by_mode = {mode: good for mode in margins.MODES}
+    margins.write_tables(tmp_path, by_mode, scored)
+    rows = [line.split(",") for line in (tmp_path / "model_curve.csv").read_text().splitlines()[1:]]
+    write = [row for row in rows if row[0] == "write"]
+    print(f"write curve from {write[0][1]} to {write[-1][1]} V, {len(write)} rows")
+    assert write[0] == ["write", "0.300", "0.000", "0.000", "0.0000"]
+    assert write[1] == ["write", "0.400", "0.000", "0.000", "0.0000"]
+    assert write[2][1] == "0.500" and float(write[2][3]) > 100
+    assert [row[1] for row in rows if row[0] == "read"][0] == "0.300"
