@@ -540,9 +540,9 @@ def test_tables_mark_failed_supplies(tmp_path):
     # the write fails at 0.3 and 0.4 V: the curve table gives them margin 0 and log10 P_fail 0,
     # and the fitted curve starts at 0.5 V
     failed = {0.3: "no write", 0.4: "no write"}
-    good = good_lobes([v for v in margins.SUPPLIES if v not in failed])
-    scored = {mode: margins.Margin.from_runs(good, failed if mode == "write" else {}) for mode in margins.MODES}
-    by_mode = {mode: good for mode in margins.MODES}
+    by_mode = {mode: good_lobes([v for v in margins.SUPPLIES if mode != "write" or v not in failed])
+               for mode in margins.MODES}
+    scored = {mode: margins.Margin.from_runs(by_mode[mode], failed if mode == "write" else {}) for mode in margins.MODES}
     margins.write_tables(tmp_path, by_mode, scored)
     rows = [line.split(",") for line in (tmp_path / "model_curve.csv").read_text().splitlines()[1:]]
     write = [row for row in rows if row[0] == "write"]
