@@ -25,8 +25,8 @@ signoff runs the model at every corner as bench `model`:
 
 It works in the run folder, prints its figures as `name = number` and exits non-zero when ngspice
 reports an error, or when an output file is missing, garbled, cut short or has its columns
-swapped. It takes 71 to 76 CPU-seconds a corner on this machine (2026-12-25), in three ngspice
-processes of one thread each that run side by side.
+swapped. It took 71 to 106 CPU-seconds a corner on this machine (2026-12-25, by the machine's
+load), in three ngspice processes of one thread each that run side by side.
 `make pfail` draws `doc/pfail.png` at the worst corner, with the transistors' 40-seed rows on it.
 
 ## Block runs
