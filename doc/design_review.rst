@@ -390,4 +390,5 @@ README).
      - Split the enable by hand; take the clock wire's real figure; MODE, SDN and SDL in the
        set-up and hold decks
      - ``flow_violations``; ``energy_nom``; rows ``ctrl_timing_*``
-     - open: comes with the logic's repair
+     - open: MODE, SDN and SDL are in the set-up and hold decks (commit cc71a61); the enable's
+       split and the clock wire come with the logic's repair
