@@ -98,7 +98,7 @@ and `ctrl_timing_lv`. Each holds every sampled input at its value only from exac
 before to exactly 0.2 tick after its edge, gives it another value at every other time, and runs
 at 35 and 65 % CLK duty, at ss_cold and ff_hot (rows `ctrl_timing_nom_*` and `ctrl_timing_lv_*`,
 results below). The testbenches also change MODE, SDN and SDL in the middle of an access, but
-keep them, as a rule of use, to the time between accesses.
+change them only between accesses in use.
 
 ## Supplies, power-up and hold
 
