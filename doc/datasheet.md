@@ -97,8 +97,8 @@ These times are checked on the routed logic by the set-up and hold testbenches `
 and `ctrl_timing_lv`. Each holds every sampled input at its value only from exactly 0.4 tick
 before to exactly 0.2 tick after its edge, gives it another value at every other time, and runs
 at 35 and 65 % CLK duty, at ss_cold and ff_hot (rows `ctrl_timing_nom_*` and `ctrl_timing_lv_*`,
-results below). The testbenches also change MODE, SDN and SDL in the middle of an access, but
-change them only between accesses in use.
+results below). The testbenches also change MODE, SDN and SDL in the middle of an access. In
+use, change them only between accesses.
 
 ## Supplies, power-up and hold
 
