@@ -79,42 +79,55 @@ module mystram_ctrl (
 );
 
   // ---- clocks ------------------------------------------------------------------------------
-  logic [3:0] j;            // Johnson count
+  wire  [3:0] j;            // Johnson count
   wire        busy;         // S0..S6: j[0] | j[3]
   wire        clk_idle;     // clk while idle, high through an access
+  wire        run;          // holds clk_idle high: gclk & arm from the edge, then j[3]
   wire        gclk;         // rises at tick 0, falls when clk falls in tick 7
+  wire        arm, arm_n, arm_ok;
   wire        ld_en;        // load latches open: clk low before tick 0, cs high
-  wire        ldw_en;       // and we high: d latches
+  wire [1:0]  ldw_en;       // and we high: d latches, eight each
   wire        cs_we_n;      // not (cs and we)
 
-  sg13g2_or2_1   u_ckidle (.X(clk_idle), .A(clk), .B(busy));
+  // Hold clk_idle high from the tick-0 edge through the start gate's own output, so that the
+  // start gate and the load latches stay shut when CLK falls before the count has moved (35 %
+  // duty, ss_cold). arm is set while gclk is low and cleared once j[3] has taken over at tick 3,
+  // so clk_idle follows clk again when it falls in tick 7.
+  sg13g2_or2_1   u_ckidle (.X(clk_idle), .A(clk), .B(run));
+  sg13g2_a21o_1  u_run    (.X(run), .A1(gclk), .A2(arm), .B1(j[3]));
   sg13g2_lgcp_1  u_cg     (.GCLK(gclk), .CLK(clk_idle), .GATE(cs));
+  sg13g2_nor2b_1 u_armok  (.Y(arm_ok), .A(j[3]), .B_N(rstn));
+  sg13g2_nor2b_1 u_arm    (.Y(arm), .A(arm_n), .B_N(arm_ok));
+  sg13g2_nor2b_1 u_armn   (.Y(arm_n), .A(arm), .B_N(gclk));
+
+  // Open the load latches while idle with cs high
   sg13g2_nor2b_1 u_ld     (.Y(ld_en),  .A(clk_idle), .B_N(cs));
   // ldw_en is two inverting stages from cs and we, as ld_en is: with an and2 into the nor2b's
   // inverted input (four stages) it opened only 0.1 ns before the tick-0 edge when CS came 0.25
   // tick early at ss_cold, 1.08 V, and the runt pulse (0.69 V) left the d latches unloaded.
+  // It is split into two gates of eight latches, so no clock tree sits between them.
   sg13g2_nand2_1 u_csw    (.Y(cs_we_n), .A(cs), .B(we));
-  sg13g2_nor2_2  u_ldw    (.Y(ldw_en), .A(clk_idle), .B(cs_we_n));
+  sg13g2_nor2_1  u_ldw0   (.Y(ldw_en[0]), .A(clk_idle), .B(cs_we_n));
+  sg13g2_nor2_1  u_ldw1   (.Y(ldw_en[1]), .A(clk_idle), .B(cs_we_n));
 
   // Johnson bit clocks: held high unless the bit changes at the next tick.
   wire       s3_n = ~(j[0] & j[3]);              // not S3: j[0] falls at tick 4
   wire [3:1] keep = ~(j[2:0] ^ j[3:1]);          // j[i] already equals j[i-1]
   wire [3:0] jck;
   wire       jck0_t4;
+  wire       j3_n;
   sg13g2_or2_1  u_jg0  (.X(jck0_t4), .A(clk), .B(s3_n));
   sg13g2_and2_1 u_jg0s (.X(jck[0]),  .A(gclk), .B(jck0_t4));
   sg13g2_or2_1  u_jg1  (.X(jck[1]),  .A(clk), .B(keep[1]));
   sg13g2_or2_1  u_jg2  (.X(jck[2]),  .A(clk), .B(keep[2]));
   sg13g2_or2_1  u_jg3  (.X(jck[3]),  .A(clk), .B(keep[3]));
 
-  always_ff @(posedge jck[0] or negedge rstn)
-    if (!rstn) j[0] <= 1'b0; else j[0] <= ~j[3];
-  always_ff @(posedge jck[1] or negedge rstn)
-    if (!rstn) j[1] <= 1'b0; else j[1] <= j[0];
-  always_ff @(posedge jck[2] or negedge rstn)
-    if (!rstn) j[2] <= 1'b0; else j[2] <= j[1];
-  always_ff @(posedge jck[3] or negedge rstn)
-    if (!rstn) j[3] <= 1'b0; else j[3] <= j[2];
+  // Johnson bits
+  sg13g2_inv_1     u_jn3 (.Y(j3_n), .A(j[3]));
+  sg13g2_dfrbpq_1  u_j0  (.Q(j[0]), .D(j3_n), .CLK(jck[0]), .RESET_B(rstn));
+  sg13g2_dfrbpq_1  u_j1  (.Q(j[1]), .D(j[0]), .CLK(jck[1]), .RESET_B(rstn));
+  sg13g2_dfrbpq_1  u_j2  (.Q(j[2]), .D(j[1]), .CLK(jck[2]), .RESET_B(rstn));
+  sg13g2_dfrbpq_1  u_j3  (.Q(j[3]), .D(j[2]), .CLK(jck[3]), .RESET_B(rstn));
 
   // ---- registers loaded once, at tick 0 -----------------------------------------------------
   // The sense code selects which Johnson term ends the wordline pulse (tick E):
@@ -146,7 +159,7 @@ module mystram_ctrl (
     sg13g2_dlhrq_1 u_l (.Q(ld_q[i]), .D(ld_d[i]), .GATE(ld_en), .RESET_B(rstn));
   end
   for (genvar i = 0; i < 16; i++) begin : g_wd
-    sg13g2_dlhrq_1 u_l (.Q(wd[i]), .D(d[i]), .GATE(ldw_en), .RESET_B(rstn));
+    sg13g2_dlhrq_1 u_l (.Q(wd[i]), .D(d[i]), .GATE(ldw_en[i / 8]), .RESET_B(rstn));
   end
   assign ra = ld_q[3:0];
   wire       we_r = ld_q[4];

@@ -59,30 +59,55 @@ def derate_pct(text):
     return round(100 * min([1 - v for v in early] + [v - 1 for v in late]), 6)
 
 
-def worst_slacks(text):
-    """{(check, corner): worst slack in ns} over every path group reported in each section."""
+def sections(text):
+    """{(check, corner): that section's text}, every check at every corner exactly once."""
     marks = list(re.finditer(r"^==== (\w+)(?: (\w+))?[ \t]*$", text, re.M))
     if not marks or marks[-1].group(1) != "end":
         raise ReportError("the path reports are cut short (no '==== end')")
-    slacks = {}
+    found = {}
     for mark, after in zip(marks, marks[1:]):
         key = (mark.group(1), mark.group(2))
         if key[0] not in CHECKS or key[1] not in CORNERS:
             raise ReportError(f"unknown section '==== {mark.group(1)} {mark.group(2)}'")
-        if key in slacks:
+        if key in found:
             raise ReportError(f"section {key[0]} {key[1]} reported twice")
-        body = text[mark.end():after.start()]
-        found = re.findall(rf"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)\s*$", body, re.M)
-        if not found:
-            raise ReportError(f"no slack in the {key[0]} report at the {key[1]} corner")
-        try:
-            values = [float(v) for v in found]
-        except ValueError:
-            raise ReportError(f"cannot read a slack of the {key[0]} report at {key[1]}") from None
-        slacks[key] = min(values)
-    missing = [f"{c} {k}" for k in CORNERS for c in CHECKS if (c, k) not in slacks]
+        found[key] = text[mark.end():after.start()]
+    missing = [f"{c} {k}" for k in CORNERS for c in CHECKS if (c, k) not in found]
     if missing:
         raise ReportError("no path report for " + ", ".join(missing))
+    return found
+
+
+def path_slacks(body, check, corner):
+    """[(path group, slack in ns)] of the paths in one section."""
+    paths = []
+    for path in re.split(r"(?m)^(?=Startpoint:)", body)[1:]:
+        group = re.findall(r"^Path Group: (.+?)\s*$", path, re.M)
+        slack = re.findall(r"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)\s*$", path, re.M)
+        if len(group) != 1 or len(slack) != 1:
+            raise ReportError(f"a path of the {check} report at {corner} without one group and one slack")
+        try:
+            paths.append((group[0], float(slack[0])))
+        except ValueError:
+            raise ReportError(f"cannot read a slack of the {check} report at {corner}") from None
+    if not paths:
+        raise ReportError(f"no slack in the {check} report at the {corner} corner")
+    return paths
+
+
+def worst_slacks(text):
+    """{(check, corner): worst slack in ns} over every path group reported in each section."""
+    return {key: min(s for _, s in path_slacks(body, *key)) for key, body in sections(text).items()}
+
+
+def gating_slacks(text):
+    """{(check, corner): slack in ns} of the clock-gating checks' path group."""
+    slacks = {}
+    for key, body in sections(text).items():
+        gating = [s for group, s in path_slacks(body, *key) if group == "gated clock"]
+        if not gating:
+            raise ReportError(f"no clock-gating path in the {key[0]} report at {key[1]}")
+        slacks[key] = min(gating)
     return slacks
 
 
@@ -99,6 +124,7 @@ def route_drc(log_text, rpt_text):
 
 def figures(report_text, route_log_text, drc_text):
     slacks = worst_slacks(report_text)
+    gating = gating_slacks(report_text)
     counts = {name: one_value(report_text, name, int) for name in COUNTS}
     drc = route_drc(route_log_text, drc_text)
     out = {"period_ns": one_value(report_text, "clock_period_ns"),
@@ -106,6 +132,9 @@ def figures(report_text, route_log_text, drc_text):
     for corner in CORNERS:
         for check in CHECKS:
             out[f"{check}_slack_{corner}_ns"] = slacks[(check, corner)]
+    for corner in CORNERS:
+        for check in CHECKS:
+            out[f"gating_{check}_slack_{corner}_ns"] = gating[(check, corner)]
     out["route_drc_violations"] = drc
     out.update(counts)
     out["violations"] = drc + sum(counts.values())

@@ -25,6 +25,10 @@ def test_known_answers():
     assert got["hold_slack_slow_ns"] == 0.3545
     assert got["setup_slack_fast_ns"] == -0.0150
     assert got["hold_slack_fast_ns"] == 0.1122
+    assert got["gating_setup_slack_slow_ns"] == 0.1701
+    assert got["gating_hold_slack_slow_ns"] == 2.9631
+    assert got["gating_setup_slack_fast_ns"] == 0.7809
+    assert got["gating_hold_slack_fast_ns"] == 2.6573
     assert got["route_drc_violations"] == 1
     assert got["antenna_violations"] == 2
     assert got["max_capacitance_violations"] == 1
@@ -45,12 +49,48 @@ def test_worst_slack_in_either_order():
     assert got["setup_slack_fast_ns"] == -0.0150
 
 
+def test_gating_slack_is_its_own_group():
+    # A worse clk path leaves the gating figure alone; a worse gating path moves only it
+    text = REPORT.replace("  0.0682   slack (MET)", " -0.3000   slack (VIOLATED)")
+    got = flow_report.figures(text, ROUTE_LOG, DRC)
+    assert got["setup_slack_slow_ns"] == -0.3 and got["gating_setup_slack_slow_ns"] == 0.1701
+    text = REPORT.replace("  0.1701   slack (MET)", " -0.0400   slack (VIOLATED)")
+    got = flow_report.figures(text, ROUTE_LOG, DRC)
+    assert got["gating_setup_slack_slow_ns"] == -0.04 and got["setup_slack_slow_ns"] == -0.04
+    assert got["gating_setup_slack_fast_ns"] == 0.7809
+
+
+def test_gating_slack_worst_in_either_order():
+    # Two gating paths in one section, in both orders: the smaller is taken
+    start = REPORT.index("==== setup slow")
+    body = REPORT[start:REPORT.index("==== hold slow")]
+    paths = re.split(r"(?m)^(?=Startpoint:)", body)
+    gating = next(p for p in paths if "Path Group: gated clock" in p)
+    second = gating.replace("  0.1701   slack (MET)", "  0.0900   slack (MET)")
+    for extra in (gating + second, second + gating):
+        text = REPORT.replace(gating, extra)
+        assert flow_report.figures(text, ROUTE_LOG, DRC)["gating_setup_slack_slow_ns"] == 0.09
+
+
+def test_missing_gating_group_fails():
+    text = REPORT.replace("Path Group: gated clock", "Path Group: clk")
+    with pytest.raises(flow_report.ReportError, match="no clock-gating path in the setup report at slow"):
+        flow_report.figures(text, ROUTE_LOG, DRC)
+
+
+def test_path_without_group_fails():
+    text = REPORT.replace("Path Group: asynchronous\n", "", 1)
+    with pytest.raises(flow_report.ReportError, match="without one group and one slack"):
+        flow_report.figures(text, ROUTE_LOG, DRC)
+
+
 def test_sections_are_not_mixed_up():
     # Setup and hold of one corner swapped in the report swap the figures too
     text = REPORT.replace("==== setup slow", "==== tmp").replace("==== hold slow", "==== setup slow") \
         .replace("==== tmp", "==== hold slow")
     got = flow_report.figures(text, ROUTE_LOG, DRC)
     assert got["setup_slack_slow_ns"] == 0.3545 and got["hold_slack_slow_ns"] == 0.0682
+    assert got["gating_setup_slack_slow_ns"] == 2.9631 and got["gating_hold_slack_slow_ns"] == 0.1701
 
 
 @pytest.mark.parametrize("early, late, pct", [("0.9700", "1.0500", 3.0), ("0.9500", "1.0200", 2.0),
@@ -109,5 +149,6 @@ def test_command_line_prints_figures_or_fails(tmp_path):
     r = subprocess.run(args, capture_output=True, text=True)
     assert r.returncode == 0
     assert "setup_slack_fast_ns = -0.0150" in r.stdout and "violations = 4" in r.stdout
+    assert "gating_setup_slack_slow_ns = 0.1701" in r.stdout
     r = subprocess.run(args[:-1] + [tmp_path / "absent.rpt"], capture_output=True, text=True)
     assert r.returncode != 0 and "not found" in r.stderr and "=" not in r.stdout
