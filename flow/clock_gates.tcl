@@ -7,7 +7,7 @@ set origin [$row getOrigin]
 set site [[$row getSite] getWidth]
 set x [expr [lindex $origin 0] + $::env(CLOCK_GATES_X) * [$block getDbUnitsPerMicron]]
 set x [expr $x - ($x - [lindex $origin 0]) % $site]
-foreach name {u_jg1 u_jg0 u_ckidle u_jg0s u_cg u_jg2 u_jg3} {
+foreach name {u_ldw0 u_ld u_jg1 u_jg0 u_ckidle u_jg2 u_jg3 u_ldw1 u_jg0s u_cg} {
   set inst [$block findInst $name]
   if { $inst == "NULL" } {
     error "clock_gates: no instance $name"

@@ -20,8 +20,8 @@ export CORE_UTILIZATION = 70
 export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.90
 
-# CLK's pin in the middle of the bottom edge, its gates fixed right above it
-export CLOCK_GATES_X        = 12
+# CLK's pin on the bottom edge, the cells it drives fixed in the row right above it
+export CLOCK_GATES_X        = 8
 export PRE_GLOBAL_PLACE_TCL = $(MYSTRAM_ROOT)/flow/clock_gates.tcl
 
 # Tracks on the cells' grid and a lighter layer adjustment cut the routing time.

@@ -25,18 +25,20 @@ set_load 0.005 [get_ports {wd[*]}]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# CS opens the load latches while clk_idle is low, by design, so the gates that combine them are
-# no clock gates. Their enable arcs are disabled rather than the inferred checks, because the
-# flow's write_sdc drops set_disable_inferred_clock_gating. The latches' opening in time is
-# simulated on the kit's transistors (ctrl_setup).
-set_disable_timing -from B_N -to Y [get_cells u_ld]
-set_disable_timing -from B -to Y [get_cells {u_ldw0 u_ldw1}]
+# CS opens the load latches while clk and run_ld are low, by design, so the gates that combine
+# them are no clock gates, and run_ld only keeps them shut. Their other arcs are disabled rather
+# than the inferred checks, because the flow's write_sdc drops set_disable_inferred_clock_gating.
+# The latches' set-up and hold are simulated on the kit's transistors (ctrl_timing_nom, _lv).
+set_disable_timing -from B -to Y [get_cells {u_ld u_ldw0 u_ldw1}]
+set_disable_timing -from C -to Y [get_cells {u_ld u_ldw0 u_ldw1}]
 
-# The start gate's output holds clk_idle high through u_run until j[3] takes over. That loop and
-# the arm latch are no clock paths, so their arcs are cut rather than left to the loop breaker.
-set_disable_timing -from A1 -to X [get_cells u_run]
-set_disable_timing -from A2 -to X [get_cells u_run]
-set_disable_timing -from A -to Y [get_cells u_arm]
+# The start gate's output holds clk_idle high through u_run until j[3] takes over. That loop is
+# no clock path, so its arcs are cut rather than left to the loop breaker. The arm latch is
+# cleared at tick 3 and reopened when gclk falls in tick 7, and is first needed at the next
+# tick-0 edge, so its data and reset are not timed against gclk.
+set_disable_timing -from A1 -to X [get_cells {u_run u_runld}]
+set_disable_timing -from A2 -to X [get_cells {u_run u_runld}]
+set_false_path -to [get_pins {u_arm/D u_arm/RESET_B}]
 
 # j[0] is clocked through gclk at tick 0 and through jck0_t4 at tick 4 (gclk already high), and
 # STA would give both launches the later clock of gclk. At tick 0 j[0] only rises, which enables

@@ -4,7 +4,7 @@
 set bottom {rstn cs we mode a[*] d[*] sdn[*] sdl[*]}
 set right  {pre_n sae wen wd[*]}
 set top    {wlen ra[*]}
-set_io_pin_constraint -pin_names clk -region bottom:21-23
+set_io_pin_constraint -pin_names clk -region bottom:17-19
 set_io_pin_constraint -pin_names $bottom -region bottom:*
 set_io_pin_constraint -pin_names $right -region right:*
 set_io_pin_constraint -pin_names $top -region top:*

@@ -19,13 +19,16 @@
 //   its flop is clocked only at those two ticks: clk OR (j[i-1] XNOR j[i]) holds its clock high
 //   otherwise. The enable changes only while clk is high (after a rising edge), so the OR gate
 //   cannot make an edge of its own. 8 flop clockings an access, none while idle.
-// * The start: sg13g2_lgcp_1 samples cs. Its clock is clk OR busy, so it sees clk only while
-//   idle; gclk rises at tick 0 and stays high until clk falls in tick 7. j[0] is clocked by
-//   gclk at tick 0 and by clk at tick 4 (gclk AND (clk OR NOT S3)).
-// * Once-loaded registers are reset latches (sg13g2_dlhrq_1), open while clk is low before
-//   tick 0 with cs high (and we for d), and closed by the tick-0 edge: the same sampling as a
-//   flop at tick 0, no per-tick clock, 12 transistors fewer each. The enable is NOT clk_idle
-//   AND cs, a nor2b beside the lgcp; clk_idle is held high through an access so they stay shut.
+// * The start: sg13g2_lgcp_1 samples cs. Its clock is clk_idle = clk OR run, so it sees clk only
+//   while idle; gclk rises at tick 0 and stays high until clk falls in tick 7. run is
+//   gclk AND arm from the tick-0 edge, then j[3] from tick 3: clk_idle is held high through the
+//   gate's own output, not through the count, so CLK falling early (35 % duty) cannot reopen the
+//   gate or the load latches. arm is a latch, open while gclk is low and cleared by j[3] or rstn.
+//   j[0] is clocked by gclk at tick 0 and by clk at tick 4 (gclk AND (clk OR NOT S3)).
+// * Once-loaded registers are reset latches (sg13g2_dlhrq_1), open while clk and run_ld are low
+//   with cs high (and we for d), and closed by the tick-0 edge: the same sampling as a flop at tick 0,
+//   no per-tick clock, 12 transistors fewer each. The enables are nor3 gates on clk, eight
+//   latches each, with no buffer between a gate and its latches.
 // * Strobes decode from the Johnson bits, in which one bit changes per tick, through hand-placed
 //   two-input gates and muxes whose selects are static during an access: no output glitches.
 //   The selected sense code is held as the select of a mux of Johnson bits (s, z below).
@@ -83,32 +86,36 @@ module mystram_ctrl (
   wire        busy;         // S0..S6: j[0] | j[3]
   wire        clk_idle;     // clk while idle, high through an access
   wire        run;          // holds clk_idle high: gclk & arm from the edge, then j[3]
+  wire        run_ld;       // the same for the load latches, so run drives u_ckidle alone
   wire        gclk;         // rises at tick 0, falls when clk falls in tick 7
-  wire        arm, arm_n, arm_ok;
+  wire        arm, arm_ok;
   wire        ld_en;        // load latches open: clk low before tick 0, cs high
   wire [1:0]  ldw_en;       // and we high: d latches, eight each
   wire        cs_we_n;      // not (cs and we)
 
   // Hold clk_idle high from the tick-0 edge through the start gate's own output, so that the
   // start gate and the load latches stay shut when CLK falls before the count has moved (35 %
-  // duty, ss_cold). arm is set while gclk is low and cleared once j[3] has taken over at tick 3,
-  // so clk_idle follows clk again when it falls in tick 7.
-  sg13g2_or2_1   u_ckidle (.X(clk_idle), .A(clk), .B(run));
-  sg13g2_a21o_1  u_run    (.X(run), .A1(gclk), .A2(arm), .B1(j[3]));
-  sg13g2_lgcp_1  u_cg     (.GCLK(gclk), .CLK(clk_idle), .GATE(cs));
-  sg13g2_nor2b_1 u_armok  (.Y(arm_ok), .A(j[3]), .B_N(rstn));
-  sg13g2_nor2b_1 u_arm    (.Y(arm), .A(arm_n), .B_N(arm_ok));
-  sg13g2_nor2b_1 u_armn   (.Y(arm_n), .A(arm), .B_N(gclk));
+  // duty, ss_cold). arm is a latch open while gclk is low and cleared once j[3] has taken over
+  // at tick 3, so clk_idle follows clk again when it falls in tick 7. A latch cell rather than
+  // two cross-coupled gates, because the gate pair stopped ngspice's operating point at ss_cold.
+  sg13g2_or2_1    u_ckidle (.X(clk_idle), .A(clk), .B(run));
+  sg13g2_a21o_1   u_run    (.X(run), .A1(gclk), .A2(arm), .B1(j[3]));
+  sg13g2_a21o_1   u_runld  (.X(run_ld), .A1(gclk), .A2(arm), .B1(j[3]));
+  sg13g2_lgcp_1   u_cg     (.GCLK(gclk), .CLK(clk_idle), .GATE(cs));
+  sg13g2_nor2b_1  u_armok  (.Y(arm_ok), .A(j[3]), .B_N(rstn));
+  sg13g2_dllrq_1  u_arm    (.Q(arm), .D(arm_ok), .GATE_N(gclk), .RESET_B(arm_ok));
 
-  // Open the load latches while idle with cs high
-  sg13g2_nor2b_1 u_ld     (.Y(ld_en),  .A(clk_idle), .B_N(cs));
-  // ldw_en is two inverting stages from cs and we, as ld_en is: with an and2 into the nor2b's
-  // inverted input (four stages) it opened only 0.1 ns before the tick-0 edge when CS came 0.25
-  // tick early at ss_cold, 1.08 V, and the runt pulse (0.69 V) left the d latches unloaded.
-  // It is split into two gates of eight latches, so no clock tree sits between them.
+  // Open the load latches while idle with cs high. Their enables take clk itself, so they close
+  // one gate after the tick-0 edge: through the or2 the d and a latches were still open when the
+  // inputs changed 0.2 tick after the edge (ss_cold, 1.08 V). run_ld keeps them shut; with run
+  // itself or clk_idle on these gates the start gate's own hold was lost.
+  // ldw_en is split into two gates of eight latches, so no clock tree sits between them.
+  wire cs_n;
+  sg13g2_inv_1   u_csn    (.Y(cs_n), .A(cs));
   sg13g2_nand2_1 u_csw    (.Y(cs_we_n), .A(cs), .B(we));
-  sg13g2_nor2_1  u_ldw0   (.Y(ldw_en[0]), .A(clk_idle), .B(cs_we_n));
-  sg13g2_nor2_1  u_ldw1   (.Y(ldw_en[1]), .A(clk_idle), .B(cs_we_n));
+  sg13g2_nor3_1  u_ld     (.Y(ld_en),     .A(clk), .B(run_ld), .C(cs_n));
+  sg13g2_nor3_1  u_ldw0   (.Y(ldw_en[0]), .A(clk), .B(run_ld), .C(cs_we_n));
+  sg13g2_nor3_1  u_ldw1   (.Y(ldw_en[1]), .A(clk), .B(run_ld), .C(cs_we_n));
 
   // Johnson bit clocks: held high unless the bit changes at the next tick.
   wire       s3_n = ~(j[0] & j[3]);              // not S3: j[0] falls at tick 4

@@ -5,6 +5,23 @@ is clocked only during an access. It is checked in Icarus against a model of the
 periphery, placed and routed by the kit's stock OpenROAD flow, and the routed netlist, with each
 net's extracted capacitance, is what every macro bench simulates.
 
+## Start and input capture
+
+An access starts when the start gate (`u_cg`, an `sg13g2_lgcp_1` clocked by `clk_idle`) finds CS
+high at a rising CLK edge. `clk_idle` is CLK OR `run`, and `run` is the gate's own output `gclk`
+AND `arm` from the tick-0 edge, then `j[3]` from tick 3 to tick 7. So `clk_idle` stays high from
+the edge through three cells (`u_ckidle`, `u_cg`, `u_run`), whatever the count does, and CLK falling
+early cannot reopen the start gate or the load latches. `arm` is a reset latch (`sg13g2_dllrq_1`)
+that is open while `gclk` is low and cleared by `j[3]`, so `clk_idle` follows CLK again when it
+falls in tick 7 and the next access can start at the next edge.
+
+The address, WE and the selected sense code are held in eight `sg13g2_dlhrq_1` latches and D in
+sixteen more. Their enables (`u_ld`, and `u_ldw0` and `u_ldw1` for eight D latches each) are
+`sg13g2_nor3_1` gates of CLK, `run` and CS (with WE for D), so they open while CLK and `run` are
+low with CS high and close one gate after the tick-0 edge. No buffer sits between an enable and its
+latches. The hold that an input needs at the pins is the delay of the macro's CLK buffer and the
+enable gate.
+
 ## Testbench
 
 You run the testbench with `make logic-tb`, or as bench `logic_tb` through signoff. It compiles
@@ -47,33 +64,56 @@ at both library corners with `flow/report.tcl`, and prints the figures that
 `scripts/flow_report.py` reads from the reports. The flow is deterministic: two runs in different
 folders gave the same netlist and the same extracted capacitances.
 
-The constraints are a 2.5 ns clock (400 MHz) with 50 ps uncertainty, a 5 % derate early and late,
-inputs that change 0.5 to 0.6 tick after a rising edge (as the macro benches drive them), and
-strobes that settle within 0.9 tick of their edge with the macro's loads (48 fF on `pre_n`, `sae`
-and `wen`). The gated clocks are timed as they are: the clock-gating checks of the Johnson bits'
-OR gates and the `sg13g2_lgcp_1` start gate stay, and the load latches are timed against their
-closing edge at tick 0. These exceptions are set:
+The constraints are a 2.5 ns clock (400 MHz) high for 35 % of the tick, the shortest high phase the
+datasheet allows, with 50 ps uncertainty and a 5 % derate early and late. The inputs are valid
+from 0.4 tick before to 0.2 tick after each rising edge (input delays of 0.6 tick maximum and
+0.2 tick minimum). RSTN is released between accesses, 0.5 to 0.6 tick after an edge. The strobes
+settle within 0.9 tick of their edge with the macro's loads (48 fF on `pre_n`, `sae` and `wen`).
+The gated clocks are timed as they are: the clock-gating checks of the Johnson bits' OR gates and
+the `sg13g2_lgcp_1` start gate stay, and the load latches are timed against their closing edge at
+tick 0. These exceptions are set:
 
 | exception | reason |
 |---|---|
-| enable arcs of `u_ld` and `u_ldw` disabled | CS opens the load latches while `clk_idle` is low by design. `ctrl_setup` simulates how early it must come. |
+| `run` and CS arcs of `u_ld`, `u_ldw0` and `u_ldw1` disabled | CS opens the load latches while CLK and `run` are low by design. `ctrl_timing_nom` and `ctrl_timing_lv` simulate the set-up and hold. |
+| arcs from `gclk` and `arm` through `u_run` disabled | `u_run` holds `clk_idle` high from the tick-0 edge. This loop is not a clock path. |
+| `u_arm` data and reset not timed | the latch is cleared at tick 3 and reopened when `gclk` falls in tick 7, and is first needed at the next tick-0 edge |
+| arc from `gclk` through `u_jg0s` disabled | `j[0]` is clocked through `gclk` at tick 0 and through `jck0_t4` at tick 4. STA would give both launches the later clock of `gclk`, but at tick 0 `j[0]` only rises, which enables `jck[1]` and leaves `s3_n` high. |
+| no hold check from `u_j3` to `u_j0/D` | `jck[0]` has no rising edge at ticks 3 and 7, when `j[3]` moves |
 | two cycles through the `g_ld` and `g_wd` latch outputs | they are loaded at tick 0 and first used at tick 1 |
-| clock tree on `ldw_en` only, with `sg13g2_buf_1` and `sg13g2_buf_2` | every other clock net is within the fanout limit of 8, and each buffer on `clk` switches every tick |
-| no port buffers | the strobes drive the periphery directly, as before |
+| no clock tree and no port buffers | every clock and latch enable drives 8 cell inputs or fewer by hand, and each buffer on `clk` or on a strobe adds to the read energy |
 
-Results of `signoff sim signoff/mystram.toml logic_flow --corner tt` (2026-12-24):
+Note that `setup_slack_slow_ns` and `setup_slack_fast_ns` read 0.000 by construction: a load
+latch that is open at the edge borrows time, and OpenSTA reports the borrowing path with zero
+slack. The margin of the sequencer shows in the clock-gating checks, which the flow prints apart
+and which have rows of their own (`flow_gating_*`, at least 0 ns).
+
+The logic has a power grid of its own (`flow/pdn.tcl`, through the stock `PDN_TCL`): Metal1 rails
+on the rows and Metal4 straps 0.84 um wide at a 15.12 um pitch, which the macro's grid reaches
+from above. The platform's grid puts a TopMetal1 and TopMetal2 ring (5 um wide, 4.5 um from the
+core) and TopMetal straps at a 75.6 um pitch around every block, which needed a core about 67 um
+wide and a die of 108.5 um. With its own grid the die is 46.1 um square at 70 % utilisation. The
+pins follow the floorplan (`flow/pins.tcl`): the inputs along the bottom edge, the column nets on
+the right and the decoder's nets on top. The eight cells that CLK drives are fixed in the first row
+around the CLK pin before placement (`flow/clock_gates.tcl`), because the placer alone spread them
+over the core and left 7 to 13 fF on `clk`.
+
+Results of `flow/run.sh` (2026-12-25, the routed netlist of `make ctrl`):
 
 | figure | value |
 |---|---|
 | period_ns | 2.5 |
 | derate_pct | 5 |
-| setup_slack_slow_ns | 0 (a load latch borrowing time; next, a clock-gating check with 0.164 ns) |
-| hold_slack_slow_ns | 0.351 |
-| setup_slack_fast_ns | 0 (the same latch) |
-| hold_slack_fast_ns | 0.110 |
+| setup_slack_slow_ns, setup_slack_fast_ns | 0 (a load latch borrowing time) |
+| hold_slack_slow_ns | 0.067 |
+| hold_slack_fast_ns | 0.112 |
+| gating_setup_slack_slow_ns | 0.057 |
+| gating_setup_slack_fast_ns | 0.519 |
+| gating_hold_slack_slow_ns | 3.035 |
+| gating_hold_slack_fast_ns | 2.685 |
 | violations | 0 (routing DRC, antenna, slew, capacitance, fanout) |
 
-The flow takes about 100 s of wall time and 120 s of CPU on 2 cores.
+The flow takes about 65 s of wall time and 80 s of CPU on 2 cores.
 
 ## Routed netlist in the macro
 
@@ -83,10 +123,10 @@ flow's final netlist with `scripts/v2spice.py`. The subcircuit keeps its name an
 these ports. Each cell's pins follow the kit's `sg13g2_stdcell.spice`, the cell count must equal
 the table that the flow writes of its own netlist, and every routed net gets its total extracted
 capacitance from the flow's SPEF file as a capacitor to vss. Fill cells have no devices and are
-left out. The routed netlist holds 79 cells (930 transistors): synthesis gave 73, the flow took
-out four buffers and added a clock tree of five `sg13g2_buf_2` on `ldw_en`, four `sg13g2_buf_1`
-on `rstn` and one hold buffer (`sg13g2_dlygate4sd3_1` on `j[3]`). The 110 net capacitances add
-up to 0.40 pF.
+left out. The routed netlist holds 80 cells (948 transistors): the 72 that the RTL and synthesis
+give, and eight `sg13g2_buf_1` that the flow put on `rstn`, which is steady in every access. It has
+no clock buffer and no hold buffer. The 111 net capacitances add up to 0.36 pF, 4.8 fF of it on
+`clk`.
 
 The macro with the routed netlist, against the Yosys netlist it replaces (schematic periphery,
 extracted array, tt, 1.2 V). The Yosys column comes from the CI runs named in the README, the
