@@ -17,10 +17,11 @@ falls in tick 7 and the next access can start at the next edge.
 
 The address, WE and the selected sense code are held in eight `sg13g2_dlhrq_1` latches and D in
 sixteen more. Their enables (`u_ld`, and `u_ldw0` and `u_ldw1` for eight D latches each) are
-`sg13g2_nor3_1` gates of CLK, `run` and CS (with WE for D), so they open while CLK and `run` are
-low with CS high and close one gate after the tick-0 edge. No buffer sits between an enable and its
-latches. The hold that an input needs at the pins is the delay of the macro's CLK buffer and the
-enable gate.
+`sg13g2_nor3_1` gates of CLK, `run_ld` and CS (with WE for D), so they open while CLK and `run_ld`
+are low with CS high and close one gate after the tick-0 edge. `run_ld` is a copy of `run`
+(`u_runld`), so that `run` drives `u_ckidle` alone and rises in time at 35 % duty. No buffer sits
+between an enable and its latches. The hold that an input needs at the pins is the delay of the
+macro's CLK buffer and the enable gate.
 
 ## Testbench
 
@@ -75,8 +76,8 @@ tick 0. These exceptions are set:
 
 | exception | reason |
 |---|---|
-| `run` and CS arcs of `u_ld`, `u_ldw0` and `u_ldw1` disabled | CS opens the load latches while CLK and `run` are low by design. `ctrl_timing_nom` and `ctrl_timing_lv` simulate the set-up and hold. |
-| arcs from `gclk` and `arm` through `u_run` disabled | `u_run` holds `clk_idle` high from the tick-0 edge. This loop is not a clock path. |
+| `run_ld` and CS arcs of `u_ld`, `u_ldw0` and `u_ldw1` disabled | CS opens the load latches while CLK and `run_ld` are low by design. `ctrl_timing_nom` and `ctrl_timing_lv` simulate the set-up and hold. |
+| arcs from `gclk` and `arm` through `u_run` and `u_runld` disabled | they hold `clk_idle` and the enables from the tick-0 edge. This loop is not a clock path. |
 | `u_arm` data and reset not timed | the latch is cleared at tick 3 and reopened when `gclk` falls in tick 7, and is first needed at the next tick-0 edge |
 | arc from `gclk` through `u_jg0s` disabled | `j[0]` is clocked through `gclk` at tick 0 and through `jck0_t4` at tick 4. STA would give both launches the later clock of `gclk`, but at tick 0 `j[0]` only rises, which enables `jck[1]` and leaves `s3_n` high. |
 | no hold check from `u_j3` to `u_j0/D` | `jck[0]` has no rising edge at ticks 3 and 7, when `j[3]` moves |
@@ -92,56 +93,65 @@ The logic has a power grid of its own (`flow/pdn.tcl`, through the stock `PDN_TC
 on the rows and Metal4 straps 0.84 um wide at a 15.12 um pitch, which the macro's grid reaches
 from above. The platform's grid puts a TopMetal1 and TopMetal2 ring (5 um wide, 4.5 um from the
 core) and TopMetal straps at a 75.6 um pitch around every block, which needed a core about 67 um
-wide and a die of 108.5 um. With its own grid the die is 46.1 um square at 70 % utilisation. The
+wide and a die of 108.5 um. With its own grid the die is 46.5 um square at 70 % utilisation. The
 pins follow the floorplan (`flow/pins.tcl`): the inputs along the bottom edge, the column nets on
 the right and the decoder's nets on top. The eight cells that CLK drives are fixed in the first row
 around the CLK pin before placement (`flow/clock_gates.tcl`), because the placer alone spread them
 over the core and left 7 to 13 fF on `clk`.
 
-Results of `flow/run.sh` (2026-12-25, the routed netlist of `make ctrl`):
+Results of `make ctrl` (`flow/run.sh build/flow`, 2026-12-25):
 
 | figure | value |
 |---|---|
 | period_ns | 2.5 |
 | derate_pct | 5 |
 | setup_slack_slow_ns, setup_slack_fast_ns | 0 (a load latch borrowing time) |
-| hold_slack_slow_ns | 0.067 |
-| hold_slack_fast_ns | 0.112 |
-| gating_setup_slack_slow_ns | 0.057 |
+| hold_slack_slow_ns | 0.242 |
+| hold_slack_fast_ns | 0.108 |
+| gating_setup_slack_slow_ns | 0.056 |
 | gating_setup_slack_fast_ns | 0.519 |
-| gating_hold_slack_slow_ns | 3.035 |
-| gating_hold_slack_fast_ns | 2.685 |
+| gating_hold_slack_slow_ns | 3.062 |
+| gating_hold_slack_fast_ns | 2.694 |
 | violations | 0 (routing DRC, antenna, slew, capacitance, fanout) |
 
-The flow takes about 65 s of wall time and 80 s of CPU on 2 cores.
+The flow takes 65 to 80 s of wall time and 80 to 120 s of CPU on 2 cores.
 
 ## Routed netlist in the macro
 
 `make ctrl` runs the flow into `build/flow` and writes `build/ctrl/mystram_ctrl.spice` from the
 flow's final netlist with `scripts/v2spice.py`. The subcircuit keeps its name and its ports
 (`CTRL_PORTS` in the Makefile, then vdd and vss), and v2spice fails unless the netlist has exactly
-these ports. Each cell's pins follow the kit's `sg13g2_stdcell.spice`, the cell count must equal
-the table that the flow writes of its own netlist, and every routed net gets its total extracted
-capacitance from the flow's SPEF file as a capacitor to vss. Fill cells have no devices and are
-left out. The routed netlist holds 80 cells (948 transistors): the 72 that the RTL and synthesis
-give, and eight `sg13g2_buf_1` that the flow put on `rstn`, which is steady in every access. It has
-no clock buffer and no hold buffer. The 111 net capacitances add up to 0.36 pF, 4.8 fF of it on
-`clk`.
+these ports. Each cell's pins follow the kit's `sg13g2_stdcell.spice`, the cell count must equal the
+table that the flow writes of its own netlist, and every routed net gets its total extracted
+capacitance from the flow's SPEF file as a capacitor to vss. Fill cells have no devices and are left
+out. The routed netlist holds 80 cells (954 transistors): the 74 that the RTL and synthesis give,
+five `sg13g2_buf_1` that the flow put on `rstn`, which is steady in every access, and one on `j[3]`.
+It has no clock buffer and no hold buffer. The 111 net capacitances add up to 0.36 pF, 5.9 fF of it
+on `clk`.
 
-The macro with the routed netlist, against the Yosys netlist it replaces (schematic periphery,
-extracted array, tt, 1.2 V). The Yosys column comes from the CI runs named in the README, the
-routed one from the runs of 2026-12-24 named below.
+## Read energy by group
 
-| figure | Yosys netlist | routed netlist |
-|---|---|---|
-| `ctrl_check`: strobe errors, glitches, value errors | 0, 0, 0 | 0, 0, 0 |
-| `ctrl_check`: logic energy of a read frame (e_ctrl_read_pj) | 1.37 and 1.45 pJ | 1.56 and 1.63 pJ (mean 1.60) |
-| `pattern_nom`: bits right (bits_ok) | 128 | 128 |
-| `pattern_nom`: access, WL rise to Q (t_access_ns) | 2.72 ns | 2.748 ns |
-| `pattern_nom`: read energy (e_read_pj) | 2.18 pJ | 2.464 pJ |
+Bench `energy_nom` gives the energy of a read by block group, each group on its own supply
+source (`signoff sim signoff/mystram.toml energy_nom --corner tt`, 1.2 V, extracted array, the
+routed logic, schematic periphery, 2026-12-25). The logic's cells go into groups by
+`flow/energy_groups.tsv`. The columns are the logic before the input capture was changed (the
+flow's clock tree on `ldw_en`, a hold buffer on `j[3]`, the platform's 108.5 um die), the start
+hold with nor2b enables on `clk_idle` and the clock gates fixed beside the CLK pin, and the
+committed logic with nor3 enables on CLK.
 
-The routed figures come from `signoff sim signoff/mystram.toml ctrl_check --corner tt` and
-`signoff sim signoff/mystram.toml pattern_nom --corner tt`. The read energy rises by 0.28 pJ,
-mostly from the extracted wire capacitance: the nets of the sequencer and the strobes that switch
-in every read carry about 82 fF, and `clk` alone 9.1 fF, because the power grid needs a core about
-67 um wide and the ports sit on its edge.
+| group, fJ a read | before | start hold | committed |
+|---|---|---|---|
+| count flops, their clock gates and enables | 803 | 857 | 838 |
+| start gate, `clk_idle`, load-latch enables | 129 | 239 | 311 |
+| load latches and code select | 208 | 199 | 206 |
+| strobe decode and drivers | 282 | 269 | 259 |
+| cells the flow added | 81 | 0.3 | 55 |
+| CLK input buffer and `clk` | 414 | 351 | 480 |
+| decoder, precharge, sense amplifiers, write drivers, VDDA | 707 | 707 | 719 |
+| read (e_read_pj) | 2.625 pJ | 2.622 pJ | 2.868 pJ |
+
+The committed logic is the only one of the three that meets the set-up and hold rows in nominal
+mode (`ctrl_timing_nom` at ss_cold and ff_hot). Its nor3 enables put CLK on eight cell inputs
+instead of five, which costs about 200 fJ a read through the CLK buffer and the enables. Note that
+the low-voltage row at ss_cold (`ctrl_timing_lv`, 0.665 V) is not met yet: the start gate and the
+latches close from the CLK pin in about the 0.2 tick of hold.

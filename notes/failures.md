@@ -642,3 +642,85 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     of hold at the pins: each window ends 0.02 tick early at the driver, because the pin changes
     about 0.01 tick after its driver's input and later than the CLK pin does. Fix: the capture of
     the logic (items 55 on).
+
+## Logic and clock for the read energy
+
+55. **The start gate and the load latches reopened when CLK fell before `busy` rose** (review Q1,
+    item 53, `signoff/pending` row `ctrl_start_gate_hold`). `clk_idle` was CLK OR `busy`, and
+    `busy` comes from the count, one flop and two gates after the start gate: at 35 % duty CLK
+    falls first, so the gate sampled CS again and the latches took inputs that had changed
+    0.2 tick after the edge. Fix: `clk_idle` is CLK OR `run`, where `run` is the start gate's own
+    output AND `arm` from the tick-0 edge and `j[3]` from tick 3, and `arm` is cleared by `j[3]`,
+    so CLK falling in tick 7 ends the access as before. `ldw_en` is two gates of eight latches
+    with no clock tree (`CTS_ARGS` names a single-sink net, which CTS skips). logic_tb: 416
+    accesses, 17,178 checks, `failures = 0`, `x_outputs = 0` (`make logic-tb`, 2026-12-25). On the
+    routed logic with nor2b/nor2 enables on `clk_idle` (`signoff sim signoff/mystram.toml
+    ctrl_timing_nom --corner ss_cold`, and `ctrl_timing_lv`, 2026-12-25): strobe errors and
+    glitches 0 in both modes, but 48 wrong values in each (item 57).
+56. **The first `arm`, two cross-coupled gates, stopped ngspice's operating point**
+    (`ctrl_timing_nom` at ss_cold, 2026-12-25): 'timestep too small' at the initial point with
+    every node NaN, though the pair's output is fixed while RSTN is low; `ctrl_check` at tt and
+    ss_cold had run through on the same netlist. The same deck by hand converged with the old
+    logic and with the pair's loop cut. Fix: `arm` is a kit latch (`sg13g2_dllrq_1`, open while
+    `gclk` is low, reset by `j[3]` or RSTN).
+57. **The load latches closed too late for a 0.2-tick hold** (`ctrl_timing_nom`, ss_cold, 1.08 V,
+    48 wrong values, 2026-12-25). At 0.5 ns after the edge the address pins had changed while
+    `ld_en` was still high: the enable closed through the macro's CLK buffer, the `u_ckidle` or2
+    and the nor2b. Fix tried first: nor3 enables of CLK, `run` and CS, which close one gate after
+    the buffer: nominal mode met every row at ss_cold, but in low-voltage mode the heavier `run`
+    lost the start gate's race (3 strobe errors, 8 glitches, 40 values). With `clk_idle` in place
+    of `run` the start gate's own hold was lost in both modes (3, 8 and 8). Fix kept: the nor3
+    enables take a copy of `run` (`u_runld`), so `run` drives `u_ckidle` alone: nominal mode met at
+    ss_cold (0, 0, 0; set-up 0.390 tick, hold 0.188 tick at the pins) and at ff_hot (0, 0, 0;
+    0.392 and 0.187 tick), low-voltage mode at ff_hot (0, 0, 0; 0.394 and 0.187 tick). Not
+    fixed: low-voltage mode at ss_cold, 0.665 V, 3 strobe errors, 8 glitches and 24 wrong values
+    (`ctrl_timing_lv`). CLK
+    now reaches eight cell inputs behind the macro's `sg13g2_buf_1`, and at 0.665 V the closing
+    of the start gate and of the latches from the CLK pin takes about the 0.2 tick of hold
+    (5 ns); with five inputs (nor2b and nor2 enables on `clk_idle`) the start gate met it and the
+    latches did not.
+58. **At 35 % duty the clock-gating check of `jck[1]` failed by 0.190 ns** (`flow/run.sh`, slow
+    corner, 2026-12-25), and the resizer put two `sg13g2_buf_1` on `j[0]`. STA gave `j[0]` the
+    clock through `gclk` (0.59 ns after the edge) at both of its ticks, so `keep[1]` arrived
+    after CLK fell. At tick 0, the only tick clocked through `gclk`, `j[0]` only rises, which
+    enables `jck[1]` (a late arrival only shortens its low phase) and leaves `s3_n` high. Fix: the
+    `gclk` arc of `u_jg0s` is cut for timing, so `j[0]` is timed from its tick-4 clock: gating
+    setup slack 0.056 ns at the slow corner, 0.519 ns at the fast one, the two buffers gone. The
+    hold buffer on `j[3]` to `j[0].D` guarded a path that is never clocked (`jck[0]` has no
+    rising edge at ticks 3 and 7); a hold exception replaces it, hold slack 0.242 and 0.108 ns
+    (`make ctrl`, 2026-12-25).
+59. **A die sized to the logic did not shorten its wires by itself.** With a power grid of its own
+    (`flow/pdn.tcl`: Metal1 rails, Metal4 straps at 15.12 um) the die went from 108.5 um (the
+    platform's TopMetal ring and 75.6 um straps, item 36) to 51.6 um at 55 % utilisation and
+    45.9 um at 70 %, but the net capacitance went from 364 to 416 and 370 fF, and `clk` from 7.1 to
+    8.2 and 12.9 fF: the placer packs the cells at its density target in either die, and the pins
+    on the die's edges spread the clock gates. Fix: the cells on `clk` fixed in the first row
+    beside the CLK pin (`flow/clock_gates.tcl`): `clk` 3.7 fF with five of them, 5.9 fF with
+    eight. `ctrl_check` at tt (2026-12-25, the logic alone before item 57; e_ctrl_read_pj and the
+    CLK driver's e_clkpin_read_pj): 1.633 + 0.247 pJ on the old die, 1.659 + 0.261 pJ on the
+    51.6 um die, 1.666 + 0.205 pJ with the gates fixed on the 45.9 um die, 9 fJ less in all: the
+    shorter `clk` is offset by longer count nets.
+60. **Attempt 1 on the logic and clock together left the read energy where it was** (`signoff sim
+    signoff/mystram.toml energy_nom --corner tt`, 2026-12-25, extracted array; items 55, 58 and 59
+    with the gate-pair `arm` and nor2b enables): 2.6223 pJ against 2.625 pJ. By group, fJ a read,
+    against item 52: count 857 (803), start 239 (129), load latches 199 (208), strobes 269 (282),
+    cells the flow added 0.3 (81), CLK buffer 351 (414), decoder 91 (92), precharge 326 (330),
+    sense amplifiers 289 (284), write drivers 0.01, VDDA 1.4. The CLK buffer and the flow's cells
+    gave 144 fJ, and the start hold and the count's longer nets took 164 back.
+    Attempt 2, the committed logic (items 56 to 58, nor3 enables on CLK, `u_runld`), same bench
+    and day: 2.8684 pJ, 0.246 pJ more. By group: count 838, start 311, load latches 206, strobes
+    259, cells the flow added 55 (a placement buffer on `j[3]`), CLK buffer 480, decoder 91,
+    precharge 344, sense amplifiers 283, write drivers 0.01, VDDA 0.7. The three nor3 enables put
+    CLK on eight cell inputs instead of five, which the CLK buffer (+129 fJ against attempt 1) and
+    the enables themselves (start +72) pay on every tick. Not fixed: the input hold at 0.2 tick
+    costs this clock load with these cells, and read_energy_nom stays missed.
+61. **The top-level wire estimates could not go in alone.** `benches/gen_benches.py` copies the
+    top level of `spice/mystram.spice` into every macro deck, so new loads there leave eleven
+    generated decks stale (`make benches`) and a test that expects 8.1 fF on nine nets fails. The
+    estimates (strobes at 1 um spacing, 92 + 2 x 39.5 = 171 aF/um, 15.0 fF; `wd[i]` as a bus at
+    0.24 um, 190 aF/um, 0.52 to 16.17 fF; `clki` and `wlen` 1.8 fF; `ra` 3.8 fF) wait for the
+    generator to be rerun with them.
+    Measured on a copy of the committed logic with the estimates in and the decks regenerated
+    (`energy_nom`, tt, 2026-12-25): 2.7951 pJ against 2.8684, 80 bits right; CLK buffer 406 fJ
+    (480, `clki` 1.8 fF instead of 8.1), strobes 273 (259, `pre_n` and `sae` 15.0 fF instead of
+    8.1), the other groups within 10 fJ.
