@@ -49,18 +49,46 @@ xcol13 pre_n wen sae wd13 bl13 br13 Q13 VDD VSS mystram_col
 xcol14 pre_n wen sae wd14 bl14 br14 Q14 VDD VSS mystram_col
 xcol15 pre_n wen sae wd15 bl15 br15 Q15 VDD VSS mystram_col
 
-* Wire loads of the nets that cross the 16 columns
-* Estimated as a minimum-width (0.20 um) Metal3 line over the array's drawn width of 87.84 um:
-* 12.0 aF/um2 of area and 44.8 aF/um on each edge (CPERSQDIST and EDGECAPACITANCE of Metal3 in
-* the kit's libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef) give 92 aF/um, so 8.1 fF a net. Replace
-* them by extracted values once the periphery is drawn.
-cw_clki clki VSS 8.1f
-cw_pre_n pre_n VSS 8.1f
-cw_sae sae VSS 8.1f
-cw_wen wen VSS 8.1f
-cw_wlen wlen VSS 8.1f
-cw_ra0 ra0 VSS 8.1f
-cw_ra1 ra1 VSS 8.1f
-cw_ra2 ra2 VSS 8.1f
-cw_ra3 ra3 VSS 8.1f
+* Top-level wire loads
+* Estimated from the floorplan until the periphery is drawn: the array top right, the 16 column
+* peripheries below it at the cell's 5.49 um pitch, the decoder left of the array, and the logic in
+* the lower left corner between the decoder and column 0, with CLK beside it. Each net is a
+* minimum-width (0.20 um) Metal3 line. Isolated, it carries 92 aF/um (12.0 aF/um2 of area and
+* 44.8 aF/um on each edge, CPERSQDIST and EDGECAPACITANCE of Metal3 in the kit's sg13g2_tech.lef).
+* A neighbour adds 37.68 / (s - 0.045) aF/um at a spacing of s um (Metal3's sidewall figure in the
+* kit's Magic extraction rules), 193 aF/um at 0.24 um, about what the drawn bitline shows.
+
+* pre_n, sae and wen cross the 16 columns (88 um) at 1.0 um from their neighbours on both sides:
+* 92 + 2 x 39.5 = 171 aF/um, 15.0 fF each
+cw_pre_n pre_n VSS 15.0f
+cw_sae sae VSS 15.0f
+cw_wen wen VSS 15.0f
+
+* wd[i] runs from the logic's right edge to the middle of column i, (i + 0.5) x 5.49 um, as a bus
+* at 0.24 um spacing: 190 aF/um, the drawn bitline's figure
+cw_wd0 wd0 VSS 0.52f
+cw_wd1 wd1 VSS 1.56f
+cw_wd2 wd2 VSS 2.61f
+cw_wd3 wd3 VSS 3.65f
+cw_wd4 wd4 VSS 4.69f
+cw_wd5 wd5 VSS 5.74f
+cw_wd6 wd6 VSS 6.78f
+cw_wd7 wd7 VSS 7.82f
+cw_wd8 wd8 VSS 8.87f
+cw_wd9 wd9 VSS 9.91f
+cw_wd10 wd10 VSS 10.95f
+cw_wd11 wd11 VSS 12.00f
+cw_wd12 wd12 VSS 13.04f
+cw_wd13 wd13 VSS 14.08f
+cw_wd14 wd14 VSS 15.12f
+cw_wd15 wd15 VSS 16.17f
+
+* wlen and the clock stay within the corner (20 um or less), isolated: 1.8 fF each; ra[3:0] run
+* the same 20 um as a bus at 0.24 um spacing: 190 aF/um, 3.8 fF each
+cw_clki clki VSS 1.8f
+cw_wlen wlen VSS 1.8f
+cw_ra0 ra0 VSS 3.8f
+cw_ra1 ra1 VSS 3.8f
+cw_ra2 ra2 VSS 3.8f
+cw_ra3 ra3 VSS 3.8f
 .ends mystram
