@@ -59,7 +59,8 @@ ctrl: $(CTRL)/mystram_ctrl.spice $(CTRL)/mystram_ctrl_energy.spice
 FLOW_WORK    := $(BUILD)/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/mystram_ctrl/base
 FLOW_SOURCES := rtl/mystram_ctrl.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl \
-	flow/fastroute.tcl flow/report.tcl flow/run.sh scripts/flow_report.py
+	flow/fastroute.tcl flow/report.tcl flow/run.sh flow/pdn.tcl flow/pins.tcl flow/clock_gates.tcl \
+	scripts/flow_report.py
 
 $(FLOW_WORK)/figures.txt: $(FLOW_SOURCES)
 	@mkdir -p $(FLOW_WORK)

@@ -310,21 +310,29 @@ def test_flat_top_keeps_wire_capacitors_on_their_nets(tmp_path):
     assert set(cells) == {"xcol0_xpre", "xctrl"}
     # the top with group supplies passes its capacitors through unchanged
     group_lines, _ = gen.macro_instance(groups=True)
-    assert "cw_pre_n pre_n 0 8.1f" in group_lines
+    assert "cw_pre_n pre_n 0 15.0f" in group_lines
     top.write_text(".subckt mystram p1\nr1 p1 0 1k\n.ends\n")
     with pytest.raises(ValueError):
         gen.flat_top(["n1"], gen.read_subckts(top))
 
 
-def test_the_nets_across_the_columns_carry_a_wire_load():
+def test_the_top_level_nets_carry_their_floorplan_wire_loads():
     text = "\n".join(gen.macro_instance()[0])
-    for node in ["clki", "pre_n", "sae", "wen", "wlen", "ra0", "ra1", "ra2", "ra3"]:
-        line = next(l for l in text.splitlines() if l.startswith(f"cw_{node} "))
-        words = line.split()
-        assert words[1:3] == [node, "0"]
-        # 92 aF/um of Metal3 over the 87.84 um array
-        assert words[3] == "8.1f"
-    assert text.count("\ncw_") + text.startswith("cw_") == 9
+    caps = {}
+    for line in text.splitlines():
+        if line.startswith("cw_"):
+            words = line.split()
+            assert words[2] == "0"
+            caps[words[1]] = float(words[3].rstrip("f"))
+    # the strobes cross 88 um at 1 um spacing (171 aF/um); wd[i] runs to the middle of column i
+    # at the bitline's 190 aF/um; wlen and the clock 20 um isolated, ra 20 um as a bus
+    for node in ("pre_n", "sae", "wen"):
+        assert caps[node] == pytest.approx(88 * 0.171, rel=0.01)
+    for i in range(16):
+        assert caps[f"wd{i}"] == pytest.approx((i + 0.5) * 5.49 * 0.190, abs=0.01)
+    assert caps["clki"] == caps["wlen"] == pytest.approx(20 * 0.092, rel=0.03)
+    assert all(caps[f"ra{i}"] == pytest.approx(20 * 0.190, rel=0.01) for i in range(4))
+    assert len(caps) == 25
 
 
 def test_wiring_rows_give_every_column_its_own_code():
