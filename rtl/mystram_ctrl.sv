@@ -109,13 +109,15 @@ module mystram_ctrl (
   // one gate after the tick-0 edge: through the or2 the d and a latches were still open when the
   // inputs changed 0.2 tick after the edge (ss_cold, 1.08 V). run_ld keeps them shut; with run
   // itself or clk_idle on these gates the start gate's own hold was lost.
-  // ldw_en is split into two gates of eight latches, so no clock tree sits between them.
+  // ldw_en is split into two gates of eight latches, so no clock tree sits between them. The
+  // enables are nor3_2: the three-PMOS pull-up of a nor3_1 gave a runt enable at 0.665 V, ss_cold,
+  // which left half the d latches and the read after a write at 65 % duty unloaded.
   wire cs_n;
   sg13g2_inv_1   u_csn    (.Y(cs_n), .A(cs));
   sg13g2_nand2_1 u_csw    (.Y(cs_we_n), .A(cs), .B(we));
-  sg13g2_nor3_1  u_ld     (.Y(ld_en),     .A(clk), .B(run_ld), .C(cs_n));
-  sg13g2_nor3_1  u_ldw0   (.Y(ldw_en[0]), .A(clk), .B(run_ld), .C(cs_we_n));
-  sg13g2_nor3_1  u_ldw1   (.Y(ldw_en[1]), .A(clk), .B(run_ld), .C(cs_we_n));
+  sg13g2_nor3_2  u_ld     (.Y(ld_en),     .A(clk), .B(run_ld), .C(cs_n));
+  sg13g2_nor3_2  u_ldw0   (.Y(ldw_en[0]), .A(clk), .B(run_ld), .C(cs_we_n));
+  sg13g2_nor3_2  u_ldw1   (.Y(ldw_en[1]), .A(clk), .B(run_ld), .C(cs_we_n));
 
   // Johnson bit clocks: held high unless the bit changes at the next tick.
   wire       s3_n = ~(j[0] & j[3]);              // not S3: j[0] falls at tick 4

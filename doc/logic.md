@@ -17,7 +17,7 @@ falls in tick 7 and the next access can start at the next edge.
 
 The address, WE and the selected sense code are held in eight `sg13g2_dlhrq_1` latches and D in
 sixteen more. Their enables (`u_ld`, and `u_ldw0` and `u_ldw1` for eight D latches each) are
-`sg13g2_nor3_1` gates of CLK, `run_ld` and CS (with WE for D), so they open while CLK and `run_ld`
+`sg13g2_nor3_2` gates of CLK, `run_ld` and CS (with WE for D), so they open while CLK and `run_ld`
 are low with CS high and close one gate after the tick-0 edge. `run_ld` is a copy of `run`
 (`u_runld`), so that `run` drives `u_ckidle` alone and rises in time at 35 % duty. No buffer sits
 between an enable and its latches. The hold that an input needs at the pins is the delay of the
@@ -152,6 +152,9 @@ committed logic with nor3 enables on CLK.
 
 The committed logic is the only one of the three that meets the set-up and hold rows in nominal
 mode (`ctrl_timing_nom` at ss_cold and ff_hot). Its nor3 enables put CLK on eight cell inputs
-instead of five, which costs about 200 fJ a read through the CLK buffer and the enables. Note that
-the low-voltage row at ss_cold (`ctrl_timing_lv`, 0.665 V) is not met yet: the start gate and the
-latches close from the CLK pin in about the 0.2 tick of hold.
+instead of five, which costs about 200 fJ a read through the CLK buffer and the enables. With
+`sg13g2_nor3_1` enables the low-voltage row at ss_cold (`ctrl_timing_lv`, 0.665 V) was missed:
+the three-PMOS pull-up gave a runt enable, so the low byte of D was never loaded and the read after
+a write at 65 % duty kept the write's WE and address (3 strobe errors, 8 glitches, 24 wrong
+values, the same with a 0.3-tick hold). With `sg13g2_nor3_2` enables both modes meet their rows
+at ss_cold and ff_hot.
