@@ -1,7 +1,8 @@
 * mystram_sa: sense amplifier of one column (sg13_lv devices).
 * NMOS-input StrongARM latch, a NAND SR latch that holds the word while sae is low, and
 * the Q output buffer. q = 1 when bl > br at the rising edge of sae.
-* sae low: o1, o2, x1, x2 precharged to vdd, tail off, the SR latch holds.
+* sae low: o1, o2 precharged to vdd (x1, x2 follow through the latch NMOS to about
+* vdd - Vt), tail off, the SR latch holds.
 * sae high: the input pair discharges x1/x2 at rates set by bl/br; the cross-coupled pair
 * regenerates; the side whose input is higher (bl > br: o1) falls to vss.
 * The bitlines precharge to vdd, so the pair starts with its gates at vdd; the split is
@@ -24,12 +25,15 @@ xn2  o2  o1  x2  vss sg13_lv_nmos w=0.15u l=0.13u
 * (o1 or o2 swings fully on every read)
 xp1  o1  o2  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xp2  o2  o1  vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-* reset: outputs and the pair's drains to vdd while sae is low (no memory of the last
-* decision in x1/x2); minimum width, they have the whole precharge tick
+* reset: the outputs to vdd while sae is low; minimum width, they have the whole precharge
+* tick. The pair's drains x1/x2 have no reset devices of their own: they charge through
+* xn1/xn2 to about vdd - Vt, so a little of the last decision stays in them, which a split
+* near the full supply (see the input pair) does not notice; column_lv reads 4 of 4 in
+* every mismatch sample at sf_cold, ff_hot and ss_cold without them. Leaving them out took
+* 19 fJ off a read (0.3 um of sae gate and the x-node swing in 16 columns; pattern_nom, tt,
+* notes/failures.md 31).
 xr1  o1  sae vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xr2  o2  sae vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xr3  x1  sae vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xr4  x2  sae vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 * isolation: o1/o2 each drive one minimum inverter (0.15/0.15), whose input load is the
 * same on both sides whatever the SR latch holds. Straight into the NAND latch, o1 and o2 saw a load
 * that depended on the stored state (the NAND whose output is low has its input device in
