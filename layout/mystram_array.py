@@ -19,7 +19,8 @@ The cell, left half (right half mirrored about the cell's vertical centre line):
   Shared at the cell's edges: vss, vdda contacts at the bottom edge (with the row below), the bl
   contact at the top edge (with the row above), the vss line at the left/right edge (with the next
   column). Rows and columns are mirrored.
-  Metal: M1 local wiring and the vdda bar at the bottom edge; M2 vertical bl, br and vss lines;
+  Metal: M1 local wiring and the vdda bar at the bottom edge; M2 vertical bl, br and vss lines
+  (bl jogged on M1 from its contact, 0.60 um clear of the vss line);
   M3 vertical vdda line at the centre. The cross-coupling of q and qb must cross the centre line:
   q goes on M1, qb on M2 (the only part of the cell that is not mirror-symmetric; devices,
   diffusion, poly and contacts are).
@@ -109,6 +110,11 @@ X_G = snap(XC + PL_W + CNT_POLY_ACT + CNT / 2)     # qb poly contact on T2, righ
 XM = snap(X_G + 0.105 + M1_SP + CNT / 2)    # centre: q's M1 (0.16) runs down the centre line,
                                              #  0.18 from the qb landing (0.105 half-width)
 W = snap(2 * XM)
+# bitline (Metal2): moved in from strip A's contact by a Metal1 jog at the top edge. Over the
+# contact it ran 0.24 um from the vss line, which then held 5.96 of its 8.10 fF; 0.60 um away it
+# carries less of the charge that the precharge restores on every read. It stays 0.47 um clear
+# of q's Metal1 up to NF's gate, the nearest storage-node wire beside its path.
+X_BL = 0.80
 
 
 def spice_sizes(path):
@@ -194,16 +200,17 @@ def half(cell, mirror):
     # M1: vss pad to the vss line, bl pad, vdda bar, NF gate wire up to the q bar
     r(METAL1, -0.145, -0.105, xa_c + CNT / 2 + 0.05, 0.105)
     r(METAL1, xa_c - 0.105, H - 0.215, xa_c + 0.105, H + 0.215)
+    r(METAL1, xa_c - 0.105, H - 0.105, X_BL + 0.145, H + 0.105)
     r(METAL1, xb_c - CNT / 2 - 0.05, -CNT / 2, XM, CNT / 2)
     r(METAL1, XM - 0.145, -0.105, XM, 0.105)
     r(METAL1, X_NFC - 0.13, Y_NFC - CNT / 2, X_NFC + 0.13, Y_Q)
     # M2: vss line at the outer edge, bitline over strip A; M3: vdda line at the centre
     r(METAL2, -0.10, 0, 0.10, H)
-    r(METAL2, xa_c - 0.10, 0, xa_c + 0.10, H)
+    r(METAL2, X_BL - 0.10, 0, X_BL + 0.10, H)
     r(METAL2, XM - 0.38, -0.10, XM, 0.10)
     r(METAL3, XM - 0.10, 0, XM, H)
     s(VIA1, 0, 0, VIA)
-    s(VIA1, xa_c, H, VIA)
+    s(VIA1, X_BL, H, VIA)
     # wells and implant: the centre NWell and its pSD run the whole column
     r(NWELL, XC - WELL, 0, XM, H)
     r(PSD, XC - PSD_GATE, 0, XM, H)
@@ -279,7 +286,7 @@ def col_x(c):
 
 def bitlines_x(c):
     """x of column c's bl and br lines (Metal2), from where the tiling put the column."""
-    xl, xr = XA + PAD / 2, W - XA - PAD / 2
+    xl, xr = X_BL, W - X_BL
     return (col_x(c) - xl, col_x(c) - xr) if c % 2 else (col_x(c) + xl, col_x(c) + xr)
 
 

@@ -65,3 +65,10 @@ def test_cell_pitch_known_answer():
     # at 2.01; qb contact 2.38, centre 2.745, twice that
     assert ma.W == pytest.approx(5.49)
     assert ma.Y_T3 == pytest.approx(1.46) and ma.XC == pytest.approx(2.01)
+
+
+def test_bitline_clear_of_vss_line():
+    # bitline centre 0.80 um, 0.20 um wide; the shared vss line's edge at 0.10: 0.60 um apart
+    assert ma.bitlines_x(0) == pytest.approx((0.80, 5.49 - 0.80))
+    assert ma.bitlines_x(1) == pytest.approx((2 * 5.49 - 0.80, 5.49 + 0.80))
+    assert ma.X_BL - 0.10 - 0.10 == pytest.approx(0.60)
