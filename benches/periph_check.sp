@@ -5,9 +5,9 @@ mystram periphery check at nominal-mode timing: decoder, precharge, sense amplif
 * gates and the wire. One column (16 cells, 6 fF of bitline wire, mystram_pre, mystram_wd,
 * mystram_sa, Q load). Accesses: write 0, read (k = 1), write 1, read. Figures: WL rise
 * and fall delay from wlen, precharge recovery after the write (bitline at 0 V), bitline
-* split at sae, SA delays, SA energy.
-* Supplies: vdec (decoder), vsa (sense amplifier of the column), vdd (cells, precharge,
-* write driver); the bench drivers run on vbench (not counted).
+* split at sae, SA delays, SA, decoder and precharge energy.
+* Supplies: vdec (decoder), vsa (sense amplifier of the column), vpc (precharge and equaliser),
+* vdd (cells, write driver); the bench drivers run on vbench (not counted).
 
 .include ../spice/st_cell.spice
 
@@ -16,6 +16,7 @@ mystram periphery check at nominal-mode timing: decoder, precharge, sense amplif
 
 vdd    vdd    0 {vdd}
 vdec   vdec   0 {vdd}
+vpc    vpc    0 {vdd}
 vsa    vsa    0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -127,7 +128,7 @@ xc12 bl br wl12 vdd 0 st_cell
 xc13 bl br wl13 vdd 0 st_cell
 xc14 bl br wl14 vdd 0 st_cell
 xc15 bl br wl15 vdd 0 st_cell
-xpre pre_n bl br vdd mystram_pre
+xpre pre_n bl br vpc mystram_pre
 xwd  wen d bl br 0 vdd mystram_wd
 xsa  sae bl br q vsa 0 mystram_sa
 xqload qn q vbench 0 sg13g2_inv_1
@@ -145,7 +146,7 @@ cq q 0 5f
 
 .options method=gear reltol=1e-4
 .tran 0.1n {33*tk}
-.save v(wlen) v(wl0) v(wl1) v(wl15) v(pre_n) v(bl) v(br) v(sae) v(q) v(xsa.o1) v(xsa.o2) i(vsa) i(vdec)
+.save v(wlen) v(wl0) v(wl1) v(wl15) v(pre_n) v(bl) v(br) v(sae) v(q) v(xsa.o1) v(xsa.o2) i(vsa) i(vdec) i(vpc)
 .csparam tk={tk} vdc={vdd}
 
 .control
@@ -184,9 +185,14 @@ meas tran tsa1 trig v(sae) val=$&half rise=2 targ v(q) val=$&half rise=1
 let esa0 = -1
 let esa1 = -1
 let edec = -1
+let epc0 = -1
+let epc1 = -1
 meas tran esa0 integ i(vsa) from=$&ta1 to=$&ta2
 meas tran esa1 integ i(vsa) from=$&ta3 to=$&ta4
 meas tran edec integ i(vdec) from=$&ta1 to=$&ta2
+* precharge: restores the bitline that the read let down, at the end of each read frame
+meas tran epc0 integ i(vpc) from=$&ta1 to=$&ta2
+meas tran epc1 integ i(vpc) from=$&ta3 to=$&ta4
 * unselected rows stay low (coupling only)
 let wloff = -1
 meas tran wloff max v(wl1)
@@ -205,9 +211,11 @@ let e_sa_rd0_fj = -esa0*vdc*1e15
 let e_sa_rd1_fj = -esa1*vdc*1e15
 let e_sa16_pj = 16*(e_sa_rd0_fj + e_sa_rd1_fj)/2/1000
 let e_dec_rd_fj = -edec*vdc*1e15
+let e_pre_rd0_fj = -epc0*vdc*1e15
+let e_pre_rd1_fj = -epc1*vdc*1e15
 let wl_off_max_mv = 1000*((wloff gt wloff15)*wloff + (wloff le wloff15)*wloff15)
 print t_wl_rise_ns t_wl_fall_ns wl_off_max_mv t_pre_ns split_rd0_mv split_rd1_mv
 print t_sa_dec0_ns t_sa_dec1_ns t_sa_q0_ns t_sa_q1_ns
-print e_sa_rd0_fj e_sa_rd1_fj e_sa16_pj e_dec_rd_fj
+print e_sa_rd0_fj e_sa_rd1_fj e_sa16_pj e_dec_rd_fj e_pre_rd0_fj e_pre_rd1_fj
 .endc
 .end

@@ -38,7 +38,9 @@ cap and res corners act only on the kit's own capacitor, resistor and bipolar de
 macro has none; its wire loads are plain capacitors, the extracted array's from Magic, which do not
 follow the corner. So a crossing of cap corners moves no figure of this design, and none was run.
 The extracted array's wire load against the estimate (bitline 8.1 against 6 fF, wordline 9.4
-against 8 fF, README) is what the macro benches now carry at every corner.
+against 8 fF, README) is what the macro benches carried at every corner. Since the bitline moved
+0.60 um from the vss line (failure note 64) it is 5.6 fF, under the column benches' 6 fF, so the
+column benches are now the slower case.
 
 Hold cycle (project rows at tt in CI), run once at the other ends on the extracted array
 (`signoff sim signoff/mystram.toml hold_cycle --corner C`): ff_hot (`--corner ff_hot`; the run's

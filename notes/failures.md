@@ -642,3 +642,56 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     of hold at the pins: each window ends 0.02 tick early at the driver, because the pin changes
     about 0.01 tick after its driver's input and later than the CLK pin does. Fix: the capture of
     the logic (items 55 on).
+
+## The array side of the read energy
+
+63. **The lighter precharge and sense amplifier came back without the step trap.** The second
+    phase's attempt 3 (precharge pull-ups 0.30 um, equaliser 0.15 um, no reset devices on the
+    sense amplifier's x1/x2) had been taken back when `pattern_lv` at tt stopped in the step trap
+    with the 0.5 ns largest step (items 31 and 34). With the 0.35 ns step it ran through at every
+    corner, together with the bitline spacing of item 64 (`signoff sim signoff/mystram.toml
+    pattern_lv --corner tt,ss_cold,ff_hot,sf_cold -j 5`, and fs_hot alone, 2026-12-25, extracted
+    array, routed logic; wall minutes on a shared machine, about 0.96 of them CPU):
+
+    | corner | bits | wl_wrong | t_access ns | e_read pJ | minutes |
+    |---|---|---|---|---|---|
+    | tt | 128 | 0 | 25.961 (26.184 before) | 0.817 (0.849) | 26.3 |
+    | ss_cold | 128 | 0 | 30.166 (31.334) | 0.715 (0.750) | 27.8 |
+    | ff_hot | 128 | 0 | 25.453 (25.465) | 1.085 (1.126) | 27.0 |
+    | sf_cold | 128 | 0 | 27.392 (27.693) | 0.730 (0.765) | 26.7 |
+    | fs_hot | 128 | 0 | 25.897 (26.000) | 0.761 (0.792) | 22.4 |
+
+    No corner stopped, so the 0.25 ns step was not needed. The column without and with mismatch
+    (`signoff sim signoff/mystram.toml column_lv --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+    --samples 20`, 2026-12-25, 14 min for the 105 runs): 4 of 4 bits in every run, the smallest
+    bitline split at sae 678 mV of 400. By group (`energy_nom`, tt, 2026-12-25, array as drawn
+    before item 64): 2.577 pJ against 2.625 (item 52), of which precharge 322.6 fJ (330),
+    sense amplifiers 278.9 (284) and the strobes 248.3 (282, the lighter `pre_n` and `sae`
+    loads); decoder 91.7 and the other logic groups within 2 fJ of item 52.
+64. **Three quarters of each bitline was the vss line beside it** (review P9; bl0 8.10 fF
+    extracted, 5.96 of it to the vss Metal2 line 0.24 um away). Fix: the bitline leaves its
+    contact on a Metal1 jog at the cell's top edge and runs 0.60 um from the vss line
+    (`X_BL` in layout/mystram_array.py); the cell stays 5.49 x 1.78 um, drc and lvs clean
+    (`signoff run signoff/mystram_array.toml --only drc,lvs`, 2026-12-25). Extracted
+    (`signoff extract signoff/mystram_array.toml`): bl0 5.58 fF, br0 5.63 fF. Positions tried
+    (bitline centre from the cell's edge, bl0): 0.44 (as drawn before) 8.10 fF, 0.65 5.91,
+    0.80 5.58, 1.00 5.62, 1.15 5.80; further in, the lines to vdda, to the neighbouring line
+    and to q grow faster than the vss share falls. The cost is coupling to the storage nodes:
+    bl to q 114 aF a cell (66 before), br to qb 130 aF (79), so the q/qb asymmetry of review P8
+    stays in the same proportion. Read energy with attempt 3 (`energy_nom`, tt, 2026-12-25):
+    2.517 pJ, precharge 263.0 fJ (-59.7), every other group within 1 fJ. pattern_nom at ss_cold
+    (2026-12-25, 23 wall minutes): 128 bits, word 16, access 2.759 ns, read 1.960 pJ.
+65. **A weak read timed inside the decoder does not track the cell.** Tried on a copy of
+    periph_check (decoder and one column, 2026-12-25): the wordline drivers fed from a rail with a
+    weak header for reads and a strong one while `wen` is high, and a chain of three to five
+    long-channel inverters on `wlen` that ends the read wordline early. At tt the best sizing
+    (header 0.30/0.13 um, three stages of L 0.40 um) held the split to 340 mV, and the column's
+    precharge took 5.1 fJ a read against 19.4 (-229 fJ for 16 columns) for +7 fJ in the decoder.
+    But the same sizing split 76 mV at ss_cold and 800 mV at ff_hot, and in low-voltage mode the
+    wordline peaked at 325 mV (tt, 0.7 V) and 202 mV (ss_cold, 0.665 V), with no split at all:
+    the header's current and the chain's delay do not scale with supply and corner as the cell's
+    read current does. Sizings that keep 234 to 344 mV at ss_cold saved only 94 to 168 fJ at tt
+    less 12 to 20 fJ in the decoder, and swung fully at ff_hot. Not taken. A weak read needs the
+    low-voltage mode to keep the full wordline (a registered MODE from the logic, which the
+    decoder does not receive) and its end timed by a replica of the cell's read path rather than
+    by gate delays.
