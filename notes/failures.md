@@ -679,8 +679,22 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     and to q grow faster than the vss share falls. The cost is coupling to the storage nodes:
     bl to q 114 aF a cell (66 before), br to qb 130 aF (79), so the q/qb asymmetry of review P8
     stays in the same proportion. Read energy with attempt 3 (`energy_nom`, tt, 2026-12-25):
-    2.517 pJ, precharge 263.0 fJ (-59.7), every other group within 1 fJ. pattern_nom at ss_cold
-    (2026-12-25, 23 wall minutes): 128 bits, word 16, access 2.759 ns, read 1.960 pJ.
+    2.517 pJ, precharge 263.0 fJ (-59.7), every other group within 1 fJ.
+    The other rows with attempt 3 and this spacing (`signoff sim signoff/mystram.toml BENCH
+    --corner C`, 2026-12-25, extracted array, routed logic):
+
+    | bench, corner | figures | wall minutes |
+    |---|---|---|
+    | pattern_nom, tt | 128 bits, word 16, wl_wrong 0, access 2.669 ns, read 2.504 pJ (2.611 before) | 26.2 |
+    | pattern_nom, ss_cold | 128 bits, word 16, wl_wrong 0, access 2.759 ns, read 1.960 pJ | 23.2 |
+    | pattern_lv_skew_a, sf_cold, VDDA 0.735 V | 64 of 64 bits, access 27.344 ns | 15.2 |
+    | pattern_lv_skew_b, sf_cold, VDDA 0.735 V | 64 of 64 bits, access 27.346 ns | 15.2 |
+    | periph_check, tt | precharge 19.4 fJ a read a column (6 fF wire), 16 sense amplifiers 0.268 pJ, sae to Q 0.246/0.273 ns | under 1 |
+
+    The array's configuration (`signoff run signoff/mystram_array.toml -j 1`): SIGNOFF PASS, drc,
+    lvs, pex, the tiling fault caught, array_standby_0v4 0.249 uA at ff_hot (0.010 to 0.249 over
+    the three corners). Fault `sa_inputs_crossed` on a patched copy: column_lv_nominal 0 of 4
+    bits at tt.
 65. **A weak read timed inside the decoder does not track the cell.** Tried on a copy of
     periph_check (decoder and one column, 2026-12-25): the wordline drivers fed from a rail with a
     weak header for reads and a strong one while `wen` is high, and a chain of three to five
@@ -695,3 +709,20 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     low-voltage mode to keep the full wordline (a registered MODE from the logic, which the
     decoder does not receive) and its end timed by a replica of the cell's read path rather than
     by gate delays.
+66. **wlen into the upper predecoder and a NOR latch in the sense amplifier: measured, not
+    landed.** Two smaller cuts, tried together on copies of the design with attempt 3 and the
+    bitline spacing of item 64. The decoder took `wlen` as the third input of the ra3:ra2
+    predecoder (NAND3, series NMOS 0.80 um) and a NOR2 per row (series PMOS 0.40 um), so that
+    only the selected predecoder line swings in an access, where the `wlen_n` line swung 15 fF of
+    gate in all 16 rows. The sense amplifier's SR latch became a NOR latch set and reset by s1 and
+    r1 directly (PMOS 0.20, NMOS 0.15 um), which drops the second pair of isolation inverters.
+    Block figures (periph_check on the copies, 2026-12-25): decoder 70.7 to 55.4 fJ a read at tt
+    (56.3 to 44.0 at ss_cold), WL rise from `wlen` 0.227 to 0.218 ns at tt and, in dec_check at
+    0.665 V, 3.85 to 4.16 ns at ss_cold, every code one-hot at tt and ss_cold in both modes; 16
+    sense amplifiers 0.269 to 0.242 pJ at tt, sae to Q 0.247/0.272 ns (read 0/1) to 0.312/0.195
+    at tt and 0.407/0.442 to 0.533/0.313 at ss_cold. By group (`energy_nom`, tt, 2026-12-25):
+    2.483 pJ against 2.517, decoder 71.0 fJ (-20.7), sense amplifiers 260.5 (-19.1), strobes
+    252.7 (+4.1, the NAND3 inputs on `wlen`), access 2.711 ns (2.657). Not landed: both change the
+    wordline and the read path, and the whole-macro rows at every corner (pattern_lv five times,
+    pattern_nom, the skewed, hold and wiring decks) did not fit in the time left after items 63
+    and 64.
