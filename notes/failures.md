@@ -690,6 +690,10 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     | pattern_lv_skew_a, sf_cold, VDDA 0.735 V | 64 of 64 bits, access 27.344 ns | 15.2 |
     | pattern_lv_skew_b, sf_cold, VDDA 0.735 V | 64 of 64 bits, access 27.346 ns | 15.2 |
     | periph_check, tt | precharge 19.4 fJ a read a column (6 fF wire), 16 sense amplifiers 0.268 pJ, sae to Q 0.246/0.273 ns | under 1 |
+    | hold_cycle, tt | 32 of 32 bits after the hold, 256 cells held, highest wordline 55.0 mV | 10.3 |
+    | hold_vdd_first, tt | 32 of 32 bits, 256 cells held, highest wordline 16.0 mV | 10.5 |
+    | wiring_nom, tt | 64 of 64 bits, wl_wrong 0 | 11.4 |
+    | standby, ff_hot, 0.4 V | 0.210 uA, 256 cells held, highest wordline 84.6 mV | about 3 |
 
     The array's configuration (`signoff run signoff/mystram_array.toml -j 1`): SIGNOFF PASS, drc,
     lvs, pex, the tiling fault caught, array_standby_0v4 0.249 uA at ff_hot (0.010 to 0.249 over
@@ -722,7 +726,9 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     sense amplifiers 0.269 to 0.242 pJ at tt, sae to Q 0.247/0.272 ns (read 0/1) to 0.312/0.195
     at tt and 0.407/0.442 to 0.533/0.313 at ss_cold. By group (`energy_nom`, tt, 2026-12-25):
     2.483 pJ against 2.517, decoder 71.0 fJ (-20.7), sense amplifiers 260.5 (-19.1), strobes
-    252.7 (+4.1, the NAND3 inputs on `wlen`), access 2.711 ns (2.657). Not landed: both change the
+    252.7 (+4.1, the NAND3 inputs on `wlen`), access 2.711 ns (2.657). The column with the NOR
+    latch read 4 of 4 in all 100 mismatch samples and at the five corners without mismatch
+    (smallest split at sae 678 mV, 2026-12-25). Not landed: both change the
     wordline and the read path, and the whole-macro rows at every corner (pattern_lv five times,
     pattern_nom, the skewed, hold and wiring decks) did not fit in the time left after items 63
     and 64.
