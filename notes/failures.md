@@ -692,6 +692,7 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     | periph_check, tt | precharge 19.4 fJ a read a column (6 fF wire), 16 sense amplifiers 0.268 pJ, sae to Q 0.246/0.273 ns | under 1 |
     | hold_cycle, tt | 32 of 32 bits after the hold, 256 cells held, highest wordline 55.0 mV | 10.3 |
     | hold_vdd_first, tt | 32 of 32 bits, 256 cells held, highest wordline 16.0 mV | 10.5 |
+    | hold_vdda_late, tt | 32 of 32 bits, 256 cells held, highest wordline 16.0 mV | 11.0 |
     | wiring_nom, tt | 64 of 64 bits, wl_wrong 0 | 11.4 |
     | standby, ff_hot, 0.4 V | 0.210 uA, 256 cells held, highest wordline 84.6 mV | about 3 |
 
