@@ -643,6 +643,132 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     about 0.01 tick after its driver's input and later than the CLK pin does. Fix: the capture of
     the logic (items 55 on).
 
+## Model repairs
+
+71. **The model's sigma was untested** (review Q2). A variance put in place of the sigma in
+    `Curve.from_lobes`, one sigma stepped in `steps()` while `lobes_from_gradients` still halves the
+    shift, and the NMOS `factuo` figure doubled in `model/kit.py` each passed every pytest case.
+    Cause: the cases checked the Gaussian algebra and the lobe extraction but no figure that runs
+    from the PDK's mismatch to a fitted sigma. Fix: known-answer cases for the fitted sigma (12.8 and
+    9.0 mV given, 12.8 and 9.0 mV read back at 0.665 V; a sigma growing with supply), for the steps
+    (two sigmas of each parameter) and for the whole chain on a linear cell (sqrt(sum (dL/dp)^2
+    sigma_p^2) for the cell's five devices), and the PDK's figures typed in with their title and
+    section. Each mutant run once on a scratch copy (`pytest tests/test_model.py`, 2026-12-25):
+    variance for sigma 5 of 51 cases failed, one sigma stepped 2 failed, NMOS `factuo` doubled 3
+    failed, and the lobe sigma taken as the variance (no square root in `Lobes.sigma`) 10 failed.
+72. **The model dropped the supplies where the cell fails, without limit** (review Q3). Item 48's
+    fix left every supply with no butterfly or no write out of the fit, so a half stuck at mid-rail
+    could give a wide margin. Fix: such a supply is a failed supply, with margin 0 and P_fail 1;
+    a fit covers only runs of four or more supplies with no failure among them; a printed supply
+    that no fit reaches scores 0 and P_fail 1; input that is not a triangle, outputs off the rails,
+    an output that rises from the input's low end to its high end, or a deck in which no write
+    sweep holds q = 1 fail the run; supplies with lobes that no fit uses are printed as
+    `supplies_dropped` and held to 0 by row `model_supplies_dropped`. On the clean cell
+    (`signoff sim signoff/mystram.toml model --corner C`, every corner, 2026-12-25, model) the
+    figures are unchanged and `supplies_dropped` is 0; at sf_cold the write fails at 0.3 and 0.4 V
+    and is fitted from 0.5 V. The planted `nf_gate` on a patched copy (same command, 2026-12-25):
+    `model_read_snm_0v665` 38.14 mV at ff_hot (no supply dropped) and 32.63 mV at fs_hot (the hold
+    fails from 0.6 V, so 0.3 to 0.5 V are dropped and the hold prints 0 at 0.4 and 0.3 V), both
+    under the 45 mV limit, with the run ending in figures.
+73. **The first swap check failed the run on a real cell** (model, sf_cold, the clean cell). It
+    required each write sweep to start with q = 1 while br is at 0 V; with AX's threshold two sigmas
+    up at 0.3 V the cell stays at q = 0 there (V(q) - V(qb) = -281.7 mV), which is the cell's
+    failure and looks exactly like swapped columns in one file. On the `nf_gate` copy at fs_hot a
+    cell lost q = 1 while br rose at 0.3 V. Fix: a swap is told by the whole deck (one `wrdata`
+    line writes every file), and a run that has lost q = 1 when bl starts to fall fails its supply.
+    Before this repair such a sweep was passed whole to the trip search, which would have taken
+    the flip during br's rise as a clean write at bl = the supply.
+74. **The SNM extractor's answer on a butterfly with a third stable point depends on the
+    sampling** (model's read half with `nf_gate`, fs_hot, 1.2 V, nominal). Its low output stays at
+    0.39 to 0.77 V, and the curves cross five times. The whole file (1,015 rows) gives two lobes of
+    31.8 mV; every 2nd, 4th, 8th or 16th row gives "curves part on the wrong side of their
+    crossing", as did a shifted run of the same supply. So a supply where the cell has a mid-rail
+    state can be fitted with small positive lobes instead of failing. Not repaired: the extractor
+    (`mystram/snm.py`) would need to count the crossings and refuse more than three. The model's
+    case `test_a_third_stable_state_fails_its_supply` uses every 4th row.
+
+## Logic and clock for the read energy
+
+55. **The start gate and the load latches reopened when CLK fell before `busy` rose** (review Q1,
+    item 53, `signoff/pending` row `ctrl_start_gate_hold`). `clk_idle` was CLK OR `busy`, and
+    `busy` comes from the count, one flop and two gates after the start gate: at 35 % duty CLK
+    falls first, so the gate sampled CS again and the latches took inputs that had changed
+    0.2 tick after the edge. Fix: `clk_idle` is CLK OR `run`, where `run` is the start gate's own
+    output AND `arm` from the tick-0 edge and `j[3]` from tick 3, and `arm` is cleared by `j[3]`,
+    so CLK falling in tick 7 ends the access as before. `ldw_en` is two gates of eight latches
+    with no clock tree (`CTS_ARGS` names a single-sink net, which CTS skips). logic_tb: 416
+    accesses, 17,178 checks, `failures = 0`, `x_outputs = 0` (`make logic-tb`, 2026-12-25). On the
+    routed logic with nor2b/nor2 enables on `clk_idle` (`signoff sim signoff/mystram.toml
+    ctrl_timing_nom --corner ss_cold`, and `ctrl_timing_lv`, 2026-12-25): strobe errors and
+    glitches 0 in both modes, but 48 wrong values in each (item 57).
+56. **The first `arm`, two cross-coupled gates, stopped ngspice's operating point**
+    (`ctrl_timing_nom` at ss_cold, 2026-12-25): 'timestep too small' at the initial point with
+    every node NaN, though the pair's output is fixed while RSTN is low; `ctrl_check` at tt and
+    ss_cold had run through on the same netlist. The same deck by hand converged with the old
+    logic and with the pair's loop cut. Fix: `arm` is a kit latch (`sg13g2_dllrq_1`, open while
+    `gclk` is low, reset by `j[3]` or RSTN).
+57. **The load latches closed too late for a 0.2-tick hold** (`ctrl_timing_nom`, ss_cold, 1.08 V,
+    48 wrong values, 2026-12-25). At 0.5 ns after the edge the address pins had changed while
+    `ld_en` was still high: the enable closed through the macro's CLK buffer, the `u_ckidle` or2
+    and the nor2b. Fix tried first: nor3 enables of CLK, `run` and CS, which close one gate after
+    the buffer: nominal mode met every row at ss_cold, but in low-voltage mode the heavier `run`
+    lost the start gate's race (3 strobe errors, 8 glitches, 40 values). With `clk_idle` in place
+    of `run` the start gate's own hold was lost in both modes (3, 8 and 8). Fix kept: the nor3
+    enables take a copy of `run` (`u_runld`), so `run` drives `u_ckidle` alone: nominal mode met at
+    ss_cold (0, 0, 0; set-up 0.390 tick, hold 0.188 tick at the pins) and at ff_hot (0, 0, 0;
+    0.392 and 0.187 tick), low-voltage mode at ff_hot (0, 0, 0; 0.394 and 0.187 tick). Not
+    fixed: low-voltage mode at ss_cold, 0.665 V, 3 strobe errors, 8 glitches and 24 wrong values
+    (`ctrl_timing_lv`). CLK
+    now reaches eight cell inputs behind the macro's `sg13g2_buf_1`, and at 0.665 V the closing
+    of the start gate and of the latches from the CLK pin takes about the 0.2 tick of hold
+    (5 ns); with five inputs (nor2b and nor2 enables on `clk_idle`) the start gate met it and the
+    latches did not.
+58. **At 35 % duty the clock-gating check of `jck[1]` failed by 0.190 ns** (`flow/run.sh`, slow
+    corner, 2026-12-25), and the resizer put two `sg13g2_buf_1` on `j[0]`. STA gave `j[0]` the
+    clock through `gclk` (0.59 ns after the edge) at both of its ticks, so `keep[1]` arrived
+    after CLK fell. At tick 0, the only tick clocked through `gclk`, `j[0]` only rises, which
+    enables `jck[1]` (a late arrival only shortens its low phase) and leaves `s3_n` high. Fix: the
+    `gclk` arc of `u_jg0s` is cut for timing, so `j[0]` is timed from its tick-4 clock: gating
+    setup slack 0.056 ns at the slow corner, 0.519 ns at the fast one, the two buffers gone. The
+    hold buffer on `j[3]` to `j[0].D` guarded a path that is never clocked (`jck[0]` has no
+    rising edge at ticks 3 and 7); a hold exception replaces it, hold slack 0.242 and 0.108 ns
+    (`make ctrl`, 2026-12-25).
+59. **A die sized to the logic did not shorten its wires by itself.** With a power grid of its own
+    (`flow/pdn.tcl`: Metal1 rails, Metal4 straps at 15.12 um) the die went from 108.5 um (the
+    platform's TopMetal ring and 75.6 um straps, item 36) to 51.6 um at 55 % utilisation and
+    45.9 um at 70 %, but the net capacitance went from 364 to 416 and 370 fF, and `clk` from 7.1 to
+    8.2 and 12.9 fF: the placer packs the cells at its density target in either die, and the pins
+    on the die's edges spread the clock gates. Fix: the cells on `clk` fixed in the first row
+    beside the CLK pin (`flow/clock_gates.tcl`): `clk` 3.7 fF with five of them, 5.9 fF with
+    eight. `ctrl_check` at tt (2026-12-25, the logic alone before item 57; e_ctrl_read_pj and the
+    CLK driver's e_clkpin_read_pj): 1.633 + 0.247 pJ on the old die, 1.659 + 0.261 pJ on the
+    51.6 um die, 1.666 + 0.205 pJ with the gates fixed on the 45.9 um die, 9 fJ less in all: the
+    shorter `clk` is offset by longer count nets.
+60. **Attempt 1 on the logic and clock together left the read energy where it was** (`signoff sim
+    signoff/mystram.toml energy_nom --corner tt`, 2026-12-25, extracted array; items 55, 58 and 59
+    with the gate-pair `arm` and nor2b enables): 2.6223 pJ against 2.625 pJ. By group, fJ a read,
+    against item 52: count 857 (803), start 239 (129), load latches 199 (208), strobes 269 (282),
+    cells the flow added 0.3 (81), CLK buffer 351 (414), decoder 91 (92), precharge 326 (330),
+    sense amplifiers 289 (284), write drivers 0.01, VDDA 1.4. The CLK buffer and the flow's cells
+    gave 144 fJ, and the start hold and the count's longer nets took 164 back.
+    Attempt 2, the committed logic (items 56 to 58, nor3 enables on CLK, `u_runld`), same bench
+    and day: 2.8684 pJ, 0.246 pJ more. By group: count 838, start 311, load latches 206, strobes
+    259, cells the flow added 55 (a placement buffer on `j[3]`), CLK buffer 480, decoder 91,
+    precharge 344, sense amplifiers 283, write drivers 0.01, VDDA 0.7. The three nor3 enables put
+    CLK on eight cell inputs instead of five, which the CLK buffer (+129 fJ against attempt 1) and
+    the enables themselves (start +72) pay on every tick. Not fixed: the input hold at 0.2 tick
+    costs this clock load with these cells, and read_energy_nom stays missed.
+61. **The top-level wire estimates could not go in alone.** `benches/gen_benches.py` copies the
+    top level of `spice/mystram.spice` into every macro deck, so new loads there leave eleven
+    generated decks stale (`make benches`) and a test that expects 8.1 fF on nine nets fails. The
+    estimates (strobes at 1 um spacing, 92 + 2 x 39.5 = 171 aF/um, 15.0 fF; `wd[i]` as a bus at
+    0.24 um, 190 aF/um, 0.52 to 16.17 fF; `clki` and `wlen` 1.8 fF; `ra` 3.8 fF) wait for the
+    generator to be rerun with them.
+    Measured on a copy of the committed logic with the estimates in and the decks regenerated
+    (`energy_nom`, tt, 2026-12-25): 2.7951 pJ against 2.8684, 80 bits right; CLK buffer 406 fJ
+    (480, `clki` 1.8 fF instead of 8.1), strobes 273 (259, `pre_n` and `sae` 15.0 fF instead of
+    8.1), the other groups within 10 fJ.
+
 ## The array side of the read energy
 
 63. **The lighter precharge and sense amplifier came back without the step trap.** The second
