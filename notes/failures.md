@@ -857,7 +857,8 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     latch read 4 of 4 in all 100 mismatch samples and at the five corners without mismatch
     (smallest split at sae 678 mV, 2026-12-25). Whole macro on the copy, ss_cold: pattern_nom 128
     bits, word 16, access 2.843 ns (2.759), read 1.932 pJ (1.960); pattern_lv 128 bits,
-    wl_wrong 0, access 31.363 ns (30.166), read 0.703 pJ (0.715), 27 wall minutes. Not landed: both change the
-    wordline and the read path, and the other whole-macro rows (pattern_lv at four more corners,
+    wl_wrong 0, access 31.363 ns (30.166), read 0.703 pJ (0.715), 27 wall minutes. Not landed:
+    both change the wordline and the read path, and the other whole-macro rows (pattern_lv at four
+    more corners,
     pattern_nom at tt and ff_hot, the skewed, hold and wiring decks) did not fit in the time left
     after items 63 and 64.
