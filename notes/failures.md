@@ -859,6 +859,5 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     bits, word 16, access 2.843 ns (2.759), read 1.932 pJ (1.960); pattern_lv 128 bits,
     wl_wrong 0, access 31.363 ns (30.166), read 0.703 pJ (0.715), 27 wall minutes. Not landed:
     both change the wordline and the read path, and the other whole-macro rows (pattern_lv at four
-    more corners,
-    pattern_nom at tt and ff_hot, the skewed, hold and wiring decks) did not fit in the time left
-    after items 63 and 64.
+    more corners, pattern_nom at tt and ff_hot, the skewed, hold and wiring decks) did not fit in
+    the time left after items 63 and 64.
