@@ -5,13 +5,15 @@
     python3 benches/gen_ctrl_timing.py --check  # fail if a committed deck differs from what this writes
 
 Each deck runs the routed logic alone (the macro's CLK input buffer in front of it, the macro's
-loads on its outputs) through a write and a read at 35 % CLK duty, then a write and a read at 65 %,
-back to back. Every sampled input (CS, WE, A, D, MODE, SDN, SDL) holds its value exactly from the
-set-up time before the sampling edge to the hold time after it, and carries another value at every
-other time: CS is low, the others are complemented, and the other mode's code gives another strobe
-tick. The other values change again half an access before the next window, so every pin changes
-at both ends of its window and once more in the middle of an access. A capture that opens before the set-up time or stays open past the hold time takes the
-wrong address, data or code, which the strobe ticks and the sampled ra and wd show.
+loads on its outputs) through two writes and a read at 35 % CLK duty, then two writes and a read
+at 65 %, all back to back. Every sampled input (CS, WE, A, D, MODE, SDN, SDL) holds its value
+exactly from the set-up time before the sampling edge to the hold time after it, and carries
+another value at every other time: CS is low, the others are complemented, and the other mode's
+code gives another strobe tick. The other values change again half an access before the next
+window, so every pin changes at both ends of its window and once more in the middle of an access.
+A capture that opens before the set-up time, stays open past the hold time or does not open again
+for the next access takes the wrong address, data or code, which the strobe ticks and the sampled
+ra and wd show.
 """
 import argparse
 import pathlib
@@ -27,9 +29,12 @@ DUTY = (0.35, 0.65)      # CLK high share of a tick, one write and one read at e
 RESET_TICKS = 4
 N_BITS = 16
 
-# (kind, address, data word, code); a write ends at tick 5 whatever the code
-ACCESSES = [("w", 0b0101, 0x5A3C, 1), ("r", 0b1010, 0x0000, 1),
-            ("w", 0b0011, 0x96E1, 2), ("r", 0b1100, 0x0000, 2)]
+# (kind, address, data word, code); a write ends at tick 5 whatever the code. At each duty two
+# writes back to back, the second with every data bit flipped, then a read: the latches must
+# open again in the tick-7 low phase of the access before
+ACCESSES = [("w", 0b0101, 0x5A3C, 1), ("w", 0b0110, 0xA5C3, 1), ("r", 0b1010, 0x0000, 1),
+            ("w", 0b0011, 0x96E1, 2), ("w", 0b1001, 0x691E, 2), ("r", 0b1100, 0x0000, 2)]
+SECOND_DUTY = 3          # first access at DUTY[1]
 
 MODES = {
     "nom": dict(title="ctrl_timing_nom: input set-up and hold of the logic, nominal mode, 35 and 65 % CLK duty",
@@ -98,8 +103,8 @@ def input_steps(mode, tick):
 
 
 def clock_steps(tick, n_edges):
-    """CLK as steps: high for DUTY[0] of a tick before the third access, DUTY[1] from it on."""
-    switch = access_edges()[2]
+    """CLK as steps: high for DUTY[0] of a tick before access SECOND_DUTY, DUTY[1] from it on."""
+    switch = access_edges()[SECOND_DUTY]
     steps = [(0.0, 0)]
     for k in range(n_edges):
         duty = DUTY[0] if k < switch else DUTY[1]

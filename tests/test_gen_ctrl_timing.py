@@ -67,15 +67,20 @@ def test_outside_the_window_every_input_would_give_another_access(mode):
 def test_expected_edges_of_a_write_and_a_read():
     ex = gen.expected_edges()
     k = gen.access_edges()
-    assert ex["wen", "rise"] == [k[0] + 1, k[2] + 1] and ex["wen", "fall"] == [k[0] + 5, k[2] + 5]
-    assert ex["sae", "rise"] == [k[1] + 3, k[3] + 4] and ex["sae", "fall"] == [k[1] + 7, k[3] + 7]
-    assert ex["wlen", "fall"] == [k[0] + 5, k[1] + 3, k[2] + 5, k[3] + 4]
+    assert [a[0] for a in gen.ACCESSES] == ["w", "w", "r", "w", "w", "r"]
+    assert ex["wen", "rise"] == [k[i] + 1 for i in (0, 1, 3, 4)]
+    assert ex["wen", "fall"] == [k[i] + 5 for i in (0, 1, 3, 4)]
+    assert ex["sae", "rise"] == [k[2] + 3, k[5] + 4] and ex["sae", "fall"] == [k[2] + 7, k[5] + 7]
+    assert ex["wlen", "fall"] == [k[0] + 5, k[1] + 5, k[2] + 3, k[3] + 5, k[4] + 5, k[5] + 4]
     assert ex["pre_n", "rise"] == k and ex["pre_n", "fall"] == [x + 7 for x in k]
+    # back to back, and the second write of each pair flips every data bit
+    assert all(b - a == 8 for a, b in zip(k, k[1:]))
+    assert gen.ACCESSES[0][2] ^ gen.ACCESSES[1][2] == 0xFFFF and gen.ACCESSES[3][2] ^ gen.ACCESSES[4][2] == 0xFFFF
 
 
 def test_clock_duty_is_35_then_65_percent():
     steps = gen.clock_steps(TICK, 40)
-    k3 = gen.access_edges()[2]
+    k3 = gen.access_edges()[gen.SECOND_DUTY]
     highs = [(steps[i][0], steps[i + 1][0]) for i in range(1, len(steps) - 1, 2)]
     assert highs[0][1] - highs[0][0] == pytest.approx(0.35 * TICK)
     assert highs[k3 - 1][1] - highs[k3 - 1][0] == pytest.approx(0.35 * TICK)
