@@ -219,7 +219,8 @@ README).
      - open: with the loads the read takes 2.32 pJ against 2.18 (``pattern_nom``, tt, extracted,
        2026-12-24: 128 bits, word 16, access 2.68 ns), so ``read_energy_nom`` misses by more
        (notes/failures.md item 45); with the routed logic as well, 2.61 pJ in the CI run of commit
-       277f64a (README); the hold decks needed a smaller step (item 43)
+       277f64a (README); the hold decks needed a smaller step (item 43). The estimates now come
+       from the floorplan with their spacing (E3, item 61)
    * - P6
      - The wordline is unstrapped poly (about 4.7 kOhm over 87.8 um) and no netlist carries its
        resistance; the far column's wordline lags the near one by 60 to 70 ps at 0.7 V
@@ -246,7 +247,8 @@ README).
      - low
      - Choose the bitline spacing for energy, speed and coupling, and record the choice
      - extracted bitline capacitance, ``read_energy_nom``
-     - open: comes with the next layout work
+     - closed: the bitline runs 0.60 um from the vss line on a Metal1 jog, 5.58 fF against 8.10
+       (extracted; drc and lvs clean), -60 fJ of precharge a read (item 64)
    * - P10
      - Diffusion steps 0.07 um from the gates of NF, PL and NL2's drain
      - low
@@ -279,9 +281,12 @@ README).
        every sampled input valid exactly from 0.4 tick before to 0.2 tick after its edge, 35 and
        65 % duty in one deck, rows ``ctrl_timing_nom_*`` and ``ctrl_timing_lv_*`` at ss_cold and
        ff_hot
-     - open: the decks and rows are built; on the logic of commit ac9eef0 they fail at ss_cold
-       (nominal 22 strobe errors, 44 glitches, 60 wrong values; low voltage 80 wrong values) and
-       pass at ff_hot (notes/failures.md item 53); the capture change is in the logic's repair
+     - closed: on the logic of commit ac9eef0 the decks failed at ss_cold (nominal 22 strobe
+       errors, 44 glitches, 60 wrong values; low voltage 80 wrong values; item 53). The logic now
+       holds the start gate and the load latches shut from the tick-0 edge through the gate's own
+       output, closes the latches from CLK through ``sg13g2_nor3_2`` enables and splits
+       ``ldw_en`` by hand (items 55 to 57 and 62); every ``ctrl_timing_*`` row is met at ss_cold
+       and ff_hot, with two writes back to back before each read (README, CI run)
    * - Q2
      - The model's sigma is untested: a variance in place of the sigma in ``Curve.from_lobes``,
        one sigma stepped in ``steps()`` while the code still halves it, and the NMOS ``factuo``
@@ -292,7 +297,7 @@ README).
        mismatch to a lobe sigma and for the PDK's typed-in figures; the model's mean - 3 sigma
        held against the transistors' 40 seeds at each corner
      - pytest ``tests/test_model.py``: the three mutants fail 5, 2 and 3 cases (notes/failures.md
-       item 71); rows ``model_read_snm_3s_*`` and ``read_snm_0v665_*`` with goals
+       item 67); rows ``model_read_snm_3s_*`` and ``read_snm_0v665_*`` with goals
        ``model_read_snm_3s_error_pct_*`` (at most 10 %), every corner at its own temperature
      - closed: 2.9 to 4.0 % at the five corners (``signoff sim`` of ``model`` and of
        ``read_snm`` with 40 seeds, 2026-12-25, ``doc/model.md``)
@@ -309,7 +314,7 @@ README).
        ``nf_gate`` on ``model_read_snm_0v665``
      - closed: ``supplies_dropped`` 0 at every corner on the clean cell; ``nf_gate`` gives
        38.14 mV at ff_hot and 32.63 mV at fs_hot, with figures (``signoff sim`` on a patched
-       copy, 2026-12-25; notes/failures.md items 72 to 74)
+       copy, 2026-12-25; notes/failures.md items 68 to 70)
    * - Q4
      - The set-up evidence rests on a netlist that no longer exists: ``ctrl_setup`` on the
        routed netlist stops with "no such vector as v(xctrl.ld_q4)"; the README's set-up
@@ -318,7 +323,7 @@ README).
      - Probe only ports or names that survive the flow; rerun on the routed netlist; set-up and
        hold rows
      - the rows of Q1 (``ctrl_setup`` removed with the duty decks)
-     - open: as Q1
+     - closed: as Q1; the decks probe only ports
    * - Q5
      - The pending tool row ``signoff_sim_corners`` is not true: ``signoff sim
        signoff/mystram.toml column_lv --corner tt,ss_cold --samples 0`` runs both corners
@@ -336,8 +341,9 @@ README).
        stays unmet with its best figure if they do not reach it
      - bench ``energy_nom`` (each block group on its own supply source, rows ``energy_nom_bits``
        and ``energy_nom_read`` at tt); the attempts in notes/failures.md
-     - open: ``energy_nom`` gives 2,625 fJ at tt before the attempts (notes/failures.md item 52);
-       ``read_energy_nom`` stays pending
+     - open: ``energy_nom`` gives 2,625 fJ at tt before the attempts (item 52); the logic and
+       clock 2,622 to 2,868 fJ (item 60), the array side 2,517 fJ (item 64), all together with
+       the wire estimates 2,798 fJ (item 54); ``read_energy_nom`` stays pending with its attempts
    * - E2
      - The start-gate repair alone leaves the latches open after CLK falls: ``busy`` takes
        0.94 to 0.99 ns at the slow corner against CLK's fall at 0.875 ns at 35 % duty, and the
@@ -348,7 +354,8 @@ README).
        delay
      - the capture change in ``rtl/mystram_ctrl.sv``; the flow's clock at 35 % duty and its
        0.2-tick minimum input delay (``flow/constraint.sdc``), rows ``flow_*``; the rows of Q1
-     - open: comes with the logic's repair
+     - closed: the capture as in Q1; the flow times a 35 % CLK waveform with input delays of
+       0.2 to 0.6 tick, and its clock-gating checks have rows (``flow_gating_*``)
    * - E3
      - The wire estimates use an isolated line (92 aF/um); with a neighbour 0.24 um away the
        drawn bitline shows about 190 aF/um, so an 88 um strobe in a dense channel carries 25 to
@@ -356,7 +363,9 @@ README).
      - medium
      - Each estimate states its spacing; the strobes get wide spacing or their real figure
      - the wire estimates with their spacing in ``spice/mystram.spice``; ``energy_nom``
-     - open: comes with the floorplan's wire estimates
+     - closed: ``pre_n``, ``sae`` and ``wen`` 15.0 fF each at 1 um spacing (171 aF/um over
+       88 um), ``wd[i]`` 0.52 to 16.17 fF as a bus at 0.24 um (190 aF/um), ``clki`` and ``wlen``
+       1.8 fF isolated, ``ra`` 3.8 fF as a bus (item 61)
    * - E4
      - The simulation budget has no room on the slowest host: about 16 CPU-minutes are left,
        and 20 set-up and hold runs of the logic would take 30 to 70
@@ -366,7 +375,9 @@ README).
      - CI's count of whole-macro runs (17 before this phase) and of logic-only decks
        (``ctrl_timing_nom`` and ``ctrl_timing_lv`` at ss_cold and ff_hot, in place of the two
        duty decks)
-     - open: the count is that of the final CI run
+     - closed: the CI run holds 17 whole-macro runs, as before (ten pattern, two skewed, three
+       hold, wiring, standby), and the short ``energy_nom``; four logic-only decks replace the
+       two duty decks (README, "Cost of the sign-off")
    * - small (Q)
      - ``flow_setup_*`` read 0.000 ns through latch time borrowing, and the real margin (a
        0.164 ns clock-gating check at the slow corner) has no row; the supply plot puts five
@@ -381,7 +392,8 @@ README).
        error; the flow's rows and the README's figures go with the logic's repair and the final
        CI run
      - pytest ``tests/test_plots.py`` (the sweep's data reading); ``make sweep``; the datasheet
-     - open: the flow's clock-gating margin and the README's CPU figures
+     - closed: rows ``flow_gating_*`` on the clock-gating slack at both corners; the README's
+       CPU figures from the final CI run and the host that measured 312 CPU-minutes
    * - small (E)
      - Without a clock tree ``ldw_en`` drives 16 latches, over the fanout limit of 8; the clock
        wire within the corner is up to 1.8 fF, not 1; MODE, SDN and SDL reach the latches through
@@ -390,5 +402,5 @@ README).
      - Split the enable by hand; take the clock wire's real figure; MODE, SDN and SDL in the
        set-up and hold decks
      - ``flow_violations``; ``energy_nom``; rows ``ctrl_timing_*``
-     - open: MODE, SDN and SDL are in the set-up and hold decks (commit cc71a61); the enable's
-       split and the clock wire come with the logic's repair
+     - closed: MODE, SDN and SDL are in the set-up and hold decks (commit cc71a61); ``ldw_en`` in
+       two gates of eight latches; ``clki`` 1.8 fF

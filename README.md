@@ -14,7 +14,8 @@ LVS-matched 16 x 16 array simulated as its extracted netlist, the control logic 
 by the kit's stock OpenROAD flow and simulated as its routed netlist with extracted wire
 capacitance, the statistical margin model of the bitcell (`model/`), the logic's Icarus testbench
 (`tb/`) and the datasheet (`doc/datasheet.md`). The design reviews' cases (DR1 to DR7, S1, S2, R1
-to R9, P1 to P10) are in `doc/design_review.rst`; what is not met stands in `signoff/pending`.
+to R9, P1 to P10, Q1 to Q5, E1 to E4) are in `doc/design_review.rst`; what is not met stands in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -133,21 +134,14 @@ Other figures:
   anywhere in their mode's range, independently: the write trip and read SNM hold at the worst
   skew of each mode (rows `write_trip_skew_*`, `read_snm_skew_*`, 40 seeds, every corner at -20 and
   85 C, schematic). Hold: VDD at 0 V, VDDA at 0.4 V or more, every input at 0 V.
-- **Set-up.** CS, WE, A and D change at least 0.4 tick before the CLK edge that samples them (1 ns
-  in nominal mode, 10 ns in low-voltage mode): what the pattern benches apply at every corner. The
-  logic alone misses the first write after reset below about 0.2 tick at ss_cold, 1.08 V (0.15 tick
-  missed, 0.2 and 0.25 taken), and below 0.4 tick at ss_cold, 0.665 V (0.2 tick missed, 0.4 taken)
-  (`signoff sim signoff/mystram.toml ctrl_setup --corner ss_cold --at su=... --at duty=0.5`, with
-  `--at vdd=0.665` for low voltage; schematic).
-- **Hold.** The inputs stay for 0.6 tick after the sampling edge in every bench, the logic's
-  own benches included (1.5 ns nominal, 15 ns low voltage). It is needed: at ss_cold, 1.08 V and
-  35 % duty the start gate samples CS again until the logic's busy signal has risen, about 1.2 ns
-  after the edge, and a CS that fell at 0.5 tick ended the access early (notes/failures.md, item
-  44).
-- **CLK duty cycle.** 35 % to 65 % high: rows `ctrl_duty_lo_*` and `ctrl_duty_hi_*` run the whole
-  `ctrl_check` sequence at both limits at ss_cold, 1.08 V (schematic). The one-write bench takes the
-  write at 20, 30 and 70 % and misses it at 80 % (ss_cold, 1.08 V, 0.4 tick of set-up): with CLK
-  high for most of the tick, the low phase in which the input latches open is too short.
+- **Set-up and hold.** CS, WE, A, D, MODE, SDN and SDL must be valid from 0.4 tick before the
+  CLK edge that samples them (1 ns in nominal mode, 10 ns in low-voltage mode) to 0.2 tick after
+  it (0.5 ns, 5 ns). The set-up and hold decks of the routed logic, `ctrl_timing_nom` and
+  `ctrl_timing_lv`, give each input its value only inside that window and another value at every
+  other time, at 35 and 65 % CLK duty, at ss_cold and ff_hot (rows `ctrl_timing_*`, results
+  above). The macro's pattern decks change the inputs 0.4 tick before each edge and hold them until
+  the next access's change.
+- **CLK duty cycle.** 35 % to 65 % high, in both modes (the same decks).
 - **Hold exit.** VDDA may come back from 0.4 V together with VDD, after it, or after RSTN is
   released, before the first access (rows `hold_cycle_*`, `hold_vdd_first_*`,
   `hold_vdda_late_*`, tt, extracted).
@@ -160,8 +154,10 @@ Other figures:
 neighbours mirrored, with tie rows at the top and bottom edges (`make layout`; no GDS is committed).
 The cell is 5.49 x 1.78 um = 9.77 um2 (target 12 um2); the array with its edge rows 87.84 x 31.48 um.
 Extracted by `signoff extract signoff/mystram_array.toml mystram_array` (wire capacitance only, the
-devices' junctions and gates stay in their models): one bitline 8.1 fF against the 6 fF estimate
-of the first phase, one wordline 9.4 fF against 8 fF. `signoff run signoff/mystram_array.toml`
+devices' junctions and gates stay in their models): one bitline 5.58 fF, one wordline 9.4 fF. Each
+bitline leaves its contact on a Metal1 jog and runs 0.60 um from the vss line beside it, a
+spacing chosen for energy: at the first drawn spacing of 0.24 um the bitline was 8.10 fF, three
+quarters of it to that line (notes/failures.md item 64). `signoff run signoff/mystram_array.toml`
 (in CI): drc 0, lvs match, pex, and the array alone in hold at 0.4 V, 85 C, every cell keeping its
 state: 0.040 uA at tt, 0.010 uA at ss_cold, 0.249 uA at ff_hot (limit 1 uA, extracted).
 
@@ -250,18 +246,23 @@ On a fresh machine two commands do all set-up:
 
 While designing, one bench at one corner: `signoff sim signoff/mystram.toml BENCH --corner tt`.
 `python3 benches/gen_benches.py` rewrites the generated macro benches (`pattern_lv`,
-`pattern_lv_skew_a`, `pattern_lv_skew_b`, `pattern_nom`, `pattern_nom_blocks`, `wiring_nom`,
+`pattern_lv_skew_a`, `pattern_lv_skew_b`, `pattern_nom`, `energy_nom`, `energy_lv`, `wiring_nom`,
 `standby`, `hold_cycle`, `hold_vdd_first`, `hold_vdda_late`);
-`make benches` fails if a committed one differs from what it writes. Outside CI, `make pfail`
-draws the model's P_fail against supply and `make plots` the datasheet's other curves.
+`python3 benches/gen_ctrl_timing.py` rewrites the set-up and hold decks `ctrl_timing_nom` and
+`ctrl_timing_lv`. `make benches` fails if a committed deck differs from what its generator writes.
+Outside CI, `make pfail` draws the model's P_fail against supply, `make sweep` the read access and
+energy against supply at tt (`energy_nom`), and `make plots` the datasheet's margin plots.
 
 ## Files
 
 - `spice/`: the blocks, one file each, sizes with their reasons beside the devices.
 - `rtl/mystram_ctrl.sv`, `tb/`, `flow/`, `scripts/v2spice.py`, `scripts/flow_report.py`: the
   logic, its Icarus testbench, its OpenROAD flow and its routed netlist to SPICE (`doc/logic.md`).
+  `scripts/ctrl_energy.py` writes the routed netlist's twin with one supply pin per energy group
+  (`flow/energy_groups.tsv`), for `energy_nom`.
 - `model/`: the bitcell's statistical margin model, bench `model` (`doc/model.md`).
-- `benches/`: plain ngspice decks named by the lock's rows; `gen_benches.py` writes the macro decks.
+- `benches/`: plain ngspice decks named by the lock's rows; `gen_benches.py` writes the macro decks
+  and `gen_ctrl_timing.py` the set-up and hold decks of the logic.
 - `mystram/snm.py`: the SNM extractor (largest square per lobe, E. Seevinck, F. List, J. Lohstroh,
   "Static noise margin analysis of MOS SRAM cells", IEEE JSSC, 1987), tested in `tests/`.
 - `scripts/gmid.py`: gm/ID and current-density tables from ngspice sweeps, for first-cut sizing.
@@ -270,8 +271,8 @@ draws the model's P_fail against supply and `make plots` the datasheet's other c
   `layout/plot_layout.py` draws the two pictures in `doc/` (`make layout-png`).
 - `doc/datasheet.md`: the user's datasheet; `doc/plots.py` and `scripts/plot_pfail.py` draw its
   plots.
-- `doc/design_review.rst`: the one review table (DR1 to DR7, S1, S2, R1 to R9, P1 to P10) with the test or run
-  that covers each case; `notes/failures.md`: design failures with cause and fix;
+- `doc/design_review.rst`: the one review table (DR1 to DR7, S1, S2, R1 to R9, P1 to P10, Q1 to Q5,
+  E1 to E4) with the test or run that covers each case; `notes/failures.md`: design failures with cause and fix;
   `notes/corners.md`: the crossings of corners (`make crossings`, outside CI).
 - `tests/faults/`: the planted faults, each a patch that says in its first lines that it is a
   deliberate test bug.

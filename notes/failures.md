@@ -643,49 +643,22 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     about 0.01 tick after its driver's input and later than the CLK pin does. Fix: the capture of
     the logic (items 55 on).
 
-## Model repairs
-
-71. **The model's sigma was untested** (review Q2). A variance put in place of the sigma in
-    `Curve.from_lobes`, one sigma stepped in `steps()` while `lobes_from_gradients` still halves the
-    shift, and the NMOS `factuo` figure doubled in `model/kit.py` each passed every pytest case.
-    Cause: the cases checked the Gaussian algebra and the lobe extraction but no figure that runs
-    from the PDK's mismatch to a fitted sigma. Fix: known-answer cases for the fitted sigma (12.8 and
-    9.0 mV given, 12.8 and 9.0 mV read back at 0.665 V; a sigma growing with supply), for the steps
-    (two sigmas of each parameter) and for the whole chain on a linear cell (sqrt(sum (dL/dp)^2
-    sigma_p^2) for the cell's five devices), and the PDK's figures typed in with their title and
-    section. Each mutant run once on a scratch copy (`pytest tests/test_model.py`, 2026-12-25):
-    variance for sigma 5 of 51 cases failed, one sigma stepped 2 failed, NMOS `factuo` doubled 3
-    failed, and the lobe sigma taken as the variance (no square root in `Lobes.sigma`) 10 failed.
-72. **The model dropped the supplies where the cell fails, without limit** (review Q3). Item 48's
-    fix left every supply with no butterfly or no write out of the fit, so a half stuck at mid-rail
-    could give a wide margin. Fix: such a supply is a failed supply, with margin 0 and P_fail 1;
-    a fit covers only runs of four or more supplies with no failure among them; a printed supply
-    that no fit reaches scores 0 and P_fail 1; input that is not a triangle, outputs off the rails,
-    an output that rises from the input's low end to its high end, or a deck in which no write
-    sweep holds q = 1 fail the run; supplies with lobes that no fit uses are printed as
-    `supplies_dropped` and held to 0 by row `model_supplies_dropped`. On the clean cell
-    (`signoff sim signoff/mystram.toml model --corner C`, every corner, 2026-12-25, model) the
-    figures are unchanged and `supplies_dropped` is 0; at sf_cold the write fails at 0.3 and 0.4 V
-    and is fitted from 0.5 V. The planted `nf_gate` on a patched copy (same command, 2026-12-25):
-    `model_read_snm_0v665` 38.14 mV at ff_hot (no supply dropped) and 32.63 mV at fs_hot (the hold
-    fails from 0.6 V, so 0.3 to 0.5 V are dropped and the hold prints 0 at 0.4 and 0.3 V), both
-    under the 45 mV limit, with the run ending in figures.
-73. **The first swap check failed the run on a real cell** (model, sf_cold, the clean cell). It
-    required each write sweep to start with q = 1 while br is at 0 V; with AX's threshold two sigmas
-    up at 0.3 V the cell stays at q = 0 there (V(q) - V(qb) = -281.7 mV), which is the cell's
-    failure and looks exactly like swapped columns in one file. On the `nf_gate` copy at fs_hot a
-    cell lost q = 1 while br rose at 0.3 V. Fix: a swap is told by the whole deck (one `wrdata`
-    line writes every file), and a run that has lost q = 1 when bl starts to fall fails its supply.
-    Before this repair such a sweep was passed whole to the trip search, which would have taken
-    the flip during br's rise as a clean write at bl = the supply.
-74. **The SNM extractor's answer on a butterfly with a third stable point depends on the
-    sampling** (model's read half with `nf_gate`, fs_hot, 1.2 V, nominal). Its low output stays at
-    0.39 to 0.77 V, and the curves cross five times. The whole file (1,015 rows) gives two lobes of
-    31.8 mV; every 2nd, 4th, 8th or 16th row gives "curves part on the wrong side of their
-    crossing", as did a shifted run of the same supply. So a supply where the cell has a mid-rail
-    state can be fitted with small positive lobes instead of failing. Not repaired: the extractor
-    (`mystram/snm.py`) would need to count the crossings and refuse more than three. The model's
-    case `test_a_third_stable_state_fails_its_supply` uses every 4th row.
+54. **Read energy, attempt 3 of this phase: every change together is still over 2 pJ**
+    (`signoff sim signoff/mystram.toml energy_nom --corner tt`, 2026-12-25, extracted array with
+    the bitline spacing of item 64, routed logic with the capture of items 55 to 57 and the
+    nor3_2 enables of item 62, the precharge and sense amplifier of item 63, the floorplan's wire
+    estimates of item 61): 2.798 pJ, 80 bits right, access 2.73 ns, CLK-to-Q 6.19 ns. By group, fJ
+    a read, against item 52: count 845 (803), start gate and enables 339 (129), load latches 198
+    (208), strobes 236 (282), cells the flow added 54 (81), CLK input buffer 485 (414), decoder 91
+    (92), precharge 273 (330), sense amplifiers with Q 278 (284), write drivers 0.01, VDDA 0.2.
+    The array side gave 113 fJ (attempt 2, item 64: 2.517 pJ with the logic as it was), and the
+    input capture that meets the 0.2-tick hold took 300 fJ back: its enables put CLK on eight cell
+    inputs instead of five, and `run` and `arm` hold the start gate shut through the access
+    (items 60 and 62). The best figure of the phase, 2.483 pJ (item 66, a NAND3 predecoder and a
+    NOR latch on top of attempt 2, logic as it was), came from a logic that loses its inputs at
+    the stated hold (item 53). What is left: the count and its clock (845 + 485 fJ) are above the
+    floor of eight gated flop toggles and eight ticks of the clock's input load, and a read that
+    limits the bitline swing needs the wordline's end timed by a replica of the cell (item 65).
 
 ## Logic and clock for the read energy
 
@@ -762,12 +735,23 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     top level of `spice/mystram.spice` into every macro deck, so new loads there leave eleven
     generated decks stale (`make benches`) and a test that expects 8.1 fF on nine nets fails. The
     estimates (strobes at 1 um spacing, 92 + 2 x 39.5 = 171 aF/um, 15.0 fF; `wd[i]` as a bus at
-    0.24 um, 190 aF/um, 0.52 to 16.17 fF; `clki` and `wlen` 1.8 fF; `ra` 3.8 fF) wait for the
-    generator to be rerun with them.
+    0.24 um, 190 aF/um, 0.52 to 16.17 fF; `clki` and `wlen` 1.8 fF; `ra` 3.8 fF) went in with
+    the generator rerun and its test updated to the new loads.
     Measured on a copy of the committed logic with the estimates in and the decks regenerated
     (`energy_nom`, tt, 2026-12-25): 2.7951 pJ against 2.8684, 80 bits right; CLK buffer 406 fJ
     (480, `clki` 1.8 fF instead of 8.1), strobes 273 (259, `pre_n` and `sae` 15.0 fF instead of
     8.1), the other groups within 10 fJ.
+
+62. **The load-latch enables were runts at 0.665 V, ss_cold** (`ctrl_timing_lv`, ss_cold, on the
+    logic of item 60, 2026-12-25): 3 strobe errors, 8 glitches and 24 wrong values. The low byte of
+    D (the latches on `ldw_en[0]`) was never loaded, and the read after a write at 65 % duty kept
+    the write's WE and address, so its wordline fell at tick 5 and `sae` never rose. A 0.3-tick
+    hold gave the same figures, so the hold was not the cause. Cause: the three-PMOS pull-up of
+    `sg13g2_nor3_1` rises too slowly at 0.665 V and -20 C for the 0.35 tick that CLK is low at
+    65 % duty. Fix: `sg13g2_nor3_2` for `u_ld`, `u_ldw0` and `u_ldw1`. Both decks then meet every
+    row at ss_cold and ff_hot (0 strobe errors, glitches and wrong values; set-up 0.388 to 0.394
+    tick and hold 0.187 to 0.189 tick at the pins); the flow 0 violations, gating set-up slack
+    0.051 ns at the slow corner; logic_tb 0 failures.
 
 ## The array side of the read energy
 
@@ -861,3 +845,47 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     both change the wordline and the read path, and the other whole-macro rows (pattern_lv at four
     more corners, pattern_nom at tt and ff_hot, the skewed, hold and wiring decks) did not fit in
     the time left after items 63 and 64.
+
+## Model repairs
+
+67. **The model's sigma was untested** (review Q2). A variance put in place of the sigma in
+    `Curve.from_lobes`, one sigma stepped in `steps()` while `lobes_from_gradients` still halves the
+    shift, and the NMOS `factuo` figure doubled in `model/kit.py` each passed every pytest case.
+    Cause: the cases checked the Gaussian algebra and the lobe extraction but no figure that runs
+    from the PDK's mismatch to a fitted sigma. Fix: known-answer cases for the fitted sigma (12.8 and
+    9.0 mV given, 12.8 and 9.0 mV read back at 0.665 V; a sigma growing with supply), for the steps
+    (two sigmas of each parameter) and for the whole chain on a linear cell (sqrt(sum (dL/dp)^2
+    sigma_p^2) for the cell's five devices), and the PDK's figures typed in with their title and
+    section. Each mutant run once on a scratch copy (`pytest tests/test_model.py`, 2026-12-25):
+    variance for sigma 5 of 51 cases failed, one sigma stepped 2 failed, NMOS `factuo` doubled 3
+    failed, and the lobe sigma taken as the variance (no square root in `Lobes.sigma`) 10 failed.
+68. **The model dropped the supplies where the cell fails, without limit** (review Q3). Item 48's
+    fix left every supply with no butterfly or no write out of the fit, so a half stuck at mid-rail
+    could give a wide margin. Fix: such a supply is a failed supply, with margin 0 and P_fail 1;
+    a fit covers only runs of four or more supplies with no failure among them; a printed supply
+    that no fit reaches scores 0 and P_fail 1; input that is not a triangle, outputs off the rails,
+    an output that rises from the input's low end to its high end, or a deck in which no write
+    sweep holds q = 1 fail the run; supplies with lobes that no fit uses are printed as
+    `supplies_dropped` and held to 0 by row `model_supplies_dropped`. On the clean cell
+    (`signoff sim signoff/mystram.toml model --corner C`, every corner, 2026-12-25, model) the
+    figures are unchanged and `supplies_dropped` is 0; at sf_cold the write fails at 0.3 and 0.4 V
+    and is fitted from 0.5 V. The planted `nf_gate` on a patched copy (same command, 2026-12-25):
+    `model_read_snm_0v665` 38.14 mV at ff_hot (no supply dropped) and 32.63 mV at fs_hot (the hold
+    fails from 0.6 V, so 0.3 to 0.5 V are dropped and the hold prints 0 at 0.4 and 0.3 V), both
+    under the 45 mV limit, with the run ending in figures.
+69. **The first swap check failed the run on a real cell** (model, sf_cold, the clean cell). It
+    required each write sweep to start with q = 1 while br is at 0 V; with AX's threshold two sigmas
+    up at 0.3 V the cell stays at q = 0 there (V(q) - V(qb) = -281.7 mV), which is the cell's
+    failure and looks exactly like swapped columns in one file. On the `nf_gate` copy at fs_hot a
+    cell lost q = 1 while br rose at 0.3 V. Fix: a swap is told by the whole deck (one `wrdata`
+    line writes every file), and a run that has lost q = 1 when bl starts to fall fails its supply.
+    Before this repair such a sweep was passed whole to the trip search, which would have taken
+    the flip during br's rise as a clean write at bl = the supply.
+70. **The SNM extractor's answer on a butterfly with a third stable point depends on the
+    sampling** (model's read half with `nf_gate`, fs_hot, 1.2 V, nominal). Its low output stays at
+    0.39 to 0.77 V, and the curves cross five times. The whole file (1,015 rows) gives two lobes of
+    31.8 mV; every 2nd, 4th, 8th or 16th row gives "curves part on the wrong side of their
+    crossing", as did a shifted run of the same supply. So a supply where the cell has a mid-rail
+    state can be fitted with small positive lobes instead of failing. Not repaired: the extractor
+    (`mystram/snm.py`) would need to count the crossings and refuse more than three. The model's
+    case `test_a_third_stable_state_fails_its_supply` uses every 4th row.
