@@ -90,7 +90,10 @@ MODES = {
                tmax=0.35e-9),
     "nom": dict(title="pattern_nom: checkerboard write and read, nominal mode, 50 MHz access",
                 sequence=SEQUENCE_WORD + SEQUENCE,
-                tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0, tmax=0.125e-9),
+                tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0,
+                # Largest step 0.1 ns: with tick/20 the run at ss_cold stopped in the step trap
+                # at 387 ns once the logic held its inputs for 0.2 tick (notes/failures.md, item 54)
+                tmax=0.1e-9),
 }
 
 # The read energy by group: a short nominal-mode deck that reads pattern_nom's first four rows,

@@ -659,6 +659,10 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     the stated hold (item 53). What is left: the count and its clock (845 + 485 fJ) are above the
     floor of eight gated flop toggles and eight ticks of the clock's input load, and a read that
     limits the bitline swing needs the wordline's end timed by a replica of the cell (item 65).
+    The first `pattern_nom` run of this design at ss_cold (`signoff sim`, 2026-12-25) stopped in
+    ngspice's step trap at 387 ns, 'timestep too small', with every bit read right until then
+    (80 bits, word 16). Fix: the nominal decks' largest step (pattern_nom, wiring_nom,
+    energy_nom) from tick/20 to 0.1 ns, as the low-voltage deck's was cut in item 34.
 
 ## Logic and clock for the read energy
 
@@ -751,7 +755,12 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     65 % duty. Fix: `sg13g2_nor3_2` for `u_ld`, `u_ldw0` and `u_ldw1`. Both decks then meet every
     row at ss_cold and ff_hot (0 strobe errors, glitches and wrong values; set-up 0.388 to 0.394
     tick and hold 0.187 to 0.189 tick at the pins); the flow 0 violations, gating set-up slack
-    0.051 ns at the slow corner; logic_tb 0 failures.
+    0.051 ns at the slow corner; logic_tb 0 failures. The nor3_1 enables also failed in the macro
+    at nominal ss_cold (`pattern_nom`, 2026-12-25: four bits of word W stayed high, the low byte
+    of the second of two writes back to back not loaded), which the set-up and hold decks did not
+    see while they ran a write and a read at each duty. They now run two writes back to back,
+    the second flipping every data bit, before each read: on the nor3_1 netlist
+    `ctrl_timing_nom` at ss_cold gives 8 wrong values, on the nor3_2 one 0.
 
 ## The array side of the read energy
 
