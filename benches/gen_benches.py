@@ -865,23 +865,29 @@ def decks():
     }
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def write_or_check(decks, here, generator, argv=None, description=""):
+    """Write each deck into `here`, or with --check fail where a committed one differs."""
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--check", action="store_true", help="fail if a committed deck is not what this writes")
     args = ap.parse_args(argv)
     stale = []
-    for name, text in decks().items():
-        path = HERE / name
+    for name, text in decks.items():
+        path = here / name
         if args.check:
             if not path.exists() or path.read_text() != text:
                 stale.append(name)
         else:
             path.write_text(text)
+            print(f"{generator}: wrote {name}")
     if stale:
-        print("stale generated benches: " + ", ".join(stale) + " (run python3 benches/gen_benches.py)",
+        print("stale generated benches: " + ", ".join(stale) + f" (run python3 benches/{generator}.py)",
               file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return write_or_check(decks(), HERE, "gen_benches", argv, __doc__.splitlines()[0])
 
 
 if __name__ == "__main__":

@@ -15,11 +15,12 @@ A capture that opens before the set-up time, stays open past the hold time or do
 for the next access takes the wrong address, data or code, which the strobe ticks and the sampled
 ra and wd show.
 """
-import argparse
 import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import gen_benches  # noqa: E402
 SETUP = 0.4              # ticks before the sampling edge
 HOLD = 0.2               # ticks after it
 # The pin changes about 0.01 tick after the middle of its driver's input ramp, later than the CLK
@@ -269,23 +270,7 @@ def decks():
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true", help="fail if a committed deck is not what this writes")
-    args = ap.parse_args(argv)
-    stale = []
-    for name, text in decks().items():
-        path = HERE / name
-        if args.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-        else:
-            path.write_text(text)
-            print(f"gen_ctrl_timing: wrote {path.name}")
-    if stale:
-        print("stale generated benches: " + ", ".join(stale) + " (run python3 benches/gen_ctrl_timing.py)",
-              file=sys.stderr)
-        return 1
-    return 0
+    return gen_benches.write_or_check(decks(), HERE, "gen_ctrl_timing", argv, __doc__.splitlines()[0])
 
 
 if __name__ == "__main__":
