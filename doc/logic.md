@@ -157,4 +157,14 @@ instead of five, which costs about 200 fJ a read through the CLK buffer and the 
 the three-PMOS pull-up gave a runt enable, so the low byte of D was never loaded and the read after
 a write at 65 % duty kept the write's WE and address (3 strobe errors, 8 glitches, 24 wrong
 values, the same with a 0.3-tick hold). With `sg13g2_nor3_2` enables both modes meet their rows
-at ss_cold and ff_hot.
+at ss_cold and ff_hot, with two writes back to back before each read. With those enables, the
+floorplan's wire estimates on the top level and the array side's changes, the read takes 2.798 pJ
+(`energy_nom`, tt, 2026-12-25): count 845 fJ, start gate and enables 339, load latches 198,
+strobes 236, cells the flow added 54, CLK input buffer 485 (notes/failures.md item 54).
+
+The Johnson count was compared with a 3-bit Gray count, each bit of both clocked only at the
+tick it toggles (`signoff sim signoff/mystram.toml seq_compare --corner tt`, the kit's cells
+without wire, 2026-12-25). The Johnson count takes 900 fJ an access (704 in its cells, 196 in the
+clock buffer), the Gray count 971 (800 and 171): its one clock input fewer saves 25 fJ, and its
+parity logic, which switches on every tick, costs 96 fJ more. The Johnson count is kept
+(notes/failures.md item 71).

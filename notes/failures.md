@@ -898,3 +898,16 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     state can be fitted with small positive lobes instead of failing. Not repaired: the extractor
     (`mystram/snm.py`) would need to count the crossings and refuse more than three. The model's
     case `test_a_third_stable_state_fails_its_supply` uses every 4th row.
+
+## The sequencer
+
+71. **A Gray count puts fewer inputs on the clock but costs more than the Johnson count**
+    (`signoff sim signoff/mystram.toml seq_compare --corner tt`, 2026-12-25, the kit's cells
+    without wire, 1.2 V, fJ an access of 8 ticks). Both counts clock each bit only at the tick it
+    toggles, so both make the least eight flop toggles an access. The 4-bit Johnson count with
+    its four xnor2 enables and four or2 clock gates: 704 in the count, 196 in the clock buffer,
+    900 in all. A 3-bit Gray count with a parity pair of xor2, a nand2 and a nand2b for its
+    toggle terms and three or2 clock gates: 800 in the count, 171 in the clock buffer, 971 in
+    all. One clock input fewer saves 25 fJ, and the parity logic, which switches on every tick,
+    takes 96 fJ more. Not taken: the Johnson count stays, and its decode of the strobes needs no
+    more than two-input gates.
