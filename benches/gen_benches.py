@@ -84,10 +84,10 @@ KIND_CODE = {"w": 0, "u": 1, "r": 2, "x": 3, "l": 4}
 MODES = {
     "lv": dict(title="pattern_lv: checkerboard write and read, low-voltage mode, 5 MHz access",
                sequence=SEQUENCE, tick=25e-9, edge=1.0e-9, supply="vlv", mode=1, sdn=0, sdl=0,
-               # Largest step 0.35 ns: with 1.25 ns (tick/20) every corner stopped with 'timestep
-               # too small', and with 0.5 ns one overshooting Newton solve still ended sf_cold
-               # (notes/failures.md, item 34)
-               tmax=0.35e-9),
+               # Largest step 0.25 ns: with 1.25 ns (tick/20) every corner stopped with 'timestep
+               # too small', with 0.5 ns one overshooting Newton solve still ended sf_cold, and
+               # with 0.35 ns fs_hot stopped at 2.78 us (notes/failures.md, items 34 and 54)
+               tmax=0.25e-9),
     "nom": dict(title="pattern_nom: checkerboard write and read, nominal mode, 50 MHz access",
                 sequence=SEQUENCE_WORD + SEQUENCE,
                 tick=2.5e-9, edge=0.1e-9, supply="vdd", mode=0, sdn=0, sdl=0,

@@ -80,7 +80,7 @@ def test_skew_decks_take_vdda_as_a_parameter_and_the_low_voltage_step(mode):
     assert "vvdd vdd 0 {vlv}" in deck
     assert deck == gen.pattern_deck(mode)
     tran = next(l for l in deck.splitlines() if l.startswith(".tran "))
-    assert tran.split()[4] == "0.3500n"
+    assert tran.split()[4] == "0.2500n"
     assert table(deck, "acc_row") == [row for _, row, _ in gen.MODES[mode]["sequence"]]
 
 

@@ -662,7 +662,11 @@ All figures schematic, mean - 3 sigma over 40 mismatch seeds at -20 C unless sai
     The first `pattern_nom` run of this design at ss_cold (`signoff sim`, 2026-12-25) stopped in
     ngspice's step trap at 387 ns, 'timestep too small', with every bit read right until then
     (80 bits, word 16). Fix: the nominal decks' largest step (pattern_nom, wiring_nom,
-    energy_nom) from tick/20 to 0.1 ns, as the low-voltage deck's was cut in item 34.
+    energy_nom) from tick/20 to 0.1 ns, as the low-voltage deck's was cut in item 34. In the
+    fresh-clone CI run of that commit (9d813a7, 2026-12-25) `pattern_nom` ran through at ss_cold
+    (128 bits, access 2.892 ns), but `pattern_lv` at fs_hot stopped in the trap at 2.78 us with the
+    0.35 ns step (64 bits read right until then). Fix: the low-voltage decks' largest step 0.25 ns,
+    which item 34 had found to carry sf_cold through at 1.19 times the CPU of 0.35 ns.
 
 ## Logic and clock for the read energy
 
