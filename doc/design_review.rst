@@ -192,7 +192,8 @@ README).
      - row ``pattern_lv`` at every corner
      - fixed: all five corners ran through with 128 bits each, with the routed logic and the wire
        loads (``signoff sim``, 2026-12-24, notes/failures.md item 34) and in the CI run named in the
-       README; at sf_cold with VDDA at 0.735 V the deck also ran through (P4)
+       README; at sf_cold with VDDA at 0.735 V the deck also ran through (P4). With the logic's
+       new capture, fs_hot stopped at 2.78 us with 0.35 ns, so the step is 0.25 ns now (item 54)
    * - P4
      - Every macro deck tied VDDA to VDD, and the hold cycle brought both back together
      - high

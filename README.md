@@ -57,44 +57,45 @@ kit's cells with its extracted wire capacitance, and every other block as schema
 transistors; signoff's own table calls such a run "schematic" because some of its cells are),
 "schematic" otherwise. The runs: **[A]** `signoff run signoff/mystram_array.toml` and **[B]**
 `signoff run signoff/mystram.toml`, as `make test` runs them from `.ci/run` on a fresh clone with
-an empty HOME: the run of commit 277f64a, 2026-12-24, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, exit 0, with every miss in `signoff/pending` (its time is under "Cost of
-the sign-off"). The run of commit c53c504 (same day, the rows only reordered and the
-simulator's memory on huge pages) wrote the same `values.csv` for both configurations, figure for
-figure, and so did the run of commit 066c560 (2026-12-25, the skewed pattern in two decks and
-the column's row without mismatch added) for every row the runs share. The datasheet
-(`doc/datasheet.md`) gives every row with its corner.
+an empty HOME: the run of commit 3a20d34, 2026-12-25, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro (66 of 67 spec items met, the open one `read_energy_nom`, in `signoff/pending`) (its time is under "Cost of
+the sign-off"). The datasheet (`doc/datasheet.md`) gives every row with its corner.
 
-| row | limit | figure | where | source | run | status |
-|---|---|---|---|---|---|---|
-| pattern_lv_tt, pattern_lv: low-voltage pattern, 5 MHz | 128 bits | 128 at every corner | 5 corners | extracted | B | met |
-| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at every corner | 5 corners | extracted | B | met |
-| pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at every corner | 5 corners | extracted | B | met |
-| pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 in every run | 5 corners | extracted | B | met |
-| wiring_nom_bits, wiring_nom_wl_wrong: rows 1, 2, 4, 8, each column its own code (P1) | 64 bits; 0 | 64 bits; 0 | tt | extracted | B | met |
-| pattern_lv_skew_a, pattern_lv_skew_b: VDD 0.665 V, VDDA 0.735 V, rows 0 and 15, rows 1 and 14 (P4) | 64 bits each | 64 bits each | sf_cold | extracted | B (066c560) | met |
-| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.84 ns | ss_cold | extracted | B | met |
-| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.611 pJ (best of three earlier attempts 2.137 pJ, notes/failures.md 31, 42, 45) | tt | extracted | B | pending |
-| column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in all 100 samples | 5 corners | schematic | B | met |
-| column_lv_nominal: the same column without mismatch | 4 bits | 4 at every corner | 5 corners | schematic | B (066c560) | met |
-| standby_0v4, standby_retention: macro in hold, VDD off, 0.4 V (P2) | <= 1 uA; 256 cells | 0.213 uA; 256 cells | ff_hot | extracted | B | met |
-| array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA (tt 0.040, ss_cold 0.010) | ff_hot | extracted | A | met |
-| dec_one_hot, dec_one_hot_lv: decoder over 16 codes | 0 codes | 0 at every corner, at vdd and at 0.665 V | 5 corners | schematic | B | met |
-| hold_cycle_*, hold_vdd_first_*, hold_vdda_late_*: hold at 0.4 V, three exit orders (P4) | 32 bits; 256 cells | 32 bits; 256 cells; 32 bits; 256 cells; 32 bits; 256 cells | tt | extracted | B | met |
-| ctrl_duty_lo_*, ctrl_duty_hi_*: the logic at 35 % and 65 % CLK duty | 0 errors | 0 in all six rows | ss_cold | schematic | B | met |
-| logic_failures, logic_reset_x: Icarus testbench | 0; 0 | 0; 0 | (RTL) | RTL | B | met |
-| flow_period, flow_derate | <= 2.5 ns; >= 5 % | 2.5 ns; 5 % | (Liberty) | routed | B | met |
-| flow_setup/hold_slow, flow_setup/hold_fast | >= 0 ns | slow: setup 0.000 ns, hold 0.351 ns; fast: setup 0.000 ns, hold 0.110 ns | (Liberty) | routed | B | met |
-| flow_violations | 0 | 0 | | routed | B | met |
-| model_read_snm_0v7, goal model_read_snm_error_pct | <= 10 % | 186.6 mV against 185.5 mV (0.55 %) | tt | model | B | met |
-| model_read_snm_0v665: mean - 3 sigma | >= 45 mV | 122.8 mV | fs_hot | model | B | met |
-| model_pfail_read_0v665 (stretch) | <= 1e-6 | 5.0e-36 | fs_hot | model | B | met |
+| row | limit | figure | where | source | status |
+|---|---|---|---|---|---|
+| pattern_lv_tt, pattern_lv: low-voltage pattern, 5 MHz | 128 bits | 128 at every corner | 5 corners | extracted | met |
+| pattern_nom: nominal pattern, 50 MHz | 128 bits | 128 at every corner | 5 corners | extracted | met |
+| pattern_nom_word: word 36C9h at row 10 | 16 bits | 16 at every corner | 5 corners | extracted | met |
+| pattern_nom_wl_wrong, pattern_lv_wl_wrong: a wrong wordline above VDD/2 | 0 | 0 in every run | 5 corners | extracted | met |
+| wiring_nom_bits, wiring_nom_wl_wrong: rows 1, 2, 4, 8, each column its own code (P1) | 64 bits; 0 | 64 bits; 0 | tt | extracted | met |
+| pattern_lv_skew_a, pattern_lv_skew_b: VDD 0.665 V, VDDA 0.735 V, rows 0 and 15, rows 1 and 14 (P4) | 64 bits each | 64 bits each | sf_cold | extracted | met |
+| access_nom: WL rise to the last Q at its valid level (80 % / 20 %) | <= 6 ns | 2.89 ns | ss_cold | extracted | met |
+| read_energy_nom: per word, VDD + VDDA, logic included | <= 2 pJ | 2.779 pJ (three attempts of this phase by group: 2.517 to 2.868 pJ, notes/failures.md 54, 60, 64) | tt | extracted | pending |
+| energy_nom_bits, energy_nom_read (stretch): the read by block group | 80 bits; <= 2 pJ | 80 bits; 2.799 pJ (stretch, missed) | tt | extracted | met |
+| column_lv_mismatch: one column, 4 reads, 20 seeds | 4 bits | 4 in all 100 samples | 5 corners | schematic | met |
+| column_lv_nominal: the same column without mismatch | 4 bits | 4 at every corner | 5 corners | schematic | met |
+| standby_0v4, standby_retention: macro in hold, VDD off, 0.4 V (P2) | <= 1 uA; 256 cells | 0.210 uA; 256 cells | ff_hot | extracted | met |
+| array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA (tt 0.040, ss_cold 0.010) | ff_hot | extracted | met |
+| dec_one_hot, dec_one_hot_lv: decoder over 16 codes | 0 codes | 0 at every corner, at vdd and at 0.665 V | 5 corners | schematic | met |
+| hold_cycle_*, hold_vdd_first_*, hold_vdda_late_*: hold at 0.4 V, three exit orders (P4) | 32 bits; 256 cells | 32 bits; 256 cells in each of the three | tt | extracted | met |
+| ctrl_timing_nom_*, ctrl_timing_lv_*: the routed logic with inputs valid from 0.4 tick before to 0.2 tick after the edge, 35 and 65 % duty (Q1, Q4) | 0 errors, glitches, wrong values; set-up <= 0.4 and hold <= 0.2 tick as applied | 0, 0, 0 in all four decks; set-up 0.388 to 0.392 tick, hold 0.188 to 0.189 tick at the pins | ss_cold, ff_hot | schematic | met |
+| logic_failures, logic_reset_x: Icarus testbench | 0; 0 | 0; 0 | (RTL) | RTL | met |
+| flow_period, flow_derate | <= 2.5 ns; >= 5 % | 2.5 ns; 5 % | (Liberty) | routed | met |
+| flow_setup/hold_slow, flow_setup/hold_fast | >= 0 ns | slow: setup 0.000 ns, hold 0.243 ns; fast: setup 0.000 ns, hold 0.101 ns | (Liberty) | routed | met |
+| flow_gating_setup/hold_slow, flow_gating_setup/hold_fast: clock-gating checks at 35 % duty | >= 0 ns | slow: setup 0.051 ns, hold 3.045 ns; fast: setup 0.518 ns, hold 2.690 ns | (Liberty) | routed | met |
+| flow_violations | 0 | 0 | | routed | met |
+| model_read_snm_0v7, goal model_read_snm_error_pct | <= 10 % | 186.6 mV against 185.5 mV (0.55 %) | tt | model | met |
+| model_read_snm_0v665: mean - 3 sigma | >= 45 mV | 122.8 mV | fs_hot | model | met |
+| goals model_read_snm_3s_error_pct_*: the model's mean - 3 sigma at 0.665 V against 40 seeds (Q2) | <= 10 % | 2.9 to 4.0 % (fs_hot 122.8 mV against 127.7 mV, 3.9 %) | every corner | model | met |
+| model_supplies_dropped (Q3) | 0 | 0 at every corner | every corner | model | met |
+| model_pfail_read_0v665 (stretch) | <= 1e-6 | 5.0e-36 | fs_hot | model | met |
 
-The planted faults, each caught in [A] or [B]: the tiling offset by [A]'s lvs, the sense
-amplifier's crossed inputs by `column_lv_nominal` (since commit 066c560; `column_lv_mismatch`
-before), NF gated by its input by
-`model_read_snm_0v665`, and the sense code taken from the wrong mode pins by `logic_failures`.
-The P1 swaps (`ra1`/`ra3` on the decoder, `wd2`/`wd4` on two columns) fail the wiring rows, and an
-unpowered array fails `standby_retention`: runs on copies, recorded in notes/review_runs.md.
+`flow_setup_*` read 0.000 ns because a latch borrows time; the clock-gating rows hold the real
+margin of the gated clocks. The planted faults, each caught in [A] or [B]: the tiling offset by
+[A]'s lvs, the sense amplifier's crossed inputs by `column_lv_nominal`, NF gated by its input by
+`model_read_snm_0v665`, and the sense code taken from the wrong mode pins by `logic_failures`
+(faults 3 of 3 in [B], 1 of 1 in [A]). The P1 swaps (`ra1`/`ra3` on the decoder, `wd2`/`wd4` on two columns) fail the
+wiring rows, and an unpowered array fails `standby_retention`: runs on copies, recorded in
+notes/review_runs.md.
 
 Bitcell margins, schematic, 40 seeds, mean - 3 sigma at the worst corner and temperature ([B]):
 
@@ -111,21 +112,20 @@ Bitcell margins, schematic, 40 seeds, mean - 3 sigma at the worst corner and tem
 | read_snm_skew_nom (VDD 1.32 V, VDDA 1.08 V) | >= 45 mV | 88.2 mV | ff_hot, 85 C |
 
 Other figures:
-- Low-voltage access, WL rise to the last Q ([B], extracted): 31.3 ns (tt 26.2, ss_cold 31.3, ff_hot 25.5, sf_cold 27.7, fs_hot 26.0); read energy at low
-  voltage: tt 0.849 pJ, ss_cold 0.750 pJ, ff_hot 1.126 pJ, sf_cold 0.765 pJ, fs_hot 0.792 pJ.
-- Read energy by block: bench `pattern_nom_blocks` (one ammeter per group of blocks). Its run
-  at tt (`signoff sim signoff/mystram.toml pattern_nom_blocks --corner tt`, 2026-12-23) did not
-  finish within its 120-minute time-out, so there is no figure by block (signoff/pending:
-  energy_breakdown). The routed logic alone takes 1.56 and 1.63 pJ in ctrl_check's two read
-  frames (tt, `signoff sim signoff/mystram.toml ctrl_check --corner tt`, 2026-12-24), about two
-  thirds of the macro's read (notes/failures.md items 31 and 42).
+- Read energy by block group (`energy_nom` in [B], tt, 1.2 V, extracted, each group on its own
+  supply source, fJ a read): count 845, start gate and enables 340, load latches 199, strobes 237, cells the flow added 54, CLK input buffer 484, decoder and wordline 91, precharge 272, sense amplifiers with Q 276, write drivers 0.01, VDDA 0.2. Its sum, 2.799 pJ, is within
+  0.7 % of `pattern_nom`'s 2.779 pJ in the same run. The pins' own energy (what the
+  bench's drivers put into the inputs, not counted in the read): 0.058 pJ a read at tt.
+- Low-voltage access, WL rise to the last Q ([B], extracted): 31.3 ns at ss_cold (tt 26.3, ff_hot 25.6, sf_cold 27.9, fs_hot 26.3); read energy at low
+  voltage: tt 0.900 pJ, ss_cold 0.781 pJ, ff_hot 1.174 pJ, sf_cold 0.808 pJ, fs_hot 0.836 pJ.
+- CLK-to-Q, the CLK pin's edge to the last Q bit at its valid level ([B], extracted, the worst
+  corner): 6.96 ns in nominal mode (ss_cold, 1.08 V; tt 6.18, ff_hot 5.84, sf_cold 6.47, fs_hot 6.54) and 70.8 ns in low-voltage mode (ss_cold, 0.665 V).
+- The read energy's three recorded attempts of this phase, each measured by group with
+  `energy_nom` at tt (notes/failures.md items 54, 60, 63 and 64): the logic and its clock 2.622
+  to 2.868 pJ, the array side 2.517 pJ, all together 2.798 pJ, against 2.625 pJ before them.
 - The periphery (`signoff sim signoff/mystram.toml periph_check --corner tt`, schematic, 1.2 V,
-  2026-12-23): WL rise 0.226 ns, WL fall 0.362 ns, unselected WL 3.8 mV, precharge recovery
-  0.258 ns, sae to Q 0.255 and 0.278 ns, sense amplifier 10.9 and 23.7 fJ a column, decoder
-  70.7 fJ a read.
-- column_lv, 100 samples (CI run of commit 7b3da9d): the lower bitline at the sae edges -7.9 to
-  0.8 mV, the higher 686 to 754 mV, so the split can exceed the supply by coupling from pre_n and
-  the wordline (notes/failures.md item 32).
+  2026-12-25): precharge 19.4 fJ a read a column, 16 sense amplifiers 0.268 pJ, sae to Q 0.246
+  and 0.273 ns.
 - The corners' crossings, each block's shortest bench: notes/corners.md (no block failed).
 
 ## Operating conditions the design needs
@@ -172,61 +172,33 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 
 ## Cost of the sign-off (DR5)
 
-The whole `.ci/run` of commit 066c560 on a fresh clone with an empty HOME (runs [A] and [B], 8
-cores, 2026-12-25, `/usr/bin/time -v`): **94.8 min of wall time** and **706 CPU-minutes**
-(41,892 s user + 442 s sys), exit 0, against the 80 minutes of wall time this phase aimed at and
-the specification's 30 minutes: over the 80, so unmet and in `signoff/pending` (`ci_cpu_time`).
-CI's limit is 120 minutes. A second fresh-clone run, of commit 6ccb03c (the same decks; only
-`model/spice.py` closes its logs otherwise), took **82.6 min** and **622 CPU-minutes** (36,914 s
-user + 424 s sys) on 2026-12-25 with a `values.csv` equal to that of 066c560 for both
-configurations, each run faster with the same work (`pattern_lv` 35.1 to 45.7 CPU-min,
-`pattern_nom` 34.1 to 36.6, the skew decks 19.9 and 20.5; the first eight runs to minutes 38.5
-to 49.3, the last two `pattern_nom` runs to 73.5 and 75.1, the skew decks 57.0 to 77.6, the
-faults' reruns 168 s): 2.6 minutes over the 80. Runs of the same macro decks before the skewed pattern was split took
-107.0 min and 659 CPU-min (commit c53c504, 2026-12-24) and 117.5 min and 735 CPU-min (commit
-4c68d6a, same day, the same `values.csv`), and one on a slower machine did not end within the
-120 minutes. The machine's speed moves a run by a tenth or more: the five `pattern_lv` runs took
-37.4 to 42.4 CPU-min in the run of c53c504, 44.7 to 48.4 in that of 4c68d6a and 45.3 to 50.3 in
-that of 066c560. The second phase's run (commit 7b3da9d) took 293 CPU-minutes and 45.6 min.
+The whole `.ci/run` of commit 3a20d34 on a fresh clone with an empty HOME (runs [A] and [B], 8
+cores, 2026-12-25, `/usr/bin/time -v`): **71.1 min of wall time** and **508 CPU-minutes**
+(30,194 s user + 268 s sys), exit 0, within the 80 minutes the previous phase aimed at. Nothing else ran on the machine during it. CI's limit is 120 minutes; the
+specification aims at 30, so `ci_cpu_time` stays in `signoff/pending`. It holds the same 17
+whole-macro runs as before (ten pattern, two skewed, three hold, wiring, standby), the short
+`energy_nom` deck, and four logic-only set-up and hold decks in place of the two duty decks.
 
-Where the wall time goes (run [B] of 066c560, minutes from the start of `.ci/run`): signoff
-starts the locked rows' runs first, so the five `pattern_lv` and three `pattern_nom` runs share
-the cores to minutes 47.8 to 55.8, the last two `pattern_nom` runs run from 47.9 and 50.6 to
-85.5 and 89.5, and the project's long rows start at minute 66, after the locked rows' margin
-samples; the spec items end at about minute 92 and the three faults' reruns take 176 s. Before
-066c560 two tails set the end: the skewed pattern was one run of about 40 CPU-min that started
-at minute 61 and ran alone for its last 16 minutes, and the faults' reruns took 773 s, most of
-it the 100 column samples under `sa_inputs_crossed`. Now the skewed pattern is two decks of 9
-accesses (rows 0 and 15, rows 1 and 14) that run side by side (minutes 66.1 to 90.0), the
-crossed-sense fault is caught by `column_lv_nominal` (the column without mismatch, five runs of
-about 15 s), and the model runs its three decks side by side (notes/failures.md item 51).
+The host sets the cost by a factor of two or more. The decks of commit ac9eef0 took 41.9 min and
+312 CPU-minutes on one quiet 8-core host, and 82.6 to 117.5 min and 622 to 735 CPU-minutes on
+others (commits 6ccb03c, 066c560, c53c504 and 4c68d6a, the same decks before the skewed pattern
+was split). A run spends about 70 % of its time in the kit's PSP model for its 4,334 transistors,
+4 to 5 Newton iterations a timepoint, so fewer devices and fewer timepoints are what pay. The
+low-voltage decks' largest step is 0.25 ns and the nominal decks' 0.1 ns, each set by ngspice's
+step trap (notes/failures.md items 34 and 54).
 
-What is left is in the runs themselves: 706 CPU-minutes fill 88 minutes of the 8 cores with every
-core busy throughout. A run spends about 70 % of its time in the kit's PSP model (psp103.osdi and
-the libm calls it makes) for its 4,334 transistors, 4 to 5 Newton iterations a timepoint. The
-low-voltage deck's largest step is 0.35 ns, which carries every corner through ngspice's step
-trap (item 34), and most of its timepoints sit at that cap; a larger step away from the CLK edges
-(a grid of temporary breakpoints near each edge) took over three times the CPU, and trtol 20 in
-the nominal deck saved 8 to 11 % of its CPU but moved the access at tt by 2.5 % and the read
-energy at ss_cold by 1.4 %, so neither was taken (items 50 and 51). Eight macro runs at once slow
-one another (each holds about 370 MB; item 49).
-
-One thread an ngspice run; each macro run's CPU from the process table every 5 s during [B] of
-066c560:
+One thread an ngspice run; each macro run's CPU from the process table every 10 s during [B]:
 
 | run | CPU min |
 |---|---|
-| pattern_lv tt, ss_cold, ff_hot, sf_cold, fs_hot | 47.5, 50.3, 48.8, 49.5, 45.3 |
-| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 45.2, 42.1, 45.0, 36.5, 37.9 |
-| pattern_lv_skew_a, pattern_lv_skew_b (sf_cold, VDDA 0.735 V) | 23.9, 22.6 |
-| wiring_nom tt | 17.4 |
-| hold_cycle tt | 14.8 |
-| hold_vdd_first tt | 14.3 |
-| hold_vdda_late tt | 17.4 |
-| standby ff_hot | 2.5 |
-| ctrl_duty_lo, ctrl_duty_hi (ss_cold) | 9.3, 8.4 |
-| column_lv, 100 samples and 5 runs without mismatch (a 5 s sample misses the shortest runs) | about 24 |
-| faults (their reruns) | about 1 |
+| pattern_lv tt, ss_cold, ff_hot, sf_cold, fs_hot | 33.5, 38.0, 34.6, 35.8, 32.6 |
+| pattern_nom tt, ss_cold, ff_hot, sf_cold, fs_hot | 28.5, 25.5, 31.0, 26.2, 25.2 |
+| pattern_lv_skew_a, pattern_lv_skew_b (sf_cold, VDDA 0.735 V) | 19.0, 18.9 |
+| wiring_nom tt | 11.0 |
+| hold_cycle, hold_vdd_first, hold_vdda_late tt | 9.5, 9.9, 11.9 |
+| standby ff_hot | 1.9 |
+| energy_nom tt | 11.1 |
+| ctrl_timing_nom ss_cold, ff_hot; ctrl_timing_lv ss_cold, ff_hot | 4.9, 4.9; 4.5, 5.1 |
 
 ## Set-up and use
 
@@ -241,8 +213,8 @@ On a fresh machine two commands do all set-up:
     make pattern    # the main job: the macro writes and reads its pattern at 0.7 V, 5 MHz, tt
     make test       # installs pytest, numpy, gdstk and matplotlib, runs the logic's flow and
                     # the array's GDS, runs pytest, `signoff run` whole on each configuration in
-                    # signoff/, then prints signoff/pending (what .ci/run calls; 83 to 95 min
-                    # on 8 cores, see "Cost of the sign-off")
+                    # signoff/, then prints signoff/pending (what .ci/run calls; 71.1 min
+                    # on 8 cores here, see "Cost of the sign-off")
 
 While designing, one bench at one corner: `signoff sim signoff/mystram.toml BENCH --corner tt`.
 `python3 benches/gen_benches.py` rewrites the generated macro benches (`pattern_lv`,

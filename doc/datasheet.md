@@ -78,7 +78,7 @@ next read. Writes do not change Q. Two times describe a read with code 0:
 | parameter | definition | nominal | low voltage |
 |---|---|---|---|
 | access | wordline rise to the last Q bit at its valid level (80 % or 20 % of VDD) | see `access_nom` below | see Results |
-| CLK-to-Q | CLK pin rising through VDD/2 at tick 0 to the last Q bit at its valid level | [CLK-to-Q, worst corner: from the final sign-off run, `pattern_nom.t_clkq_ns`]; 6.22 ns at tt, 1.2 V (`energy_nom`, Plots) | [CLK-to-Q, worst corner: from the final sign-off run, `pattern_lv.t_clkq_ns`] |
+| CLK-to-Q | CLK pin rising through VDD/2 at tick 0 to the last Q bit at its valid level | 6.96 ns at ss_cold, 1.08 V (tt 6.18, ff_hot 5.84, sf_cold 6.47, fs_hot 6.54) | 70.8 ns at ss_cold, 0.665 V (tt 56.4, ff_hot 53.0, sf_cold 60.2, fs_hot 56.8) |
 
 A read's data is therefore valid at the CLK-to-Q time after the edge that starts it, and you can
 sample Q at any CLK edge after that until the next read's tick E.
@@ -128,12 +128,11 @@ hold mode itself has no limit on its length beyond the standby figures below.
 
 ## Results
 
-Every figure below comes from the fresh-clone CI run of commit 277f64a (2026-12-24: `.ci/run`,
+Every figure below comes from the fresh-clone CI run of commit 3a20d34 (2026-12-25: `.ci/run`,
 which runs `signoff run signoff/mystram.toml` and `signoff run signoff/mystram_array.toml`),
-unless another run is named. The fresh-clone CI run of commit c53c504 (same day; the rows only
-reordered and the simulator's memory on huge pages) wrote the same `values.csv`, figure for
-figure, and so did that of commit 066c560 (2026-12-25) for every row the runs share; the rows it
-adds (`pattern_lv_skew_a`, `pattern_lv_skew_b`, `column_lv_nominal`) name it. "Extracted" means the macro benches simulated the drawn array's extracted netlist with
+unless another run is named. The bitcell, the decoder and the write driver did not change
+since the CI runs of commits 277f64a and 066c560, and the margin, decoder and model rows give
+the same figures. "Extracted" means the macro benches simulated the drawn array's extracted netlist with
 the periphery as schematic transistors and the logic as the routed netlist of the kit's cells
 with extracted wire capacitance. "Schematic" means the bitcell or
 column alone as schematic transistors. Each figure is the worst over the corners the row names
@@ -151,8 +150,8 @@ corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`
 | `pattern_lv_wl_wrong`, `pattern_nom_wl_wrong` | a wordline other than the addressed one above VDD/2 | 0 | 0 in every run | every corner |
 | `wiring_nom_bits`, `wiring_nom_wl_wrong` | rows 1, 2, 4, 8 with 00FFh, 0F0Fh, 3333h, 5555h | 64 bits; 0 | 64 bits; 0 | tt |
 | `pattern_lv_skew_a`, `pattern_lv_skew_b` | the low-voltage pattern with VDD 0.665 V and VDDA 0.735 V, rows 0 and 15 in one deck, 1 and 14 in the other (CI run of commit 066c560) | 64 bits each | 64 bits each | sf_cold |
-| `access_nom` | WL rise to the last Q at 80 % / 20 % of VDD, nominal | <= 6 ns | 2.84 ns | ss_cold |
-| (no row) | the same at low voltage | none | 31.3 ns (tt 26.2, ss_cold 31.3, ff_hot 25.5, sf_cold 27.7, fs_hot 26.0) | ss_cold |
+| `access_nom` | WL rise to the last Q at 80 % / 20 % of VDD, nominal | <= 6 ns | 2.89 ns | ss_cold |
+| (no row) | the same at low voltage | none | 31.3 ns (tt 26.3, ss_cold 31.3, ff_hot 25.6, sf_cold 27.9, fs_hot 26.3) | ss_cold |
 | `dec_one_hot`, `dec_one_hot_lv` | decoder over all 16 codes, at VDD and at 0.665 V (schematic) | 0 codes | 0 | every corner |
 | `column_lv_mismatch` | one column, 4 reads at low-voltage timing, 20 seeds a corner (schematic) | 4 bits | 4 in all 100 samples | every corner |
 | `column_lv_nominal` | the same column without mismatch (schematic; CI run of commit 066c560) | 4 bits | 4 at every corner | every corner |
@@ -161,9 +160,11 @@ corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`
 
 | row | what is checked | limit | figure | corner |
 |---|---|---|---|---|
-| `read_energy_nom` | VDD plus VDDA energy of a read, logic included | <= 2 pJ | 2.611 pJ (missed) | tt |
-| (no row) | the same at low voltage | none | tt 0.849 pJ, ss_cold 0.750 pJ, ff_hot 1.126 pJ, sf_cold 0.765 pJ, fs_hot 0.792 pJ | every corner |
-| `standby_0v4`, `standby_retention` | VDDA current in hold at 0.4 V, VDD off; cells kept | <= 1 uA; 256 cells | 0.213 uA; 256 cells | ff_hot |
+| `read_energy_nom` | VDD plus VDDA energy of a read, logic included | <= 2 pJ | 2.779 pJ (missed) | tt |
+| `energy_nom_read` (stretch) | the same from the by-group bench, the sum of its groups | <= 2 pJ | 2.799 pJ (missed) | tt |
+| (no row) | what the bench's drivers put into the input pins in a read frame, not counted above | none | 0.058 pJ | tt |
+| (no row) | the read energy at low voltage | none | tt 0.900 pJ, ss_cold 0.781 pJ, ff_hot 1.174 pJ, sf_cold 0.808 pJ, fs_hot 0.836 pJ | every corner |
+| `standby_0v4`, `standby_retention` | VDDA current in hold at 0.4 V, VDD off; cells kept | <= 1 uA; 256 cells | 0.210 uA; 256 cells | ff_hot |
 | `array_standby_0v4` | the array alone at 0.4 V, 85 C | <= 1 uA | 0.249 uA (tt 0.040, ss_cold 0.010) | ff_hot |
 | `hold_cycle_*` | write, hold at 0.4 V with VDD off, both back together, read | 32 bits; 256 cells | 32 bits; 256 cells | tt |
 | `hold_vdd_first_*` | the same, VDDA back after VDD | 32 bits; 256 cells | 32 bits; 256 cells | tt |
@@ -204,11 +205,12 @@ butterfly or no clean write, the model scores a margin of 0 and a P_fail of 1.
 |---|---|---|
 | `logic_failures`, `logic_reset_x` (Icarus testbench, 416 accesses) | 0; 0 | 0; 0 |
 | `flow_period`, `flow_derate` | <= 2.5 ns; >= 5 % | 2.5 ns; 5 % |
-| `flow_setup_slow`, `flow_hold_slow` (1.08 V, 125 C Liberty) | >= 0 ns | setup 0.000 ns, hold 0.351 ns |
-| `flow_setup_fast`, `flow_hold_fast` (1.32 V, -40 C Liberty) | >= 0 ns | setup 0.000 ns, hold 0.110 ns |
+| `flow_setup_slow`, `flow_hold_slow` (1.08 V, 125 C Liberty) | >= 0 ns | setup 0.000 ns, hold 0.243 ns |
+| `flow_setup_fast`, `flow_hold_fast` (1.32 V, -40 C Liberty) | >= 0 ns | setup 0.000 ns, hold 0.101 ns |
+| `flow_gating_*`: clock-gating checks of the gated clocks, CLK at 35 % duty | >= 0 ns | setup 0.051 ns slow, 0.518 ns fast; hold 3.045 ns slow, 2.690 ns fast |
 | `flow_violations` (routing DRC, antenna, slew, capacitance, fanout) | 0 | 0 |
-| `ctrl_timing_nom_*` (nominal mode, 1.08 and 1.32 V corners, 35 and 65 % duty, set-up 0.4 tick, hold 0.2 tick, routed logic) | 0 errors, glitches and wrong values | [from the final sign-off run, ss_cold and ff_hot] |
-| `ctrl_timing_lv_*` (the same in low-voltage mode, 0.665 and 0.735 V) | 0 errors, glitches and wrong values | [from the final sign-off run, ss_cold and ff_hot] |
+| `ctrl_timing_nom_*` (nominal mode, 1.08 and 1.32 V corners, 35 and 65 % duty, set-up 0.4 tick, hold 0.2 tick, routed logic) | 0 errors, glitches and wrong values | 0 at ss_cold and ff_hot (set-up 0.388 and 0.391 tick, hold 0.189 and 0.188 tick as applied) |
+| `ctrl_timing_lv_*` (the same in low-voltage mode, 0.665 and 0.735 V) | 0 errors, glitches and wrong values | 0 at ss_cold and ff_hot (set-up 0.392 and 0.394 tick, hold 0.189 and 0.187 tick as applied) |
 
 The four planted faults are each caught in the same CI run: the sense amplifier's crossed inputs
 by `column_lv_nominal` (by `column_lv_mismatch` in the runs before commit 066c560), NF gated by its input by `model_read_snm_0v665`, the sense code from
@@ -235,7 +237,10 @@ seeds' (doc/model.md).
 Read access and read energy against supply in nominal mode at tt, 27 C, from the energy bench
 (`make sweep`: `signoff sim signoff/mystram.toml energy_nom --corner tt --at
 vdd=1.08,1.14,1.2,1.26,1.32`, VDD = VDDA, extracted array, routed logic, 2026-12-25, commit
-4d5b3be). Each run read all 80 of its scored bits.
+4d5b3be). Each run read all 80 of its scored bits. Note that this sweep ran on the design before
+the input capture, the floorplan's wire estimates, the lighter precharge and sense amplifier and
+the bitline spacing went in: at 1.2 V the signed-off design reads in 2.799 pJ (`energy_nom`
+in the sign-off run below), and `make sweep` redraws the plot for it.
 
 | VDD = VDDA | access | CLK-to-Q | read energy |
 |---|---|---|---|
