@@ -26,7 +26,7 @@ HOLD = 0.2               # ticks after it
 # The pin changes about 0.01 tick after the middle of its driver's input ramp, later than the CLK
 # pin does, so each window ends this much early: the hold at the pins is then at most HOLD.
 HOLD_GUARD = 0.02
-DUTY = (0.35, 0.65)      # CLK high share of a tick, one write and one read at each
+DUTY = (0.35, 0.65)      # CLK high share of a tick, two writes and a read at each
 RESET_TICKS = 4
 N_BITS = 16
 
