@@ -57,8 +57,11 @@ kit's cells with its extracted wire capacitance, and every other block as schema
 transistors; signoff's own table calls such a run "schematic" because some of its cells are),
 "schematic" otherwise. The runs: **[A]** `signoff run signoff/mystram_array.toml` and **[B]**
 `signoff run signoff/mystram.toml`, as `make test` runs them from `.ci/run` on a fresh clone with
-an empty HOME: the run of commit 3a20d34, 2026-12-25, SIGNOFF PASS for the array and SIGNOFF OPEN for the macro (66 of 67 spec items met, the open one `read_energy_nom`, in `signoff/pending`) (its time is under "Cost of
-the sign-off"). The datasheet (`doc/datasheet.md`) gives every row with its corner.
+an empty HOME: the run of commit 3a20d34, 2026-12-25, SIGNOFF PASS for the array and SIGNOFF
+OPEN for the macro (66 of 67 spec items met, the open one `read_energy_nom`, in `signoff/pending`),
+and the run of commit 279c51d (only comments, docs and the reasons in `signoff/pending` changed since) on another 8-core host the
+same day, whose values for the rows of this table, the energy groups and the margins read the same
+(their times are under "Cost of the sign-off"). The datasheet (`doc/datasheet.md`) gives every row with its corner.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
@@ -77,7 +80,7 @@ the sign-off"). The datasheet (`doc/datasheet.md`) gives every row with its corn
 | array_standby_0v4: the array alone, 0.4 V, 85 C | <= 1 uA | 0.249 uA (tt 0.040, ss_cold 0.010) | ff_hot | extracted | met |
 | dec_one_hot, dec_one_hot_lv: decoder over 16 codes | 0 codes | 0 at every corner, at vdd and at 0.665 V | 5 corners | schematic | met |
 | hold_cycle_*, hold_vdd_first_*, hold_vdda_late_*: hold at 0.4 V, three exit orders (P4) | 32 bits; 256 cells | 32 bits; 256 cells in each of the three | tt | extracted | met |
-| ctrl_timing_nom_*, ctrl_timing_lv_*: the routed logic with inputs valid from 0.4 tick before to 0.2 tick after the edge, 35 and 65 % duty (Q1, Q4) | 0 errors, glitches, wrong values; set-up <= 0.4 and hold <= 0.2 tick as applied | 0, 0, 0 in all four decks; set-up 0.388 to 0.392 tick, hold 0.188 to 0.189 tick at the pins | ss_cold, ff_hot | schematic | met |
+| ctrl_timing_nom_*, ctrl_timing_lv_*: the routed logic with inputs valid from 0.4 tick before to 0.2 tick after the edge, 35 and 65 % duty (Q1, Q4) | 0 errors, glitches, wrong values; set-up <= 0.4 and hold <= 0.2 tick as applied | 0, 0, 0 in all four decks; set-up 0.388 to 0.394 tick, hold 0.187 to 0.189 tick at the pins | ss_cold, ff_hot | schematic | met |
 | logic_failures, logic_reset_x: Icarus testbench | 0; 0 | 0; 0 | (RTL) | RTL | met |
 | flow_period, flow_derate | <= 2.5 ns; >= 5 % | 2.5 ns; 5 % | (Liberty) | routed | met |
 | flow_setup/hold_slow, flow_setup/hold_fast | >= 0 ns | slow: setup 0.000 ns, hold 0.243 ns; fast: setup 0.000 ns, hold 0.101 ns | (Liberty) | routed | met |
@@ -115,7 +118,8 @@ Other figures:
 - Read energy by block group (`energy_nom` in [B], tt, 1.2 V, extracted, each group on its own
   supply source, fJ a read): count 845, start gate and enables 340, load latches 199, strobes 237, cells the flow added 54, CLK input buffer 484, decoder and wordline 91, precharge 272, sense amplifiers with Q 276, write drivers 0.01, VDDA 0.2. Its sum, 2.799 pJ, is within
   0.7 % of `pattern_nom`'s 2.779 pJ in the same run. The pins' own energy (what the
-  bench's drivers put into the inputs, not counted in the read): 0.058 pJ a read at tt.
+  bench's drivers put into the inputs, not counted in the read): 0.058 pJ a read at tt in
+  `pattern_nom`, 0.061 pJ in `energy_nom`.
 - Low-voltage access, WL rise to the last Q ([B], extracted): 31.3 ns at ss_cold (tt 26.3, ff_hot 25.6, sf_cold 27.9, fs_hot 26.3); read energy at low
   voltage: tt 0.900 pJ, ss_cold 0.781 pJ, ff_hot 1.174 pJ, sf_cold 0.808 pJ, fs_hot 0.836 pJ.
 - CLK-to-Q, the CLK pin's edge to the last Q bit at its valid level ([B], extracted, the worst
@@ -174,7 +178,10 @@ its d-latch enable change), and the read energy at tt at 2.18 pJ, as in the firs
 
 The whole `.ci/run` of commit 3a20d34 on a fresh clone with an empty HOME (runs [A] and [B], 8
 cores, 2026-12-25, `/usr/bin/time -v`): **71.1 min of wall time** and **508 CPU-minutes**
-(30,194 s user + 268 s sys), exit 0, within the 80 minutes the previous phase aimed at. Nothing else ran on the machine during it. CI's limit is 120 minutes; the
+(30,194 s user + 268 s sys), exit 0, within the 80 minutes the previous phase aimed at. Nothing
+else ran on the machine during it. The run of commit 279c51d on another quiet 8-core host, the
+same way: **69.1 min** and **493 CPU-minutes** (29,211 s user + 393 s sys), exit 0, the same
+verdicts and faults 3 of 3 in 110 s. CI's limit is 120 minutes; the
 specification aims at 30, so `ci_cpu_time` stays in `signoff/pending`. It holds the same 17
 whole-macro runs as before (ten pattern, two skewed, three hold, wiring, standby), the short
 `energy_nom` deck, and four logic-only set-up and hold decks in place of the two duty decks.

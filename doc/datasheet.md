@@ -162,7 +162,7 @@ corner. A row marked "missed" is listed, with its attempts, in `signoff/pending`
 |---|---|---|---|---|
 | `read_energy_nom` | VDD plus VDDA energy of a read, logic included | <= 2 pJ | 2.779 pJ (missed) | tt |
 | `energy_nom_read` (stretch) | the same from the by-group bench, the sum of its groups | <= 2 pJ | 2.799 pJ (missed) | tt |
-| (no row) | what the bench's drivers put into the input pins in a read frame, not counted above | none | 0.058 pJ | tt |
+| (no row) | what the bench's drivers put into the input pins in a read frame, not counted above | none | 0.058 pJ (`pattern_nom`; 0.061 pJ in `energy_nom`) | tt |
 | (no row) | the read energy at low voltage | none | tt 0.900 pJ, ss_cold 0.781 pJ, ff_hot 1.174 pJ, sf_cold 0.808 pJ, fs_hot 0.836 pJ | every corner |
 | `standby_0v4`, `standby_retention` | VDDA current in hold at 0.4 V, VDD off; cells kept | <= 1 uA; 256 cells | 0.210 uA; 256 cells | ff_hot |
 | `array_standby_0v4` | the array alone at 0.4 V, 85 C | <= 1 uA | 0.249 uA (tt 0.040, ss_cold 0.010) | ff_hot |
