@@ -228,7 +228,7 @@ seed 1 with the largest square in each lobe.
 ![margins over 40 seeds](margins.png)
 
 The failure probability of one bitcell against supply comes from the margin model (`model/`,
-`make pfail`, ss_cold, schematic `st_half`, 2026-12-24), with the 40-seed transistor rows at the
+`make pfail`, ss_cold, schematic `st_half`, 2026-12-25, commit 279c51d), with the 40-seed transistor rows at the
 same corner marked on it. The model's read and write figures at 0.665 V lie within a few mV of the
 seeds' (doc/model.md).
 

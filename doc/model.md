@@ -185,8 +185,9 @@ draw another corner, and `PFAIL_JOBS` for the cores (2 by default). It takes abo
 The default corner, ss_cold, is the model's worst: its write P_fail at 0.665 V (3.0e-20) is the
 highest of any margin at its own supply over the five corners.
 
-The committed plot was made by `make pfail PFAIL_JOBS=1` on 2026-12-24 at commit 4e1a22d (model
-and schematic, ss_cold, -20 C). Its figures:
+The committed plot was made by `make pfail PFAIL_JOBS=3` on 2026-12-25 at commit 279c51d (model
+and schematic, ss_cold, -20 C); the run of 2026-12-24 at commit 4e1a22d, before the model scored
+failed supplies, gave the same figures. Its figures:
 
 | margin | P_fail at 0.3 V | 0.4 V | 0.5 V | 0.665 V | 0.7 V | P_fail above 1e-6 |
 |---|---|---|---|---|---|---|
