@@ -119,7 +119,7 @@ plots:
 		--write-title "write trip (worse side), 0.665 V, sf_cold, -20 C" --out doc/margins.png
 
 # doc/supply.png: read access and energy of the energy bench against supply at tt (outside CI,
-# about 5 to 10 CPU-minutes a supply)
+# about 11 CPU-minutes a supply, as energy_nom at tt in the README's table of the CI run)
 SWEEP          := $(BUILD)/sim/sweep_energy
 SWEEP_SUPPLIES ?= 1.08,1.14,1.2,1.26,1.32
 SWEEP_JOBS     ?= 2

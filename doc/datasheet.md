@@ -235,20 +235,18 @@ seeds' (doc/model.md).
 ![P_fail against supply](pfail.png)
 
 Read access and read energy against supply in nominal mode at tt, 27 C, from the energy bench
-(`make sweep`: `signoff sim signoff/mystram.toml energy_nom --corner tt --at
+(`make sweep SWEEP_JOBS=5`: `signoff sim signoff/mystram.toml energy_nom --corner tt --at
 vdd=1.08,1.14,1.2,1.26,1.32`, VDD = VDDA, extracted array, routed logic, 2026-12-25, commit
-4d5b3be). Each run read all 80 of its scored bits. Note that this sweep ran on the design before
-the input capture, the floorplan's wire estimates, the lighter precharge and sense amplifier and
-the bitline spacing went in: at 1.2 V the signed-off design reads in 2.799 pJ (`energy_nom`
-in the sign-off run below), and `make sweep` redraws the plot for it.
+279c51d, the signed-off design). Each run read all 80 of its scored bits; at 1.2 V it gives the
+sign-off run's figures (2.799 pJ, `energy_nom` below).
 
 | VDD = VDDA | access | CLK-to-Q | read energy |
 |---|---|---|---|
-| 1.08 V | 2.776 ns | 6.567 ns | 2.090 pJ |
-| 1.14 V | 2.698 ns | 6.343 ns | 2.353 pJ |
-| 1.20 V | 2.696 ns | 6.225 ns | 2.625 pJ |
-| 1.26 V | 2.695 ns | 6.126 ns | 2.919 pJ |
-| 1.32 V | 2.686 ns | 6.023 ns | 3.196 pJ |
+| 1.08 V | 2.794 ns | 6.500 ns | 2.218 pJ |
+| 1.14 V | 2.742 ns | 6.318 ns | 2.493 pJ |
+| 1.20 V | 2.723 ns | 6.199 ns | 2.799 pJ |
+| 1.26 V | 2.715 ns | 6.086 ns | 3.108 pJ |
+| 1.32 V | 2.682 ns | 5.977 ns | 3.413 pJ |
 
 The read energy grows about as the square of the supply. The access barely moves above 1.14 V
 because, with code 0, the sense amplifiers fire at a fixed tick after the wordline rises.
